@@ -1,0 +1,17 @@
+"""Cell generators of the ibdomino row."""
+
+from ibdomino.layout.fill import fill
+from ibdomino.layout.inverter import inverter
+from ibdomino.layout.tap import tap
+
+# Each row cell of the library, with its generator and the parameters that set its size
+CELLS = {
+    "ibd_inv_4": (inverter, {"sites": 4, "fingers": 2, "wn": 1.30, "wp": 1.94}),
+    "ibd_tap_1": (tap, {"sites": 2}),
+    "ibd_fill_1": (fill, {"sites": 1}),
+}
+
+
+def build(name, rules, template):
+    generator, parameters = CELLS[name]
+    return generator(name, rules, template, **parameters)
