@@ -4,10 +4,11 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 CELLS := ibd_inv_4 ibd_tap_1 ibd_fill_1
-SOURCES := $(wildcard ibdomino/*.py ibdomino/layout/*.py rules/*.toml)
-
-GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ibd_site.lef
+
+# Prints how long each stage of make test took
+stage = @start=$$(date +%s); echo "== stage $(1)"; $(2); status=$$?; \
+	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
 .PHONY: all setup gds lef views unit signoff test clean
 
@@ -22,10 +23,10 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # DRAWN VIEWS
-gds: $(VENV)/.done
+gds: setup
 	$(PY) -m ibdomino.generate gds $(CELLS)
 
-lef: $(VENV)/.done
+lef: setup
 	$(PY) -m ibdomino.generate lef $(CELLS)
 
 # Copies the freshly built abstracts over the committed ones
@@ -33,13 +34,17 @@ views: lef
 	cp $(LEF) lef/
 
 # CHECKS
-unit: $(VENV)/.done
+unit: setup
 	$(PY) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/ibdomino.toml
 
-test: unit signoff
+test:
+	$(call stage,setup,$(MAKE) --no-print-directory setup)
+	$(call stage,unit,$(MAKE) --no-print-directory unit)
+	$(call stage,build,rm -rf build/gds build/lef && $(MAKE) --no-print-directory all)
+	$(call stage,signoff,signoff run signoff/ibdomino.toml)
 
 clean:
 	rm -rf build

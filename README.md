@@ -1,0 +1,46 @@
+# ibdomino
+
+ibdomino is a cell library and shuttle test row for IHP SG13G2 that measures skew-tolerant domino clocking
+("Skew-Tolerant Domino Circuits", Harris and Horowitz) after extraction. Every layout is drawn by Python
+generators (gdstk) from one rule table, `rules/sg13g2.toml`, and one row template, `rules/template.toml`.
+
+## Cells
+
+The row is 5.04 um high (twelve Metal1 tracks of 0.42 um) on the site `ibd_site`, 0.48 x 5.04 um.
+VSS and VDD run on Metal1 along the lower and upper edges, and every cell with a transistor carries its
+own ntap1 and ptap1 under the rails. Pins are on Metal1, and each offers a Via1 landing on a Metal2
+track at x = 0.24 + 0.48 k. The cells draw no Metal2.
+
+| cell | function | sites | size (um) | area (um2) |
+|---|---|---|---|---|
+| `ibd_inv_4` | Y = !A, two fingers, Wn 2 x 1.30 um, Wp 2 x 1.94 um | 4 | 1.92 x 5.04 | 9.68 |
+| `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
+| `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
+
+The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2).
+
+| view | path |
+|---|---|
+| layout | `build/gds/CELL.gds` (built, never committed) |
+| schematic | `schematic/CELL.spice` |
+| Verilog | `verilog/CELL.v` |
+| LEF | `lef/CELL.lef`, `lef/ibd_site.lef` (written by `ibdomino.lef`, committed) |
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | sets up the Python environment (`.venv`) and builds the GDS and LEF of every cell into `build/` |
+| `make test` | runs the unit tests, rebuilds from source and runs `signoff run signoff/ibdomino.toml` whole |
+| `make views` | copies freshly built LEF over the committed files in `lef/` |
+
+The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the kit's KLayout
+DRC, Magic and Netgen for LVS and extraction, and ngspice), `klayout`, `magic`, `netgen`, `ngspice`,
+GNU make and Python 3.11 or newer. `PDK_ROOT` must hold `ihp-sg13g2`.
+
+## Sign-off
+
+`signoff run signoff/ibdomino.toml` judges the library. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which also holds every cell, structure, study item and fault of the plan that is not
+built yet. `signoff/ibdomino.limits.toml` is the specification's locked part and is never edited here.
