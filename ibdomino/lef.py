@@ -4,7 +4,7 @@ HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 
 def number(value):
-    text = f"{value:.3f}".rstrip("0").rstrip(".")
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
 
 
@@ -26,6 +26,10 @@ def macro(cell, template):
         text += f"  PIN {pin.name}\n    DIRECTION {pin.direction} ;\n    USE {pin.use} ;\n"
         if pin.use in ("POWER", "GROUND"):
             text += "    SHAPE ABUTMENT ;\n"
+        elif cell.gate_area(pin.name):
+            text += f"    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA {number(cell.gate_area(pin.name))} LAYER Metal1 ;\n"
+        if pin.use == "SIGNAL" and cell.diffusion.get(pin.name):
+            text += f"    ANTENNADIFFAREA {number(cell.diffusion[pin.name])} LAYER Metal1 ;\n"
         text += "    PORT\n      LAYER Metal1 ;\n"
         for shape in sorted({m for m in metal if m.net == pin.name}, key=_order):
             text += rect_line(shape)

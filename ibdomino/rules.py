@@ -113,14 +113,15 @@ def _check_row(path, kind, index, row):
 def load(path=DEFAULT_PATH):
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise RuleTableError(f"{path}: cannot read the rule table: {error}") from error
     unknown = set(data) - set(FIELDS)
     if unknown:
         raise RuleTableError(f"{path}: unknown table(s) {', '.join(sorted(unknown))}")
     for kind in FIELDS:
-        if not isinstance(data.get(kind, []), list):
+        rows = data.get(kind, [])
+        if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
             raise RuleTableError(f"{path}: '{kind}' must be an array of tables ([[{kind}]])")
 
     layers, rules, spacings = {}, {}, {}

@@ -177,8 +177,8 @@ def load(path=DEFAULT_PATH, rules=None):
     path = Path(path)
     rules = rules or rule_table.load()
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise TemplateError(f"{path}: cannot read the template: {error}") from error
     flat = {}
     for section, values in data.items():
@@ -196,11 +196,11 @@ def load(path=DEFAULT_PATH, rules=None):
         if key not in flat:
             raise TemplateError(f"{path}: missing key {key}")
         value = flat[key]
-        if kind == "str" and not isinstance(value, str):
+        if kind is str and not isinstance(value, str):
             raise TemplateError(f"{path}: {key} must be a string, got {value!r}")
-        if kind == "int" and (isinstance(value, bool) or not isinstance(value, int)):
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
             raise TemplateError(f"{path}: {key} must be a whole number, got {value!r}")
-        if kind == "float":
+        if kind is float:
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise TemplateError(f"{path}: {key} must be a number, got {value!r}")
             flat[key] = float(value)

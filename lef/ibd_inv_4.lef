@@ -12,6 +12,8 @@ MACRO ibd_inv_4
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.8424 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.09 2.13 0.345 2.49 ;
@@ -20,6 +22,7 @@ MACRO ibd_inv_4
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.2312 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.075 0.88 1.235 4.4 ;

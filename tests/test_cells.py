@@ -179,3 +179,10 @@ def test_lef_abstract_matches_the_cell(cell):
         assert f"  PIN {pin}\n" in text
     rects = text.count("RECT ")
     assert rects == len({r for r in cell.on("Metal1")})
+
+
+def test_lef_antenna_areas_of_the_inverter():
+    text = lef.macro(BUILT["ibd_inv_4"], ROW)
+    # gate: 2 x (1.30 + 1.94) um x 0.13 um; drain: 0.38 um between the fingers over 1.30 + 1.94 um of Activ
+    assert "ANTENNAGATEAREA 0.8424 LAYER Metal1 ;" in text
+    assert "ANTENNADIFFAREA 1.2312 LAYER Metal1 ;" in text

@@ -48,6 +48,9 @@ def inverter(name, rules, template, sites, fingers, wn, wp):
             cell.rect("Metal1", x0, bottom, x1, top, net="Y")
             cell.rect("Metal1", x0, bottom, x1, top, purpose="pin", net="Y")
     drains = diffusions[1::2]
+    gate_edge = rules.rule("Gat.a") / 2
+    widths = [pitch - 2 * gate_edge if x < gates[-1] else right - gates[-1] - gate_edge for x in drains]
+    cell.diffusion["Y"] = round(sum(widths) * (wn + wp), 6)
     if len(drains) > 1:
         across, along = devices.via_landing(rules)
         cell.rect("Metal1", drains[0], gap_y - across / 2, drains[-1], gap_y + across / 2, net="Y")

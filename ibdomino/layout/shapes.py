@@ -66,6 +66,7 @@ class Layout:
     rects: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     devices: list = field(default_factory=list)
+    diffusion: dict = field(default_factory=dict)  # drain and source Activ area (um2) by net
 
     def rect(self, layer, x0, y0, x1, y1, purpose="drawing", net=None):
         x0, x1 = sorted((x0, x1))
@@ -87,6 +88,9 @@ class Layout:
         prefix = "MN" if "nmos" in model else "MP"
         index = sum(1 for d in self.devices if d.name.startswith(prefix))
         self.devices.append(Device(f"{prefix}{index}", model, drain, gate, source, bulk, w, l))
+
+    def gate_area(self, net):
+        return round(sum(d.w * d.l for d in self.devices if d.gate == net), 6)
 
     def on(self, layer, purpose="drawing"):
         return [r for r in self.rects if r.layer == layer and r.purpose == purpose]
