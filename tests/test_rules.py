@@ -3,6 +3,7 @@ import tomllib
 import pytest
 
 from ibdomino import rules
+from editing import edited_copy
 
 REAL = rules.DEFAULT_PATH
 REAL_DATA = tomllib.loads(REAL.read_text())
@@ -14,11 +15,7 @@ PIN = 'name = "m1_pin_space"\nvalue = 0.22\nwidens = "M1.b"\nreason = "pin acces
 
 
 def edited(tmp_path, old, new):
-    text = REAL.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "sg13g2.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited_copy(REAL, tmp_path, old, new)
 
 
 def row(kind, name, shown=None):

@@ -4,6 +4,7 @@ import pytest
 
 from ibdomino import rules as rule_table
 from ibdomino import template
+from editing import edited_copy
 
 GRID = rule_table.GRID_NM / 1000
 REAL = template.DEFAULT_PATH
@@ -31,11 +32,7 @@ def step_of(row, field):
 
 
 def edited(tmp_path, old, new):
-    text = REAL.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "template.toml"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited_copy(REAL, tmp_path, old, new)
 
 
 def refused(path, table, *parts):
