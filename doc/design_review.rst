@@ -1,0 +1,237 @@
+Design review findings
+======================
+
+Two readings of the plan of the ibdomino test row ("ibdomino test row architecture")
+found the cases below. This table holds each finding with the test or signoff run that
+covers it.
+
+- R1 to R7 come from the first reading ("Design review of the architecture"). Its cases
+  rest on hand calculations, the kit's DRC deck and short ngspice operating points, and
+  the plan was changed for each of them.
+- C1 to C6 come from a second reading of the plan. Those cases were worked from the
+  plan's arithmetic and nothing was simulated, so we checked the arithmetic of each
+  again before entering it. The part that each one concerns is not built yet, and the
+  fix column gives the rule that the part must follow when it is built.
+
+Where a part is not built yet, a row of the signoff pending list with a ``plan:`` key
+stands for its test. CI prints that row on each run until the test exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 30 25 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - NWell and pSD stopped at the side edges of the first template.
+     - high
+     - With tap Activ 0.105 um inside the cell edge, only 0.105 um of NWell surrounds
+       the tie, where NW.e asks for 0.24 um ("SG13G2 Layout Rules", section 5.1). A
+       two-site tap drawn to the first template gave two NW.e errors in the kit's deck,
+       and none once NWell overhung the edge by 0.24 um. PMOS Activ near a free edge
+       fails NW.c. A one-site tap fails Act.d (section 5.5), and tap contacts centred
+       in each cell come 0.08 um apart across a shared rail strip, against Cnt.b
+       0.18 um (section 5.14).
+     - Each cell, the fill included, draws NWell 0.24 um and pSD 0.08 um past both
+       side edges. Tap Activ runs the full cell width with contacts only at
+       x = 0.24 + 0.48 k, and a tapped cell is at least two sites wide.
+     - The template constraints in ``ibdomino/template.py``, each tested one grid step
+       past its limit in ``tests/test_template.py``. The template tests of
+       ``tests/test_cells.py`` on each generated cell (overhangs, full-width bands, tap
+       contact x). Signoff ``drc`` (each cell alone and between taps) and ``abutment``
+       (rows that share rails, in each pair and flip, with fills that offset cells by
+       one site) pass on ibd_inv_4, ibd_tap_1 and ibd_fill_1. DRC of the routed block
+       stands in ``ibdomino:routed`` until the block exists.
+   * - R2
+     - Series gates of different nets cannot be contacted at the uncontacted finger
+       pitch.
+     - medium
+     - In the AND2 stack of CLK, A and B at a 0.31 um pitch, the 0.30 um gate pads are
+       0.01 um apart against Gat.b 0.18 um (section 5.8) and their Metal1 is 0.15 um
+       apart against M1.b 0.18 um (section 5.16). The 0.62 um N/P gap holds one row of
+       pads (0.44 um), and there is no room for pads below the NMOS or above the PMOS
+       band.
+     - The finger pitch follows from what lies between two fingers. It is 0.31 um for
+       a shared diffusion under one gate net (Gat.a + Gat.b), 0.48 um for a shared
+       diffusion under two gate nets (Cnt.a + 2 Cnt.d + Gat.b) and 0.51 um across a
+       contacted diffusion (Gat.a + 2 Cnt.f + Cnt.a). Cell width follows from the pads
+       and crossings of the contact row, which makes the AND2 about seven sites.
+     - ``finger_pitch`` in ``ibdomino/layout/devices.py`` holds the table, and a unit
+       test checks the three pitches. ibd_inv_4 is drawn at the contacted pitch, and
+       the planted fault that lowers Cnt.f by 5 nm is caught by ``drc`` on it. The
+       template constraint "N/P gap holds one row of gate pads" checks the gap. The
+       pad-spacing test on a two-input series stack and ``ibd_dand2_1`` DRC, alone and
+       abutted, are pending as ``plan:cell:ibd_dand2_1``.
+   * - R3
+     - The keeper was shown only at the corners where it is easiest.
+     - high
+     - At 125 C and 1.08 V a three-high stack against a 0.3 um keeper has a current
+       ratio of 2.44 at ss but 1.80 at sf. A keeper that loses by 1.3 times at ss
+       therefore wins at sf, and the gate does not evaluate. NMOS off current is
+       0.18 nA/um at ss 125 C and 6.2 nA/um at ff, so the held node droops most at fs
+       and ff, hot and at the highest supply. Neither case shows at tt or ss.
+     - A second signoff configuration (kind analog) runs the keeper benches at tt, at
+       sf 1.08 V at -40 C and 125 C, and at fs and ff 1.32 V 125 C. Stack-to-keeper
+       margin and droop of the held node are specification rows, and CI runs the
+       configuration whole. C4 extends it from the AND2 to each domino and DCVS cell.
+     - Pending as ``plan:config:ibdomino_keeper``. The planted case that widens the
+       keeper, which passes at ss and fails at sf, is pending as
+       ``plan:fault:keeper_widened``.
+   * - R4
+     - The t_hold search and the FO4 scaling could not produce the locked figures.
+     - medium
+     - The locked rows read ``dand2.t_prech_fo4`` and ``dand2.t_hold_fo4``, which no
+       bench printed. t_hold is negative, so a search over [0, T/N] passes at both ends,
+       settles on 0 and passes the limit max = 0 without notice. A failing probe leaves
+       a WHEN measure incomplete, which voids a signoff bench run or stops the
+       characteriser.
+     - The dand2 deck carries an FO4 chain of ibd_inv_4 and prints the figures in FO4. The
+       search runs from -T/4 to +T/4, refuses a range that is not bracketed, decides
+       each probe with a measure that always completes, and lists the crossing measures
+       in ``may_fail``.
+     - Pending as ``plan:bench:dand2``. Its unit tests refuse a search whose ends both
+       pass or both fail and a deck without its measure, and pick the worst corner in
+       either order. The deck's FO4 must agree with the fo4 bench within 1 %
+       (``plan:bench:fo4``). The locked rows stand open as
+       ``ibdomino:spec:dand2_t_prech`` and ``ibdomino:spec:dand2_t_hold``.
+   * - R5
+     - The block's Metal2 tracks would sit half a pitch off the pin landings.
+     - medium
+     - The kit's technology LEF has Metal2 at a 0.48 um pitch and offset 0, and the
+       flow scripts' IHP tracks use 0.42 um, while pins land at x = 0.24 + 0.48 k. A
+       0.20 um wire off its track leaves 0.04 um to the tracks on both sides, against
+       Mn.b 0.21 um (section 5.17), so each pin blocks two clock tracks.
+     - The block flow makes its Metal2 tracks at the core origin plus 0.24 um on a
+       0.48 um pitch, with the core origin on the site grid.
+     - The cells draw no Metal2, and each pin offers a Via1 landing (0.21 x 0.29 um of
+       Metal1) centred on a Metal2 track at x = 0.24 + 0.48 k. ``tests/test_cells.py``
+       checks both on each generated cell. The block with its tracks and the ODB check
+       that each pin landing lies on a track are pending as ``plan:block`` and
+       ``plan:check:pin_tracks``.
+   * - R6
+     - The CI time budget did not close on two cores.
+     - high
+     - A flop transient at ss takes 0.5 s at a 10 ps step and 2.9 s at 1 ps. With the
+       kit's 4 x 4 constraint tables, 64 bisections of 10 steps per bit and corner give
+       2,560 runs for the DFF2 alone (21 min on two cores) and about 85 min at
+       release 2. A fault built with ``make`` characterises the whole copy again, about
+       50 min more.
+     - Delay and slew tables of 5 x 5 and constraint tables of 3 x 3. All bits of a
+       shared-clock flop in one transient. Bracketed bisections with a fixed step
+       count. Faults that change layout only are built with ``make gds``. No waveforms
+       kept, and each stage's time logged.
+     - The layout fault now in the signoff configuration is built with ``make gds``.
+       The run pinned to two cores (``taskset -c 0,1``), logging each stage and ending
+       under 50 min at release 2 counts, is pending as ``plan:budget:two_cores``.
+   * - R7
+     - The planted generator fault could not bring an overlap below t_hold.
+     - high
+     - With 50 % duty and phases 2 and 4 delayed by d, near T/4, from phases 1 and 3,
+       the adjacent overlaps alternate between T/2 - d and d. Shortening d by delta
+       leaves d - delta >= 0, which does not fall below a negative t_hold, so the
+       calculator rightly passes and the fault goes uncaught. The calculator did not
+       read the generator at all.
+     - A clkgen4 bench prints the four adjacent overlaps and the high times at each
+       corner, and the calculator checks each overlap against that corner's limit
+       (t_hold, with skew added after C5). The fault shortens the high time of one
+       phase by an amount sized from that limit, and the patched copy is extracted and
+       simulated again.
+     - Pending as ``plan:cell:ibd_clkgen4``, ``plan:bench:clkgen4`` and
+       ``plan:fault:clkgen_phase_short``. The calculator's unit tests (overlaps of 4, 4,
+       4 and the limit less 0.01 are flagged, an overlap equal to the limit passes)
+       come with ``plan:study:skew_calculator``.
+   * - C1
+     - A single delay chain loses the overlap from phase 4 to phase 1 at slow clocks.
+     - high
+     - Held for the plan as worded, which calls the generator a buffer delay chain from
+       one global clock. With phases rising at 0, d, 2d and 3d and high for T/2,
+       phase 4 falls at 3d + T/2 and phase 1 rises again at T, an overlap of
+       3d - T/2. With d = 3 FO4 this is +3 at T = 12 and -5 at T = 28, below -4.2, the
+       lowest t_hold that the locked specification admits. T = 12 with d = 0.5 gives
+       -4.5, so for a chain a shorter delay can fail, against the statement in the
+       plan's study section. That statement holds for the arrangement of R7, whose
+       overlaps are d and T/2 - d. The numbers of the case are correct.
+     - Phases 1 and 3 are taken from the clock and its complement, and phases 2 and 4
+       are these delayed by d ("Skew-Tolerant Domino Circuits", section VII-A, Fig. 12).
+       The overlap from phase 4 to phase 1 is then d at any period. The bench prints
+       all four overlaps and high times at the fastest and the slowest clock of each
+       corner. At a slow clock a discharged dynamic node floats for up to T/2 - d after
+       its input has precharged, so the keeper configuration checks that hold at the
+       slowest clock, and a full keeper is used if the half keeper fails it.
+     - Pending as ``plan:cell:ibd_clkgen4``, with its bench ``plan:bench:clkgen4``.
+   * - C2
+     - A model that computes Y = A & B while CLK is high drops Y when an input falls
+       during evaluation.
+     - high
+     - Held. Four AND2s in series run on the paper's waveform (T = 11.9, t_e = 6.7),
+       with phases rising at 0, 2.975, 5.95 and 8.925. Phase 1 falls at 6.7 while
+       phase 2 (high until 9.675) and phase 3 (high until 12.65) are still high. In the
+       circuit their dynamic nodes stay discharged, Y2 and Y3 stay high, and phase 4
+       evaluates to 1 at 8.925. The model drops Y2 and Y3 as soon as Y1 precharges,
+       and Y4 is lost with them. Inputs that fall during evaluation are the normal case
+       in skew-tolerant domino, and the cell's ``precharge = "!CLK"`` entry tells
+       signoff that inputs only rise while CLK is high, so no check meets this case.
+       The numbers of the case are correct.
+     - Once Y has risen it holds until CLK falls, and the Verilog of each domino cell
+       is written that way. Model and extracted cell are compared on a sequence in
+       which an input falls after evaluation.
+     - Pending as ``plan:cell:ibd_dand2_1``.
+   * - C3
+     - A flip-flop chain cannot measure the race-through bound of equation (7).
+     - medium
+     - Held. With N = 4 and T = 11.9, (N-1)/N T is 8.925, so raising t_e from 6.7 to
+       8.0 lowers the bound of equation (7) of "Skew-Tolerant Domino Circuits" from
+       2.225 + t_cd to 0.925 + t_cd. The planned chain uses edge-triggered master-slave
+       flops with one clock pin, which have no phase overlap to sweep. Their race limit
+       is clock-to-Q less hold and does not depend on t_e. The numbers of the case are
+       correct.
+     - Equation (7) is measured on a domino chain whose four phases are driven
+       separately, sweeping t_e and skew with changing data. The flop chain is kept for
+       flop hold against skew.
+     - Pending as ``plan:structure:race_chain`` and ``plan:structure:ff_chain``.
+   * - C4
+     - The keepers of the OR2 and the XOR2 are not checked at the corners that break
+       them, since the keeper configuration holds the AND2 alone.
+     - high
+     - Held. With CLK high and A = B = 0 at fs or ff, 1.32 V and 125 C, the OR2's
+       dynamic node leaks through two parallel off NMOS. The AND2's worst state has one
+       off device in its path, so the OR2 leaks about twice as much for equal device
+       widths, and less if the AND2 stack is drawn wider. A DCVS XOR2 keeper that is
+       too strong for its stack at sf 1.08 V is not simulated at all.
+     - Each domino and DCVS cell enters the keeper configuration when it is added,
+       with margin and droop rows in its worst input state. For the OR2 this is the
+       node held high with A = B = 0, and for the XOR2 its slowest stack against its
+       keeper at sf 1.08 V.
+     - Pending as ``plan:cell:ibd_dor2_1``, ``plan:cell:ibd_dxor2_1`` and
+       ``plan:config:ibdomino_keeper``.
+   * - C5
+     - The overlap check leaves out clock skew.
+     - high
+     - Held. Equation (2) of "Skew-Tolerant Domino Circuits" asks for
+       t_e - T/N >= t_skew + t_hold, but the calculator flags an overlap only below
+       t_hold. With t_hold = -2 and t_skew = 2, an overlap of -1 passes the calculator
+       while equation (2) needs at least 0. The numbers of the case are correct.
+     - The calculator flags any overlap below t_hold + t_skew, for entered waveforms
+       and for the generator bench, and prints the skew it used. For the generator this
+       is the skew that its bench does not simulate, from distribution and mismatch
+       (section VII-B). The planted generator fault is sized against the same limit.
+     - Pending as ``plan:study:skew_calculator`` and
+       ``plan:fault:clkgen_phase_short``.
+   * - C6
+     - The domino cells' Liberty has no timing constraints, so a late falling input
+       passes timing analysis.
+     - medium
+     - Held. B = 1 and A is still 1 from the last cycle when CLK rises. The gate
+       evaluates, A falls afterwards, and Y stays 1 until precharge. The plan
+       characterises only CLK to Y and data to Y for evaluation, so there is no setup
+       check and static timing passes the wrong value.
+     - Each domino cell is characterised for setup and hold of falling data to rising
+       CLK, setup and hold of rising data to falling CLK, and the least CLK high and
+       low pulse widths. The second review asked for the setup of falling data alone.
+       The hold is added because it is the cell's form of t_hold, the overlap that
+       equation (2) budgets.
+     - Pending as ``plan:char:domino_constraints``.

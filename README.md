@@ -17,7 +17,8 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
-The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2).
+Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6, the
+last commit that changed a drawn shape. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2).
 
 | view | path |
 |---|---|
