@@ -186,3 +186,8 @@ def test_lef_antenna_areas_of_the_inverter():
     # gate: 2 x (1.30 + 1.94) um x 0.13 um; drain: 0.38 um between the fingers over 1.30 + 1.94 um of Activ
     assert "ANTENNAGATEAREA 0.8424 LAYER Metal1 ;" in text
     assert "ANTENNADIFFAREA 1.2312 LAYER Metal1 ;" in text
+
+
+def test_inverter_refuses_more_fingers_than_it_can_join():
+    with pytest.raises(LayoutError, match="fingers"):
+        layout.inverter("wide", TABLE, ROW, sites=8, fingers=4, wn=1.3, wp=1.94)

@@ -12,6 +12,9 @@ def rect_distance(a, b):
 
 
 def inverter(name, rules, template, sites, fingers, wn, wp):
+    # More fingers would need a Metal1 bar joining the drains in the gap, which no cell draws yet
+    if fingers not in (1, 2):
+        raise LayoutError(f"{name}: the inverter generator draws one or two fingers, not {fingers}")
     cell = new_cell(name, sites, rules, template)
     width = cell.width
     gap_y = round((template.nmos_top + template.pmos_bottom) / 2, 6)
@@ -51,10 +54,6 @@ def inverter(name, rules, template, sites, fingers, wn, wp):
     gate_edge = rules.rule("Gat.a") / 2
     widths = [pitch - 2 * gate_edge if x < gates[-1] else right - gates[-1] - gate_edge for x in drains]
     cell.diffusion["Y"] = round(sum(widths) * (wn + wp), 6)
-    if len(drains) > 1:
-        across, along = devices.via_landing(rules)
-        cell.rect("Metal1", drains[0], gap_y - across / 2, drains[-1], gap_y + across / 2, net="Y")
-        cell.rect("Metal1", drains[0], gap_y - across / 2, drains[-1], gap_y + across / 2, purpose="pin", net="Y")
 
     # GATES, joined by a poly bar in the N/P gap
     tracks = template.metal2_tracks(width)
