@@ -60,8 +60,11 @@ stands for its test. CI prints that row on each run until the test exists and pa
        diffusion under two gate nets (Cnt.a + 2 Cnt.d + Gat.b) and 0.51 um across a
        contacted diffusion (Gat.a + 2 Cnt.f + Cnt.a). Cell width follows from the pads
        and crossings of the contact row, which makes the AND2 about seven sites.
-     - ``finger_pitch`` in ``ibdomino/layout/devices.py`` holds the table, and a unit
-       test checks the three pitches. ibd_inv_4 is drawn at the contacted pitch, and
+     - ``finger_pitch`` in ``ibdomino/layout/devices.py`` holds the table. The pitch
+       tests of ``tests/test_devices.py`` check each pitch by rule name on the kit's
+       values and on a copy of the table in which every rule has a value of its own, and
+       read back from the drawn inverter that each diffusion contact sits exactly Cnt.f
+       from its gates. ibd_inv_4 is drawn at the contacted pitch, and
        the planted fault that lowers Cnt.f by 5 nm is caught by ``drc`` on it. The
        template constraint "N/P gap holds one row of gate pads" checks the gap. The
        pad-spacing test on a two-input series stack and ``ibd_dand2_1`` DRC, alone and

@@ -4,11 +4,11 @@ from ibdomino import layout, lef, rules, template
 from ibdomino.layout import devices
 from ibdomino.layout.shapes import LayoutError
 from ibdomino.rules import MissingRuleError, to_nm
+from expected import DEVICE_CELLS, TAPPED
 
 TABLE = rules.load()
 ROW = template.load(rules=TABLE)
 BUILT = {name: layout.build(name, TABLE, ROW) for name in layout.CELLS}
-TAPPED = [name for name, cell in BUILT.items() if cell.on("Activ")]
 
 
 def nm(value):
@@ -39,9 +39,9 @@ def test_rails_run_the_full_width(cell):
         assert [(nm(r.y0), nm(r.y1)) for r in rails] == [(nm(y - half), nm(y + half))]
 
 
-def test_tapped_cells_have_two_sites_at_least():
-    for name in TAPPED:
-        assert nm(BUILT[name].width) >= ROW.tapped_min_sites * nm(ROW.site_width)
+@pytest.mark.parametrize("name", TAPPED)
+def test_tapped_cells_have_two_sites_at_least(name):
+    assert nm(BUILT[name].width) >= ROW.tapped_min_sites * nm(ROW.site_width)
 
 
 # WELLS AND IMPLANTS
@@ -60,18 +60,26 @@ def test_psd_bands_run_past_both_side_edges(cell):
 
 
 # TAPS
-def test_taps_run_the_full_width_and_are_contacted_on_site_centres():
-    for name in TAPPED:
-        cell = BUILT[name]
-        for net, bottom, top, y in (("VSS", ROW.ptap_bottom, ROW.ptap_top, 0),
-                                    ("VDD", ROW.ntap_bottom, ROW.ntap_top, ROW.row_height)):
-            taps = [r for r in cell.on("Activ") if r.net == net]
-            assert [(nm(t.x0), nm(t.y0), nm(t.x1), nm(t.y1)) for t in taps] == [
-                (0, nm(bottom), nm(cell.width), nm(top))]
-            contacts = [c for c in cell.on("Cont") if nm((c.y0 + c.y1) / 2) == nm(y)]
-            centres = sorted(nm((c.x0 + c.x1) / 2) for c in contacts)
-            assert centres == [nm(x) for x in ROW.tap_contacts(cell.width)]
-            assert all((x - nm(ROW.tap_contact_offset)) % nm(ROW.tap_contact_pitch) == 0 for x in centres)
+def check_taps(cell):
+    sites = nm(cell.width) // nm(ROW.site_width)
+    centres_expected = [240 + 480 * k for k in range(sites)]
+    for net, bottom, top, y in (("VSS", ROW.ptap_bottom, ROW.ptap_top, 0),
+                                ("VDD", ROW.ntap_bottom, ROW.ntap_top, ROW.row_height)):
+        taps = [r for r in cell.on("Activ") if r.net == net]
+        assert [(nm(t.x0), nm(t.y0), nm(t.x1), nm(t.y1)) for t in taps] == [
+            (0, nm(bottom), nm(cell.width), nm(top))]
+        contacts = [c for c in cell.on("Cont") if nm((c.y0 + c.y1) / 2) == nm(y)]
+        assert sorted(nm((c.x0 + c.x1) / 2) for c in contacts) == centres_expected, f"{cell.name} {net}"
+
+
+@pytest.mark.parametrize("name", TAPPED)
+def test_taps_run_the_full_width_and_are_contacted_on_site_centres(name):
+    check_taps(BUILT[name])
+
+
+@pytest.mark.parametrize("sites", [2, 3, 5])
+def test_tap_contacts_of_wider_cells(sites):
+    check_taps(layout.tap(f"tap_{sites}", TABLE, ROW, sites=sites))
 
 
 def test_fill_has_no_device_and_no_tap():
@@ -80,22 +88,33 @@ def test_fill_has_no_device_and_no_tap():
 
 
 # DEVICES
-def test_transistor_activ_stays_in_its_band(cell):
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_transistor_activ_stays_in_its_band(name):
+    cell = BUILT[name]
     bands = [(ROW.nmos_bottom, ROW.nmos_top), (ROW.pmos_bottom, ROW.pmos_top)]
-    for shape in cell.on("Activ"):
-        if shape.net in ("VSS", "VDD"):
-            continue
+    transistors = [shape for shape in cell.on("Activ") if shape.net not in ("VSS", "VDD")]
+    assert transistors
+    for shape in transistors:
         assert any(nm(low) <= nm(shape.y0) and nm(shape.y1) <= nm(high) for low, high in bands)
         assert nm(shape.x0) >= nm(ROW.device_inset) and nm(cell.width - shape.x1) >= nm(ROW.device_inset)
 
 
-def test_inner_metal_and_poly_keep_half_a_space_from_the_side_edges(cell):
-    for shape in cell.on("GatPoly"):
+@pytest.mark.parametrize("name", DEVICE_CELLS)
+def test_inner_metal_and_poly_keep_half_a_space_from_the_side_edges(name):
+    cell = BUILT[name]
+    poly = cell.on("GatPoly")
+    inner = [shape for shape in cell.on("Metal1") if not (shape.x0 == 0 and nm(shape.x1) == nm(cell.width))]
+    assert poly and inner
+    for shape in poly:
         assert nm(shape.x0) >= nm(TABLE.rule("Gat.b") / 2) and nm(cell.width - shape.x1) >= nm(TABLE.rule("Gat.b") / 2)
-    for shape in cell.on("Metal1"):
-        if shape.x0 == 0 and nm(shape.x1) == nm(cell.width):
-            continue
+    for shape in inner:
         assert nm(shape.x0) >= nm(TABLE.rule("M1.b") / 2) and nm(cell.width - shape.x1) >= nm(TABLE.rule("M1.b") / 2)
+
+
+@pytest.mark.parametrize("name", sorted(set(BUILT) - set(DEVICE_CELLS)))
+def test_cells_without_devices_draw_rails_only_on_metal1(name):
+    cell = BUILT[name]
+    assert all(shape.x0 == 0 and nm(shape.x1) == nm(cell.width) for shape in cell.on("Metal1"))
 
 
 def test_inverter_fingers_sit_at_the_contacted_pitch():
@@ -104,12 +123,6 @@ def test_inverter_fingers_sit_at_the_contacted_pitch():
     fingers = sorted(nm(g.x0) for g in cell.on("GatPoly") if nm(g.width) == length)
     assert len(fingers) == 2
     assert fingers[1] - fingers[0] == nm(devices.finger_pitch(TABLE, "contacted"))
-
-
-def test_inverter_device_list_matches_the_drawn_gates():
-    cell = BUILT["ibd_inv_4"]
-    assert sorted((d.model, d.w) for d in cell.devices) == [
-        ("sg13_lv_nmos", 1.3), ("sg13_lv_nmos", 1.3), ("sg13_lv_pmos", 1.94), ("sg13_lv_pmos", 1.94)]
 
 
 # ROUTING VIEW

@@ -3,23 +3,42 @@ import tomllib
 import pytest
 
 from ibdomino import rules
-from editing import edited_copy
+from editing import added_field, edited_field, edited_header
 
 REAL = rules.DEFAULT_PATH
 REAL_DATA = tomllib.loads(REAL.read_text())
 
-VIA1 = 'name = "Via1"\npurpose = "drawing"\ngds = 19\ndatatype = 0\n'
-CNT_F = 'name = "Cnt.f"\nvalue = 0.11\nsection = "5.14 Cont"\n'
-ACT_D = 'name = "Act.d"\nvalue = 0.122\nunit = "um2"\n'
-PIN = 'name = "m1_pin_space"\nvalue = 0.22\nwidens = "M1.b"\nreason = "pin access from Via1 in either direction"\n'
+
+def entry(kind, name):
+    found = [row for row in REAL_DATA[kind] if row["name"] == name]
+    assert len(found) == 1
+    return found[0]
 
 
-def edited(tmp_path, old, new):
-    return edited_copy(REAL, tmp_path, old, new)
+def real(kind, name, field="value"):
+    return entry(kind, name)[field]
+
+
+def stepped(value, nm):
+    """A length moved by a number of nm, as the loader will print it."""
+    return (rules.to_nm(value) + nm) / 1000
+
+
+def off_grid(value):
+    """The value itself when off the length grid, else one nm above it."""
+    nm = rules.to_nm(value)
+    return value if nm % rules.GRID_NM else stepped(value, 1)
+
+
+GRID = rules.GRID_NM
+CNT_F = real("rule", "Cnt.f")
+CNT_F_SECTION = real("rule", "Cnt.f", "section")
+VIA1_GDS = real("layer", "Via1", "gds")
+PIN = real("spacing", "m1_pin_space")
 
 
 def row(kind, name, shown=None):
-    names = [entry["name"] for entry in REAL_DATA[kind]]
+    names = [other["name"] for other in REAL_DATA[kind]]
     label = f"[[{kind}]] row {names.index(name) + 1}"
     return label if shown == "" else f"{label} ({shown or name})"
 
@@ -38,10 +57,11 @@ def test_real_table_loads():
     table = rules.load()
 
     assert table.path == REAL
-    assert table.rule("Cnt.f") == 0.11
-    assert table.rules["Act.d"].unit == "um2"
-    assert table.spacing("m1_pin_space") == 0.22
-    assert table.layer("Metal1", "pin") == (8, 2)
+    assert table.rule("Cnt.f") == CNT_F
+    assert table.rules["Act.d"].unit == real("rule", "Act.d", "unit")
+    assert table.spacing("m1_pin_space") == PIN
+    pin, = [layer for layer in REAL_DATA["layer"] if (layer["name"], layer["purpose"]) == ("Metal1", "pin")]
+    assert table.layer("Metal1", "pin") == (pin["gds"], pin["datatype"])
     assert table.layer("prBoundary", "boundary") == (189, 4)
     assert len(table.layers) == len(REAL_DATA["layer"])
     assert len(table.rules) == len(REAL_DATA["rule"])
@@ -65,43 +85,45 @@ def test_missing_entry_names_itself_and_file(lookup, args, shown):
 
 
 def test_half_stays_on_grid(tmp_path):
-    assert rules.load().half("Act.b") == pytest.approx(0.105)
+    width = real("rule", "Act.b")
+    assert rules.load().half("Act.b") == pytest.approx(width / 2)
 
-    table = rules.load(edited(tmp_path, 'name = "Act.b"\nvalue = 0.21\n', 'name = "Act.b"\nvalue = 0.215\n'))
+    # One grid step more leaves the half 2.5 nm off the grid.
+    path = edited_field(REAL, tmp_path, "rule", "Act.b", "value", f"value = {stepped(width, GRID)}")
+    table = rules.load(path)
     with pytest.raises(rules.RuleTableError, match="Act.b") as error:
         table.half("Act.b")
     assert str(table.path) in str(error.value)
 
 
 # MISSING AND UNKNOWN FIELDS
-@pytest.mark.parametrize("old, new, kind, name, field", [
-    (VIA1, VIA1.replace("gds = 19\n", ""), "layer", "Via1", "gds"),
-    (CNT_F, CNT_F.replace("value = 0.11\n", ""), "rule", "Cnt.f", "value"),
-    (CNT_F, CNT_F.replace('section = "5.14 Cont"\n', ""), "rule", "Cnt.f", "section"),
-    (PIN, PIN.replace('widens = "M1.b"\n', ""), "spacing", "m1_pin_space", "widens"),
-    (PIN, PIN.replace('reason = "pin access from Via1 in either direction"\n', ""),
-     "spacing", "m1_pin_space", "reason"),
+@pytest.mark.parametrize("kind, name, field", [
+    ("layer", "Via1", "gds"),
+    ("rule", "Cnt.f", "value"),
+    ("rule", "Cnt.f", "section"),
+    ("spacing", "m1_pin_space", "widens"),
+    ("spacing", "m1_pin_space", "reason"),
 ], ids=["layer-gds", "rule-value", "rule-section", "spacing-widens", "spacing-reason"])
-def test_missing_field(tmp_path, old, new, kind, name, field):
-    refused(edited(tmp_path, old, new), row(kind, name), f"missing field '{field}'")
+def test_missing_field(tmp_path, kind, name, field):
+    refused(edited_field(REAL, tmp_path, kind, name, field, None), row(kind, name), f"missing field '{field}'")
 
 
 def test_missing_name_gives_row_number(tmp_path):
-    path = edited(tmp_path, CNT_F, CNT_F.replace('name = "Cnt.f"\n', ""))
+    path = edited_field(REAL, tmp_path, "rule", "Cnt.f", "name", None)
     refused(path, row("rule", "Cnt.f", shown="") + ":", "missing field 'name'")
 
 
-@pytest.mark.parametrize("old, new, kind, name, field", [
-    (CNT_F, CNT_F + 'note = "from the kit"\n', "rule", "Cnt.f", "note"),
-    (VIA1, VIA1 + 'unit = "um"\n', "layer", "Via1", "unit"),
-    (PIN, PIN + 'unit = "um"\n', "spacing", "m1_pin_space", "unit"),
+@pytest.mark.parametrize("kind, name, text, field", [
+    ("rule", "Cnt.f", 'note = "from the kit"', "note"),
+    ("layer", "Via1", 'unit = "um"', "unit"),
+    ("spacing", "m1_pin_space", 'unit = "um"', "unit"),
 ], ids=["rule", "layer-unit", "spacing-unit"])
-def test_unknown_field(tmp_path, old, new, kind, name, field):
-    refused(edited(tmp_path, old, new), row(kind, name), f"unknown field '{field}'")
+def test_unknown_field(tmp_path, kind, name, text, field):
+    refused(added_field(REAL, tmp_path, kind, name, text), row(kind, name), f"unknown field '{field}'")
 
 
 def test_unknown_unit(tmp_path):
-    path = edited(tmp_path, ACT_D, ACT_D.replace('"um2"', '"nm2"'))
+    path = edited_field(REAL, tmp_path, "rule", "Act.d", "unit", 'unit = "nm2"')
     refused(path, row("rule", "Act.d"), "'nm2'")
 
 
@@ -122,90 +144,115 @@ def test_rows_must_be_tables(tmp_path, text):
 
 
 # GARBLED VALUES
-@pytest.mark.parametrize("old, new, kind, name", [
-    (CNT_F, CNT_F.replace("0.11", '"0.11"'), "rule", "Cnt.f"),
-    (CNT_F, CNT_F.replace("0.11", "true"), "rule", "Cnt.f"),
-    (CNT_F, CNT_F.replace("0.11", "-0.11"), "rule", "Cnt.f"),
-    (CNT_F, CNT_F.replace("0.11", "inf"), "rule", "Cnt.f"),
-    (CNT_F, CNT_F.replace("0.11", "nan"), "rule", "Cnt.f"),
-    (ACT_D, ACT_D.replace("0.122", "-inf"), "rule", "Act.d"),
-    (CNT_F, CNT_F.replace('"5.14 Cont"', "5.14"), "rule", "Cnt.f"),
-    (CNT_F, CNT_F.replace('"5.14 Cont"', '" "'), "rule", "Cnt.f"),
-    (VIA1, VIA1.replace("19", "19.0"), "layer", "Via1"),
-    (VIA1, VIA1.replace("19", '"19"'), "layer", "Via1"),
-    (VIA1, VIA1.replace("19", "-19"), "layer", "Via1"),
-    (VIA1, VIA1.replace("19", "true"), "layer", "Via1"),
-    (VIA1, VIA1.replace('"drawing"', '""'), "layer", "Via1"),
-    (PIN, PIN.replace("0.22", "[0.22]"), "spacing", "m1_pin_space"),
-    (PIN, PIN.replace('"M1.b"', "0.18"), "spacing", "m1_pin_space"),
+@pytest.mark.parametrize("kind, name, field, text", [
+    ("rule", "Cnt.f", "value", f'value = "{CNT_F}"'),
+    ("rule", "Cnt.f", "value", "value = true"),
+    ("rule", "Cnt.f", "value", f"value = -{CNT_F}"),
+    ("rule", "Cnt.f", "value", "value = inf"),
+    ("rule", "Cnt.f", "value", "value = nan"),
+    ("rule", "Act.d", "value", "value = -inf"),
+    ("rule", "Cnt.f", "section", "section = 5.14"),
+    ("rule", "Cnt.f", "section", 'section = " "'),
+    ("layer", "Via1", "gds", f"gds = {VIA1_GDS}.0"),
+    ("layer", "Via1", "gds", f'gds = "{VIA1_GDS}"'),
+    ("layer", "Via1", "gds", f"gds = -{VIA1_GDS}"),
+    ("layer", "Via1", "gds", "gds = true"),
+    ("layer", "Via1", "purpose", 'purpose = ""'),
+    ("spacing", "m1_pin_space", "value", f"value = [{PIN}]"),
+    ("spacing", "m1_pin_space", "widens", "widens = 0.18"),
 ], ids=["value-string", "value-bool", "value-negative", "value-inf", "value-nan", "area-inf",
         "section-number", "section-blank", "gds-float", "gds-string", "gds-negative", "gds-bool",
         "purpose-empty", "spacing-array", "widens-number"])
-def test_garbled_value(tmp_path, old, new, kind, name):
-    refused(edited(tmp_path, old, new), row(kind, name), "must be")
+def test_garbled_value(tmp_path, kind, name, field, text):
+    refused(edited_field(REAL, tmp_path, kind, name, field, text), row(kind, name), "must be")
 
 
-@pytest.mark.parametrize("old, number, kind, name, fails, loads", [
-    (CNT_F, "0.11", "rule", "Cnt.f", "-0.005", "0.0"),
-    (VIA1, "19", "layer", "Via1", "-1", "0"),
+@pytest.mark.parametrize("kind, name, field, fails, loads", [
+    ("rule", "Cnt.f", "value", -GRID / 1000, 0.0),
+    ("layer", "Via1", "gds", -1, 0),
 ], ids=["rule-value", "layer-gds"])
-def test_negative_one_step_below_zero(tmp_path, old, number, kind, name, fails, loads):
-    refused(edited(tmp_path, old, old.replace(number, fails)), row(kind, name), fails)
+def test_negative_one_step_below_zero(tmp_path, kind, name, field, fails, loads):
+    path = edited_field(REAL, tmp_path, kind, name, field, f"{field} = {fails}")
+    refused(path, row(kind, name), str(fails))
 
-    table = rules.load(edited(tmp_path, old, old.replace(number, loads)))
+    table = rules.load(edited_field(REAL, tmp_path, kind, name, field, f"{field} = {loads}"))
     if kind == "rule":
         assert table.rule(name) == 0.0
     else:
-        assert table.layer(name) == (0, 0)
+        assert table.layer(name) == (0, real(kind, name, "datatype"))
 
 
 # GRID
-@pytest.mark.parametrize("old, kind, name, on_grid, off_grid", [
-    (CNT_F, "rule", "Cnt.f", "0.115", "0.111"),
-    (CNT_F, "rule", "Cnt.f", "0.105", "0.106"),
-    (PIN, "spacing", "m1_pin_space", "0.225", "0.221"),
+@pytest.mark.parametrize("kind, name, on_grid, off_grid", [
+    ("rule", "Cnt.f", GRID, 1),
+    ("rule", "Cnt.f", -GRID, 1 - GRID),
+    ("spacing", "m1_pin_space", GRID, 1),
 ], ids=["rule-up", "rule-down", "spacing"])
-def test_off_grid_value(tmp_path, old, kind, name, on_grid, off_grid):
-    number = "0.11" if kind == "rule" else "0.22"
-    refused(edited(tmp_path, old, old.replace(number, off_grid)), row(kind, name), off_grid, "5 nm grid")
+def test_off_grid_value(tmp_path, kind, name, on_grid, off_grid):
+    value = real(kind, name)
+    wrong = stepped(value, off_grid)
+    path = edited_field(REAL, tmp_path, kind, name, "value", f"value = {wrong}")
+    refused(path, row(kind, name), str(wrong), "5 nm grid")
 
-    table = rules.load(edited(tmp_path, old, old.replace(number, on_grid)))
-    assert getattr(table, kind)(name) == float(on_grid)
+    right = stepped(value, on_grid)
+    table = rules.load(edited_field(REAL, tmp_path, kind, name, "value", f"value = {right}"))
+    assert getattr(table, kind)(name) == right
 
 
 def test_explicit_um_unit_is_on_grid(tmp_path):
-    with_unit = CNT_F + 'unit = "um"\n'
-    refused(edited(tmp_path, CNT_F, with_unit.replace("0.11", "0.111")), row("rule", "Cnt.f"), "5 nm grid")
-    assert rules.load(edited(tmp_path, CNT_F, with_unit)).rule("Cnt.f") == 0.11
+    with_unit = added_field(REAL, tmp_path, "rule", "Cnt.f", 'unit = "um"')
+    assert rules.load(with_unit).rule("Cnt.f") == CNT_F
+
+    path = edited_field(with_unit, tmp_path, "rule", "Cnt.f", "value", f"value = {stepped(CNT_F, 1)}")
+    refused(path, row("rule", "Cnt.f"), "5 nm grid")
 
 
-def test_area_rule_is_off_the_length_grid():
-    assert rules.load().rule("Act.d") == 0.122
+def test_area_rule_is_off_the_length_grid(tmp_path):
+    assert rules.load().rule("Act.d") == real("rule", "Act.d")
+
+    area = off_grid(real("rule", "Act.d"))
+    path = edited_field(REAL, tmp_path, "rule", "Act.d", "value", f"value = {area}")
+    assert rules.load(path).rule("Act.d") == area
 
 
 def test_area_value_as_length_is_refused(tmp_path):
-    path = edited(tmp_path, ACT_D, ACT_D.replace('"um2"', '"um"'))
-    refused(path, row("rule", "Act.d"), "0.122", "5 nm grid")
+    area = off_grid(real("rule", "Act.d"))
+    path = edited_field(REAL, tmp_path, "rule", "Act.d", "value", f"value = {area}")
+    path = edited_field(path, tmp_path, "rule", "Act.d", "unit", 'unit = "um"')
+    refused(path, row("rule", "Act.d"), str(area), "5 nm grid")
 
 
 # DUPLICATES
-@pytest.mark.parametrize("old, new, kind, name, shown, words", [
-    ('name = "Cnt.g2"\n', 'name = "Cnt.g1"\n', "rule", "Cnt.g2", "Cnt.g1", "duplicate name Cnt.g1"),
-    ('name = "m1_pin_space"\n', 'name = "M1.e"\n', "spacing", "m1_pin_space", "M1.e", "duplicate name M1.e"),
-    (VIA1, VIA1.replace('"Via1"', '"Cont"'), "layer", "Via1", "Cont", "duplicate layer Cont/drawing"),
-    (VIA1, VIA1.replace("19", "6"), "layer", "Via1", "Via1", "GDS 6/0"),
-], ids=["rule", "spacing-as-rule", "layer", "layer-gds"])
-def test_duplicate(tmp_path, old, new, kind, name, shown, words):
-    refused(edited(tmp_path, old, new), row(kind, name, shown), words)
+@pytest.mark.parametrize("kind, name, shown, words", [
+    ("rule", "Cnt.g2", "Cnt.g1", "duplicate name Cnt.g1"),
+    ("spacing", "m1_pin_space", "M1.e", "duplicate name M1.e"),
+    ("layer", "Via1", "Cont", "duplicate layer Cont/drawing"),
+], ids=["rule", "spacing-as-rule", "layer"])
+def test_duplicate_name(tmp_path, kind, name, shown, words):
+    path = edited_field(REAL, tmp_path, kind, name, "name", f'name = "{shown}"')
+    refused(path, row(kind, name, shown), words)
+
+
+def test_duplicate_layer_numbers(tmp_path):
+    gds, datatype = real("layer", "Cont", "gds"), real("layer", "Cont", "datatype")
+    path = edited_field(REAL, tmp_path, "layer", "Via1", "gds", f"gds = {gds}")
+    path = edited_field(path, tmp_path, "layer", "Via1", "datatype", f"datatype = {datatype}")
+    refused(path, row("layer", "Via1"), f"GDS {gds}/{datatype}")
 
 
 # SPACINGS
 def test_spacing_one_step_above_its_rule(tmp_path):
-    message = refused(edited(tmp_path, PIN, PIN.replace("0.22", "0.18")), row("spacing", "m1_pin_space"), "M1.b")
+    widened = real("rule", real("spacing", "m1_pin_space", "widens"))
+
+    def spaced(value):
+        return edited_field(REAL, tmp_path, "spacing", "m1_pin_space", "value", f"value = {value}")
+
+    message = refused(spaced(widened), row("spacing", "m1_pin_space"), "M1.b")
     assert "not larger" in message
 
-    refused(edited(tmp_path, PIN, PIN.replace("0.22", "0.175")), row("spacing", "m1_pin_space"), "M1.b")
-    assert rules.load(edited(tmp_path, PIN, PIN.replace("0.22", "0.185"))).spacing("m1_pin_space") == 0.185
+    refused(spaced(stepped(widened, -GRID)), row("spacing", "m1_pin_space"), "M1.b")
+    above = stepped(widened, GRID)
+    assert rules.load(spaced(above)).spacing("m1_pin_space") == above
 
 
 @pytest.mark.parametrize("widened, words", [
@@ -214,7 +261,7 @@ def test_spacing_one_step_above_its_rule(tmp_path):
     ("M1.d", "not a length"),
 ], ids=["unknown", "a-spacing", "an-area"])
 def test_spacing_widens_a_length_rule(tmp_path, widened, words):
-    path = edited(tmp_path, PIN, PIN.replace('"M1.b"', f'"{widened}"'))
+    path = edited_field(REAL, tmp_path, "spacing", "m1_pin_space", "widens", f'widens = "{widened}"')
     refused(path, row("spacing", "m1_pin_space"), widened, words)
 
 
@@ -227,14 +274,14 @@ def test_directory_for_file(tmp_path):
     refused(tmp_path, "cannot read")
 
 
-@pytest.mark.parametrize("old, new", [
-    (CNT_F, CNT_F.replace("0.11", "0.11 um")),
-    (CNT_F, CNT_F.replace('"5.14 Cont"', '"5.14 Cont')),
-    ("[[rule]]\n" + CNT_F, "[[rule]\n" + CNT_F),
-    (CNT_F, CNT_F + "value = 0.12\n"),
+@pytest.mark.parametrize("edit", [
+    lambda folder: edited_field(REAL, folder, "rule", "Cnt.f", "value", f"value = {CNT_F} um"),
+    lambda folder: edited_field(REAL, folder, "rule", "Cnt.f", "section", f'section = "{CNT_F_SECTION}'),
+    lambda folder: edited_header(REAL, folder, "rule", "Cnt.f", "[[rule]"),
+    lambda folder: added_field(REAL, folder, "rule", "Cnt.f", f"value = {CNT_F}"),
 ], ids=["trailing-unit", "open-string", "open-bracket", "key-twice"])
-def test_garbled_toml(tmp_path, old, new):
-    refused(edited(tmp_path, old, new), "cannot read")
+def test_garbled_toml(tmp_path, edit):
+    refused(edit(tmp_path), "cannot read")
 
 
 def test_bytes_that_are_not_utf8(tmp_path):

@@ -1,13 +1,57 @@
+import math
+import tomllib
 from dataclasses import fields
 
 import pytest
 
 from ibdomino import rules as rule_table
 from ibdomino import template
-from editing import edited_copy
+from editing import added_key, edited_key, edited_table
 
 GRID = rule_table.GRID_NM / 1000
 REAL = template.DEFAULT_PATH
+REAL_DATA = tomllib.loads(REAL.read_text())
+
+NAMES = [
+    # ROW AND SITE
+    "height is whole M1 tracks",
+    "site width is the Metal2 pitch",
+    "Metal2 tracks on site centres",
+    "tap contacts on Metal2 tracks",
+    "tap contact pitch is the site width",
+    "Metal2 pitch holds a wire and a space",
+    "tapped cells are at least two sites",
+
+    # TAPS AND RAILS
+    "tap contacts keep their space",
+    "tap Activ within LU.d of a contact",
+    "ptap centred on the lower edge",
+    "ntap centred on the upper edge",
+    "ptap encloses its contacts",
+    "ntap encloses its contacts",
+    "rail covers tap contacts",
+    "ptap contacts inside pSD",
+    "ntap contacts clear of pSD",
+    "VSS tap band is wide enough",
+
+    # WELLS AND IMPLANTS
+    "NWell clear of the ptap",
+    "NWell is wide enough",
+    "pSD bands keep their space",
+    "NWell overhangs the side edges",
+    "pSD overhang encloses the ptap",
+    "pSD overhang encloses PMOS Activ",
+
+    # DEVICE BANDS
+    "NMOS gates clear of the tap band",
+    "NMOS gates clear of the PMOS band",
+    "NMOS Activ clear of NWell",
+    "PMOS Activ inside NWell",
+    "PMOS gates inside the pSD band",
+    "PMOS gates below the pSD band top",
+    "N/P gap holds one row of gate pads",
+    "device Activ keeps half of Act.b from each side edge",
+]
 
 INEQUALITIES = [constraint for constraint in template.CONSTRAINTS if not constraint.equal]
 EQUALITIES = [constraint for constraint in template.CONSTRAINTS if constraint.equal]
@@ -31,8 +75,20 @@ def step_of(row, field):
     return 1 if isinstance(getattr(row, field), int) else GRID
 
 
-def edited(tmp_path, old, new):
-    return edited_copy(REAL, tmp_path, old, new)
+def real_value(key):
+    found = [values[key] for values in REAL_DATA.values() if key in values]
+    assert len(found) == 1
+    return found[0]
+
+
+def table_of(key):
+    found = [name for name, values in REAL_DATA.items() if key in values]
+    assert len(found) == 1
+    return found[0]
+
+
+def stepped(value, nm):
+    return (rule_table.to_nm(value) + nm) / 1000
 
 
 def refused(path, table, *parts):
@@ -45,8 +101,8 @@ def refused(path, table, *parts):
 # REAL TEMPLATE
 def test_real_template_loads_and_passes(real, table):
     assert template.failures(real, table) == []
-    assert real.row_height == 5.04
-    assert real.site == "ibd_site"
+    assert real.row_height == real_value("row_height")
+    assert real.site == real_value("site")
     assert isinstance(real.m1_tracks, int)
 
 
@@ -64,6 +120,10 @@ def test_constraints_are_well_formed(table):
         assert constraint.sign in (1, -1)
         for name in constraint.rules:
             table.rule(name)
+
+
+def test_constraints_are_all_there():
+    assert [constraint.name for constraint in template.CONSTRAINTS] == NAMES
 
 
 # CONSTRAINT LIMITS
@@ -97,61 +157,82 @@ def test_equality_one_step_either_way(constraint, real, table):
 
 
 # LOADING
-@pytest.mark.parametrize("old, new, key", [
-    ("psd_side = 0.08\n", "", "missing key psd_side"),
-    ("[metal2]\n", "[metal2]\npsd_bottom = 2.31\n", "unknown key psd_bottom"),
-    ("[metal2]\n", "[metal2]\nsite_width = 0.48\n", "site_width is given twice"),
-    ("[row]\n", "grid = 0.005\n\n[row]\n", "'grid' must be a table"),
+def top_level_key(folder):
+    path = folder / REAL.name
+    path.write_text("grid = 0.005\n\n" + REAL.read_text())
+    return path
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda folder: edited_key(REAL, folder, "psd_side", None), "missing key psd_side"),
+    (lambda folder: added_key(REAL, folder, "metal2_pitch", "psd_bottom = 2.31"), "unknown key psd_bottom"),
+    (lambda folder: added_key(REAL, folder, "metal2_pitch", f"site_width = {real_value('site_width')}"),
+     "site_width is given twice"),
+    (top_level_key, "'grid' must be a table"),
 ], ids=["missing", "unknown", "twice", "not-a-table"])
-def test_key_refused(tmp_path, table, old, new, key):
-    refused(edited(tmp_path, old, new), table, key)
+def test_key_refused(tmp_path, table, edit, key):
+    refused(edit(tmp_path), table, key)
 
 
-@pytest.mark.parametrize("old, new, key", [
-    ("row_height = 5.04", 'row_height = "5.04"', "row_height"),
-    ("psd_side = 0.08", "psd_side = true", "psd_side"),
-    ("psd_side = 0.08", "psd_side = [0.08]", "psd_side"),
-    ("m1_tracks = 12", "m1_tracks = 12.0", "m1_tracks"),
-    ("m1_tracks = 12", "m1_tracks = true", "m1_tracks"),
-    ("tapped_min_sites = 2", 'tapped_min_sites = "2"', "tapped_min_sites"),
-    ('site = "ibd_site"', "site = 1", "site"),
-    ('site_symmetry = "Y"', "site_symmetry = false", "site_symmetry"),
+@pytest.mark.parametrize("key, text", [
+    ("row_height", f'row_height = "{real_value("row_height")}"'),
+    ("psd_side", "psd_side = true"),
+    ("psd_side", f"psd_side = [{real_value('psd_side')}]"),
+    ("m1_tracks", f"m1_tracks = {real_value('m1_tracks')}.0"),
+    ("m1_tracks", "m1_tracks = true"),
+    ("tapped_min_sites", f'tapped_min_sites = "{real_value("tapped_min_sites")}"'),
+    ("site", "site = 1"),
+    ("site_symmetry", "site_symmetry = false"),
 ], ids=["float-string", "float-bool", "float-array", "int-float", "int-bool", "int-string",
         "str-number", "str-bool"])
-def test_garbled_value(tmp_path, table, old, new, key):
-    refused(edited(tmp_path, old, new), table, key)
+def test_garbled_value(tmp_path, table, key, text):
+    refused(edited_key(REAL, tmp_path, key, text), table, key)
 
 
 def test_whole_number_for_length_loads(tmp_path, table):
-    row = template.load(edited(tmp_path, "nwell_side = 0.24", "nwell_side = 1"), rules=table)
-    assert row.nwell_side == 1.0
+    whole = math.floor(real_value("nwell_side")) + 1
+    row = template.load(edited_key(REAL, tmp_path, "nwell_side", f"nwell_side = {whole}"), rules=table)
+    assert row.nwell_side == float(whole)
     assert isinstance(row.nwell_side, float)
 
 
 def test_off_grid_value(tmp_path, table):
-    refused(edited(tmp_path, "psd_side = 0.08", "psd_side = 0.081"), table, "psd_side", "0.081", "5 nm grid")
-    assert template.load(edited(tmp_path, "psd_side = 0.08", "psd_side = 0.085"), rules=table).psd_side == 0.085
+    side = real_value("psd_side")
+    wrong = stepped(side, 1)
+    path = edited_key(REAL, tmp_path, "psd_side", f"psd_side = {wrong}")
+    refused(path, table, "psd_side", str(wrong), "5 nm grid")
+
+    right = stepped(side, rule_table.GRID_NM)
+    path = edited_key(REAL, tmp_path, "psd_side", f"psd_side = {right}")
+    assert template.load(path, rules=table).psd_side == right
 
 
 def test_broken_constraint_is_refused(tmp_path, table):
-    refused(edited(tmp_path, "psd_side = 0.08", "psd_side = 0.07"), table, "pSD overhang encloses PMOS Activ")
+    # One grid step below the overhang at which pSD just encloses the PMOS Activ.
+    limit = table.rule("pSD.c") - real_value("device_inset")
+    side = stepped(limit, -rule_table.GRID_NM)
+    path = edited_key(REAL, tmp_path, "psd_side", f"psd_side = {side}")
+    refused(path, table, "pSD overhang encloses PMOS Activ")
 
 
 def test_missing_file(tmp_path, table):
     refused(tmp_path / "absent.toml", table, "cannot read")
 
 
-@pytest.mark.parametrize("old, new", [
-    ("row_height = 5.04", "row_height = 5.04 um"),
-    ("[row]", "[row"),
+@pytest.mark.parametrize("edit", [
+    lambda folder: edited_key(REAL, folder, "row_height", f"row_height = {real_value('row_height')} um"),
+    lambda folder: edited_table(REAL, folder, "row_height", f"[{table_of('row_height')}"),
 ], ids=["trailing-unit", "open-bracket"])
-def test_garbled_toml(tmp_path, table, old, new):
-    refused(edited(tmp_path, old, new), table, "cannot read")
+def test_garbled_toml(tmp_path, table, edit):
+    refused(edit(tmp_path), table, "cannot read")
 
 
 def test_bytes_that_are_not_utf8(tmp_path, table):
+    site = real_value("site").encode()
+    text = REAL.read_bytes()
+    assert text.count(site) == 1
     path = tmp_path / "template.toml"
-    path.write_bytes(REAL.read_bytes().replace(b"ibd_site", b"ibd_\xffsite", 1))
+    path.write_bytes(text.replace(site, site[:1] + b"\xff" + site[1:]))
     refused(path, table, "cannot read")
 
 

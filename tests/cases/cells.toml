@@ -1,0 +1,10 @@
+# LEF class of each row cell, by what the cell is. A cell of class CORE SPACER has no tap.
+
+[ibd_inv_4]
+class = "CORE"
+
+[ibd_tap_1]
+class = "CORE WELLTAP"
+
+[ibd_fill_1]
+class = "CORE SPACER"

@@ -1,0 +1,12 @@
+"""Expectations of the row cells that the tests hold apart from the generators."""
+
+import tomllib
+from pathlib import Path
+
+from readback import schematic
+
+ROOT = Path(__file__).resolve().parent.parent
+CLASSES = {name: entry["class"] for name, entry in
+           tomllib.loads((ROOT / "tests" / "cases" / "cells.toml").read_text()).items()}
+TAPPED = sorted(name for name, kind in CLASSES.items() if kind != "CORE SPACER")
+DEVICE_CELLS = sorted(name for name in CLASSES if schematic(ROOT / "schematic" / f"{name}.spice", name)[1])
