@@ -1,7 +1,14 @@
 import re
 import tomllib
 
+from ibdomino.rules import to_nm
+
 KEY = re.compile(r"\s*([A-Za-z0-9_.-]+)\s*=")
+
+
+def stepped(value, nm):
+    """A length moved by a number of nm, as the loader will print it."""
+    return (to_nm(value) + nm) / 1000
 
 
 def _lines(real):

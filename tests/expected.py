@@ -6,6 +6,11 @@ from pathlib import Path
 from readback import schematic
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Kit layer numbers (GDS layer, datatype)
+ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
+METAL1_PIN, METAL1_TEXT, BOUNDARY = (8, 2), (8, 25), (189, 4)
+
 CLASSES = {name: entry["class"] for name, entry in
            tomllib.loads((ROOT / "tests" / "cases" / "cells.toml").read_text()).items()}
 TAPPED = sorted(name for name, kind in CLASSES.items() if kind != "CORE SPACER")

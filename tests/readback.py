@@ -6,13 +6,11 @@ from pathlib import Path
 
 import gdstk
 
+from ibdomino.rules import to_nm as nm
+
 
 class ReadError(ValueError):
     pass
-
-
-def nm(value):
-    return round(value * 1000)
 
 
 # GDS

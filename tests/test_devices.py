@@ -6,7 +6,7 @@ import pytest
 
 from ibdomino import layout, rules, template
 from ibdomino.layout import devices
-from expected import DEVICE_CELLS
+from expected import ACTIV, CONT, DEVICE_CELLS, GATPOLY, METAL1, NWELL, PSD
 from readback import nm, read_gds, schematic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,10 +15,6 @@ TABLES = {
     "kit": rules.load(),
     "distinct": rules.load(ROOT / "tests" / "cases" / "sg13g2_distinct.toml"),
 }
-
-# Kit layer numbers
-ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0)
-
 
 
 @pytest.fixture(scope="module")

@@ -3,7 +3,7 @@ import tomllib
 import pytest
 
 from ibdomino import rules
-from editing import added_field, edited_field, edited_header
+from editing import added_field, edited_field, edited_header, stepped
 
 REAL = rules.DEFAULT_PATH
 REAL_DATA = tomllib.loads(REAL.read_text())
@@ -17,11 +17,6 @@ def entry(kind, name):
 
 def real(kind, name, field="value"):
     return entry(kind, name)[field]
-
-
-def stepped(value, nm):
-    """A length moved by a number of nm, as the loader will print it."""
-    return (rules.to_nm(value) + nm) / 1000
 
 
 def off_grid(value):

@@ -6,7 +6,7 @@ import pytest
 
 from ibdomino import rules as rule_table
 from ibdomino import template
-from editing import added_key, edited_key, edited_table
+from editing import added_key, edited_key, edited_table, stepped
 
 GRID = rule_table.GRID_NM / 1000
 REAL = template.DEFAULT_PATH
@@ -85,10 +85,6 @@ def table_of(key):
     found = [name for name, values in REAL_DATA.items() if key in values]
     assert len(found) == 1
     return found[0]
-
-
-def stepped(value, nm):
-    return (rule_table.to_nm(value) + nm) / 1000
 
 
 def refused(path, table, *parts):

@@ -4,19 +4,13 @@ from pathlib import Path
 import pytest
 
 from ibdomino import generate, layout
-from expected import CLASSES
+from expected import BOUNDARY, CLASSES, METAL1, METAL1_PIN, METAL1_TEXT
 from readback import ReadError, nm, read_gds, read_lef, schematic, verilog_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = {key: value for section in tomllib.loads((ROOT / "rules" / "template.toml").read_text()).values()
             for key, value in section.items()}
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
-
-# Kit layer numbers of the pin views
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-BOUNDARY = (189, 4)
 
 
 @pytest.fixture(scope="module")
