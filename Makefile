@@ -10,9 +10,9 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/ibd_site.lef
 stage = @start=$$(date +%s); echo "== stage $(1)"; $(2); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all setup gds lef views unit signoff test clean
+.PHONY: all setup gds lef extract lib verilog views unit signoff test benchmark clean
 
-all: setup gds lef
+all: setup gds lef lib verilog
 
 # SETUP
 setup: $(VENV)/.done
@@ -29,9 +29,21 @@ gds: setup
 lef: setup
 	$(PY) -m ibdomino.generate lef $(CELLS)
 
-# Copies the freshly built abstracts over the committed ones
-views: lef
+# CHARACTERISED VIEWS
+extract: gds
+	signoff extract signoff/ibdomino.toml $(CELLS)
+
+lib: extract
+	$(PY) -m ibdomino.characterise
+
+verilog: lib
+	$(PY) -m ibdomino.verilog build/lib/ibdomino_tt_1p20V_25C.lib --out build/verilog
+
+# Copies the freshly built abstracts, Liberty and models over the committed ones
+views: lef lib verilog
 	cp $(LEF) lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # CHECKS
 unit: setup
@@ -43,8 +55,13 @@ signoff: all
 test:
 	$(call stage,setup,$(MAKE) --no-print-directory setup)
 	$(call stage,unit,$(MAKE) --no-print-directory unit)
-	$(call stage,build,rm -rf build/gds build/lef && $(MAKE) --no-print-directory all)
+	$(call stage,build,rm -rf build/gds build/lef build/extracted build/lib build/verilog build/char && $(MAKE) --no-print-directory all)
 	$(call stage,signoff,signoff run signoff/ibdomino.toml)
+
+# Characterisation on every core this machine gives, then on two
+benchmark: extract
+	$(PY) -m ibdomino.characterise --out build/benchmark/all --runs build/benchmark/all_runs
+	PYTHONPATH=$(CURDIR) taskset -c 0,1 $(VENV)/bin/python -m ibdomino.characterise --out build/benchmark/two --runs build/benchmark/two_runs
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+"""Characterisation of the row cells with ngspice on the netlists of signoff extract."""

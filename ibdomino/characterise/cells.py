@@ -1,0 +1,315 @@
+"""Decks and tables of each cell: combinational arcs on 5 x 5 grids, pin capacitance, energy and leakage."""
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ibdomino.characterise.logic import Function, arcs, slowest
+from ibdomino.characterise.runner import ROOT, CharacteriseError, Run
+
+DEFAULT_TABLE = ROOT / "lib" / "cells.toml"
+SUPPLIES = ("VDD", "VSS")
+KINDS = ("combinational", "tap", "fill")
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+START_NS = 0.1                       # first input edge
+SETTLE_NS = 0.5                      # window after a ramp, plus SETTLE_NS_PER_PF of load
+SETTLE_NS_PER_PF = 10.0
+SETTLED = 0.02                       # output within 2 % of its rail when the window closes
+TAIL_NS = 0.01                       # ngspice cannot FIND at the very last time point
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    kind: str
+    outputs: dict
+    loads: tuple = ()
+
+
+@dataclass(frozen=True)
+class LibrarySpec:
+    slews: tuple
+    max_transition: float
+    cells: dict
+
+
+def _grid(values, limit, label):
+    if not isinstance(values, list) or len(values) < 2 or not all(isinstance(v, (int, float)) for v in values):
+        raise CharacteriseError(f"{label}: needs a list of at least two numbers")
+    values = tuple(float(v) for v in values)
+    if any(v <= 0 for v in values) or any(b <= a for a, b in zip(values, values[1:])):
+        raise CharacteriseError(f"{label}: values must be positive and rising, got {list(values)}")
+    if values[-1] > limit:
+        raise CharacteriseError(f"{label}: {values[-1]} lies past the limit {limit}")
+    if values[-1] < limit:
+        raise CharacteriseError(f"{label}: ends at {values[-1]}, short of the limit {limit}")
+    return values
+
+
+def load_table(path=DEFAULT_TABLE):
+    """The characterisation table: the slew grid and its limit, and each cell's kind, functions and load grid."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: cannot read: {error}") from error
+    unknown = set(data) - {"slew_ns", "max_transition_ns", "cell"}
+    if unknown:
+        raise CharacteriseError(f"{path}: unknown key(s) {', '.join(sorted(unknown))}")
+    try:
+        slews = _grid(data["slew_ns"], data["max_transition_ns"], f"{path}: slew_ns")
+    except KeyError as error:
+        raise CharacteriseError(f"{path}: missing {error}") from None
+
+    cells = {}
+    for entry in data.get("cell", []):
+        label = f"{path}: cell {entry.get('name')}"
+        unknown = set(entry) - {"name", "kind", "outputs", "load_pf", "max_capacitance_pf"}
+        if unknown:
+            raise CharacteriseError(f"{label}: unknown key(s) {', '.join(sorted(unknown))}")
+        kind = entry.get("kind", "combinational")
+        if kind not in KINDS:
+            raise CharacteriseError(f"{label}: kind {kind} is none of {', '.join(KINDS)}")
+        if entry.get("name") in cells:
+            raise CharacteriseError(f"{label}: listed twice")
+        if kind == "combinational":
+            if not entry.get("outputs"):
+                raise CharacteriseError(f"{label}: a combinational cell needs outputs")
+            for text in entry["outputs"].values():
+                Function(text)
+            if "max_capacitance_pf" not in entry:
+                raise CharacteriseError(f"{label}: missing max_capacitance_pf")
+            loads = _grid(entry.get("load_pf"), entry["max_capacitance_pf"], f"{label}: load_pf")
+            cells[entry["name"]] = CellSpec(entry["name"], kind, dict(entry["outputs"]), loads)
+        else:
+            if set(entry) - {"name", "kind"}:
+                raise CharacteriseError(f"{label}: a {kind} cell has no outputs or loads")
+            cells[entry["name"]] = CellSpec(entry["name"], kind, {})
+    if not cells:
+        raise CharacteriseError(f"{path}: no [[cell]]")
+    return LibrarySpec(slews, float(data["max_transition_ns"]), cells)
+
+
+# NETLIST AND LEF
+def ports(netlist, cell):
+    """The port order of a cell's .subckt line."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"cell {cell}: netlist {path} is missing")
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", path.read_text())
+    if not match:
+        raise CharacteriseError(f"cell {cell}: {path} has no .subckt {cell}")
+    return match[1].split()
+
+
+def area(lef, cell):
+    path = Path(lef)
+    if not path.is_file():
+        raise CharacteriseError(f"cell {cell}: LEF {path} is missing")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise CharacteriseError(f"cell {cell}: {path} has no SIZE")
+    return float(match[1]) * float(match[2])
+
+
+# DECKS
+def ramp_ns(slew):
+    """Full-swing time of the straight ramp whose 20 to 80 % time is the given slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def window_ns(slew, load):
+    return round(ramp_ns(slew) + SETTLE_NS + SETTLE_NS_PER_PF * load, 4)
+
+
+def _instance(order):
+    return "XDUT " + " ".join(name.lower() for name in order) + " "
+
+
+def arc_run(spec, order, arc, state, slew_index, load_index, corner, netlist, slews):
+    """One transient: the pin ramps up, then down, with the side state held and the output loaded."""
+    slew, load = slews[slew_index], spec.loads[load_index]
+    ramp, window = ramp_ns(slew), window_ns(slew, load)
+    first, second = START_NS, START_NS + window
+    stop = second + window
+    pin, out = arc.pin.lower(), arc.output.lower()
+    falls_first = arc.sense == "negative_unate"
+    lines = ["VDD vdd 0 {vdd}", "VSS vss 0 0",
+             f"VIN {pin} 0 PWL(0 0 {first}n 0 {first + ramp:.6g}n {{vdd}} {second}n {{vdd}} {second + ramp:.6g}n 0)"]
+    for name, value in state:
+        lines.append(f"V{name} {name.lower()} 0 {'{vdd}' if value else 0}")
+    lines += [f"CLOAD {out} 0 {load}p", _instance(order) + spec.name, f".tran 1p {stop + TAIL_NS:.6g}n"]
+    half = "VAL={vdd/2}"
+    for tag, in_edge, out_edge, start, end in (("a", "RISE", "FALL" if falls_first else "RISE", first, second),
+                                               ("b", "FALL", "RISE" if falls_first else "FALL", second, stop)):
+        low, high = "VAL={%g*vdd}" % SLEW_LOW, "VAL={%g*vdd}" % SLEW_HIGH
+        edges = (low, high) if out_edge == "RISE" else (high, low)
+        lines += [f".meas tran delay_{tag} TRIG v({pin}) {half} {in_edge}=1 TARG v({out}) {half} {out_edge}=1",
+                  f".meas tran slew_{tag} TRIG v({out}) {edges[0]} {out_edge}=1 TARG v({out}) {edges[1]} {out_edge}=1",
+                  f".meas tran qdd_{tag} INTEG i(VDD) FROM={start}n TO={end:.6g}n",
+                  f".meas tran qin_{tag} INTEG i(VIN) FROM={start}n TO={end:.6g}n",
+                  f".meas tran end_{tag} FIND v({out}) AT={end:.6g}n"]
+    name = f"{corner.name}/{spec.name}/{arc.pin}_{arc.output}/{_state_tag(state)}/s{slew_index}_l{load_index}"
+    measures = tuple(f"{kind}_{tag}" for tag in "ab" for kind in ("delay", "slew", "qdd", "qin", "end"))
+    return Run(name, "\n".join(lines), (netlist,), measures, corner)
+
+
+def leakage_run(spec, order, inputs, state, corner, netlist):
+    lines = ["VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    for name in inputs:
+        lines.append(f"V{name} {name.lower()} 0 {'{vdd}' if state[name] else 0}")
+    # the sweep of an unconnected source only gives the DC solution two points to measure between
+    lines += ["VSWEEP sweep 0 0", "RSWEEP sweep 0 1k", _instance(order) + spec.name, ".dc VSWEEP 0 1 1",
+              ".meas dc idd AVG i(VDD) FROM=0 TO=1"]
+    # an input held high feeds gate leakage, which counts as the cell's
+    high = [name for name in inputs if state[name]]
+    lines += [f".meas dc i{name.lower()} AVG i(V{name}) FROM=0 TO=1" for name in high]
+    name = f"{corner.name}/{spec.name}/leakage/{_state_tag(tuple(state.items()))}"
+    return Run(name, "\n".join(lines), (netlist,), ("idd", *(f"i{name.lower()}" for name in high)), corner)
+
+
+def _state_tag(state):
+    return "_".join(f"{name}{int(value)}" for name, value in state) or "none"
+
+
+def signal_inputs(spec, order):
+    return [name for name in order if name not in SUPPLIES and name not in spec.outputs]
+
+
+def plan(spec, corner, netlist, slews):
+    """Every run that a cell needs at a corner."""
+    order = ports(netlist, spec.name)
+    missing = [name for name in (*SUPPLIES, *spec.outputs) if name not in order]
+    if missing:
+        raise CharacteriseError(f"cell {spec.name}: {netlist} has no port {', '.join(missing)}")
+    inputs = signal_inputs(spec, order)
+    runs = []
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        runs.append(leakage_run(spec, order, inputs, dict(zip(inputs, bits)), corner, netlist))
+    if spec.kind != "combinational":
+        return runs
+    for arc in arcs(inputs, spec.outputs):
+        for state in arc.side_states:
+            for slew_index, load_index in itertools.product(range(len(slews)), range(len(spec.loads))):
+                runs.append(arc_run(spec, order, arc, state, slew_index, load_index, corner, netlist, slews))
+    return runs
+
+
+# TABLES
+@dataclass
+class Table:
+    slews: tuple
+    loads: tuple
+    values: list
+
+    def at(self, slew_index, load_index):
+        if not (0 <= slew_index < len(self.slews) and 0 <= load_index < len(self.loads)):
+            raise CharacteriseError(f"no entry ({slew_index}, {load_index}) in a {len(self.slews)} x {len(self.loads)} table")
+        return self.values[slew_index][load_index]
+
+
+@dataclass
+class ArcData:
+    pin: str
+    output: str
+    sense: str
+    tables: dict                     # cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power
+    states: dict                     # (output edge, slew index, load index) -> side state picked
+
+
+@dataclass
+class CellData:
+    name: str
+    kind: str
+    area: float
+    outputs: dict
+    inputs: list
+    leakage: dict                    # input state tuple -> pW
+    capacitance: dict = field(default_factory=dict)   # pin -> (rise pF, fall pF)
+    arcs: list = field(default_factory=list)
+    max_capacitance: float = 0.0
+
+
+CAPACITANCE_POINT = (1, 2)           # slew and load index of the pin-capacitance and specify entry
+
+
+def collect(spec, corner, netlist, slews, results, cell_area):
+    """Turns the values of a cell's runs into its Liberty data."""
+    order = ports(netlist, spec.name)
+    inputs = signal_inputs(spec, order)
+    vdd = corner.vdd
+    if spec.kind == "combinational" and (CAPACITANCE_POINT[0] >= len(slews) or CAPACITANCE_POINT[1] >= len(spec.loads)):
+        raise CharacteriseError(f"cell {spec.name}: the grid has no entry {CAPACITANCE_POINT} for the pin capacitance")
+    leakage = {}
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, bits))
+        run = leakage_run(spec, order, inputs, state, corner, netlist)
+        leakage[_key(state)] = -sum(_result(results, run).values()) * vdd * 1e12
+    data = CellData(spec.name, spec.kind, cell_area, dict(spec.outputs), inputs, leakage)
+    if spec.kind != "combinational":
+        return data
+    data.max_capacitance = spec.loads[-1]
+
+    for arc in arcs(inputs, spec.outputs):
+        tables = {key: [[None] * len(spec.loads) for _ in slews] for key in
+                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
+        picked = {}
+        charge = {}
+        for slew_index, load_index in itertools.product(range(len(slews)), range(len(spec.loads))):
+            values = {}
+            for state in arc.side_states:
+                run = arc_run(spec, order, arc, state, slew_index, load_index, corner, netlist, slews)
+                values[state] = _edges(run, _result(results, run), arc, vdd, spec.loads[load_index],
+                                       slews[slew_index], leakage, dict(state))
+            for edge in ("rise", "fall"):
+                state = slowest({state: edges[edge]["delay"] for state, edges in values.items()})
+                picked[(edge, slew_index, load_index)] = state
+                chosen = values[state][edge]
+                tables[f"cell_{edge}"][slew_index][load_index] = chosen["delay"]
+                tables[f"{edge}_transition"][slew_index][load_index] = chosen["slew"]
+                tables[f"{edge}_power"][slew_index][load_index] = chosen["energy"]
+                if (slew_index, load_index) == CAPACITANCE_POINT:
+                    charge[edge] = chosen["pin_charge"]
+        data.arcs.append(ArcData(arc.pin, arc.output, arc.sense,
+                                 {key: Table(slews, spec.loads, rows) for key, rows in tables.items()}, picked))
+        if arc.pin not in data.capacitance:
+            # the input rises when the output rises for a positive unate arc
+            rising_input = "rise" if arc.sense == "positive_unate" else "fall"
+            falling_input = "fall" if rising_input == "rise" else "rise"
+            data.capacitance[arc.pin] = (charge[rising_input] / vdd, -charge[falling_input] / vdd)
+    return data
+
+
+def _edges(run, values, arc, vdd, load, slew, leakage, side):
+    """Per output edge: delay and slew in ns, internal energy in pJ and the pin's charge in pC."""
+    window = window_ns(slew, load)
+    low = {**side, arc.pin: 0}
+    high = {**side, arc.pin: 1}
+    mean_leak = (leakage[_key(low)] + leakage[_key(high)]) / 2 * 1e-12
+    falls_first = arc.sense == "negative_unate"
+    edges = {}
+    for tag, out_edge in (("a", "fall" if falls_first else "rise"), ("b", "rise" if falls_first else "fall")):
+        target = vdd if out_edge == "rise" else 0.0
+        if abs(values[f"end_{tag}"] - target) > SETTLED * vdd:
+            raise CharacteriseError(f"run {run.name}: output {arc.output} ends at {values[f'end_{tag}']:.3g} V, "
+                                    f"not settled within the window")
+        for key in (f"delay_{tag}", f"slew_{tag}"):
+            if not values[key] > 0:
+                raise CharacteriseError(f"run {run.name}: {key} is {values[key]}, not a positive time")
+        supplied = -values[f"qdd_{tag}"] * vdd
+        energy = supplied - mean_leak * window * 1e-9 - (load * 1e-12 * vdd * vdd if out_edge == "rise" else 0.0)
+        edges[out_edge] = {"delay": values[f"delay_{tag}"] * 1e9, "slew": values[f"slew_{tag}"] * 1e9,
+                           "energy": energy * 1e12, "pin_charge": -values[f"qin_{tag}"] * 1e12}
+    return edges
+
+
+def _result(results, run):
+    if run.name not in results:
+        raise CharacteriseError(f"run {run.name}: no result")
+    return results[run.name]
+
+
+def _key(state):
+    return tuple(sorted(state.items()))

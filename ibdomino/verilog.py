@@ -1,0 +1,171 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from ibdomino.liberty_reader import LibertyError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = ROOT / "verilog" / "model"
+
+SLEW = 1        # second index_1 entry, input transition
+LOAD = 2        # third index_2 entry, output load
+VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
+
+# Checks, not paths, so they get no delay in the specify block
+CONSTRAINTS = {
+    "setup_rising", "setup_falling", "hold_rising", "hold_falling",
+    "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+    "skew_rising", "skew_falling", "nochange_high_high", "nochange_high_low",
+    "nochange_low_high", "nochange_low_low", "non_seq_setup_rising", "non_seq_setup_falling",
+    "non_seq_hold_rising", "non_seq_hold_falling", "min_pulse_width", "minimum_period",
+}
+
+
+class VerilogError(ValueError):
+    pass
+
+
+# MODEL SOURCE
+def _model(cell, path):
+    if not path.is_file():
+        raise VerilogError(f"{cell}: no model source {path}")
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+
+    title = re.fullmatch(r"// (.+)\.\n", lines[0]) if lines else None
+    if not title:
+        raise VerilogError(f"{cell}: {path} must begin with a one-sentence '// ... .' line")
+    if not re.search(r"^`timescale 1ns/1ps$", text, re.M):
+        raise VerilogError(f"{cell}: {path} must set `timescale 1ns/1ps, because the delays are written in ns")
+
+    code = re.sub(r"/\*.*?\*/", " ", re.sub(r"//[^\n]*", "", text), flags=re.S)
+    modules = re.findall(r"\bmodule\s+(\w+)\s*(?:\(([^)]*)\))?\s*;", code)
+    if [name for name, _ in modules] != [cell]:
+        raise VerilogError(f"{cell}: {path} must hold the one module {cell}, found {[name for name, _ in modules]}")
+    if re.search(r"\bspecify\b", code):
+        raise VerilogError(f"{cell}: {path} has its own specify block")
+    ends = [number for number, line in enumerate(lines) if re.fullmatch(r"\s*endmodule\s*(//.*)?\n?", line)]
+    if len(ends) != 1 or len(re.findall(r"\bendmodule\b", code)) != 1:
+        raise VerilogError(f"{cell}: {path} must have exactly one endmodule, on a line of its own")
+
+    # ANSI and plain port lists both end each entry in the port name
+    ports = [entry.split()[-1] for entry in modules[0][1].split(",") if entry.strip()]
+    return title.group(1), lines, ends[0], set(ports)
+
+
+# DELAYS
+def _entry(cell, arc, kind, pin, related, library):
+    table = arc.tables.get(kind)
+    where = f"{cell.name}: {kind} of {related} to {pin}"
+    if table is None:
+        raise VerilogError(f"{where} is missing ({library.path}:{arc.line})")
+    template = library.templates.get(table.template)
+    if template is None or template.variables != VARIABLES:
+        raise VerilogError(f"{where} must be indexed by {' and '.join(VARIABLES)} ({library.path}:{table.line})")
+    if len(table.index_1) <= SLEW or len(table.index_2) <= LOAD:
+        raise VerilogError(f"{where} is {len(table.index_1)} x {len(table.index_2)}, too small for entry "
+                           f"[{SLEW}][{LOAD}] ({library.path}:{table.line})")
+    value = table.values[SLEW][LOAD]
+    if value < 0:
+        raise VerilogError(f"{where} is negative at entry [{SLEW}][{LOAD}], which a path delay cannot be "
+                           f"({library.path}:{table.line})")
+    return value
+
+
+def _ns(value):
+    text = f"{value:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
+def _paths(cell, library, ports):
+    found = {}
+    for pin in cell.pins.values():
+        for arc in pin.timing:
+            if arc.timing_type in CONSTRAINTS:
+                continue
+            if arc.timing_type != "combinational":
+                raise VerilogError(f"{cell.name}: timing type {arc.timing_type} of pin {pin.name} "
+                                   f"has no path delay here ({library.path}:{arc.line})")
+            if not arc.related_pins:
+                raise VerilogError(f"{cell.name}: timing arc of pin {pin.name} has no related_pin ({library.path}:{arc.line})")
+            for related in arc.related_pins:
+                for name in (related, pin.name):
+                    if name not in ports:
+                        raise VerilogError(f"{cell.name}: the model has no port {name}, "
+                                           f"which the arc {related} to {pin.name} needs")
+                found.setdefault((related, pin.name), []).append(arc)
+
+    # The unconditional arc carries the delay. A state-dependent arc beside it is left out, because
+    # its when condition would have to be translated into a Verilog if.
+    lines = []
+    for (related, pin), arcs in found.items():
+        plain = [arc for arc in arcs if "when" not in arc.attributes]
+        if len(plain) != 1:
+            raise VerilogError(f"{cell.name}: {related} to {pin} has {len(plain)} arcs without a when "
+                               "condition, the specify block takes exactly one")
+        rise = _entry(cell, plain[0], "cell_rise", pin, related, library)
+        fall = _entry(cell, plain[0], "cell_fall", pin, related, library)
+        lines.append(f"    ({related} => {pin}) = ({_ns(rise)}, {_ns(fall)});\n")
+    return lines
+
+
+def model(cell, library, models=MODELS):
+    if any(cell.group.children(kind) for kind in ("bus", "bundle")):
+        raise VerilogError(f"{cell.name}: bus and bundle pins are not modelled")
+    title, lines, end, ports = _model(cell.name, Path(models) / f"{cell.name}.v")
+    paths = _paths(cell, library, ports)
+    source = library.path.name
+
+    if paths:
+        head = f"// {title}; specify delays written by ibdomino.verilog from {source}.\n"
+        block = ["\n", "  specify\n", *paths, "  endspecify\n"]
+    else:
+        head = f"// {title}; written by ibdomino.verilog from {source}.\n"
+        block = []
+    return "".join([head, *lines[1:end], *block, *lines[end:]])
+
+
+def write(liberty, out, cells=None, models=MODELS):
+    library = read(liberty)
+    if library.attributes.get("time_unit") != "1ns":
+        raise VerilogError(f"{liberty}: time_unit must be 1ns, found {library.attributes.get('time_unit')}")
+    if not library.cells:
+        raise VerilogError(f"{liberty}: holds no cell")
+    names = list(cells) if cells else list(library.cells)
+    for name in names:
+        if name not in library.cells:
+            raise VerilogError(f"{name}: no such cell in {liberty}")
+
+    # Every model is built before anything is written, so that an error leaves no half set.
+    texts = {name: model(library.cells[name], library, models) for name in names}
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        path = out / f"{name}.v"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ibdomino.verilog")
+    parser.add_argument("liberty", type=Path)
+    parser.add_argument("cells", nargs="*", help="default: every cell of the Liberty file")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "verilog")
+    parser.add_argument("--models", type=Path, default=MODELS)
+    args = parser.parse_args(argv)
+
+    try:
+        written = write(args.liberty, args.out, args.cells, args.models)
+    except (LibertyError, VerilogError) as error:
+        print(f"ibdomino.verilog: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

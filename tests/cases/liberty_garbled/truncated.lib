@@ -1,0 +1,11 @@
+library (garbled) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  lu_table_template (delay_2x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.1");
+    index_2 ("0.001, 0.01, 0.05");
+  }
+  cell (case_buf) {
+    area :

@@ -1,0 +1,10 @@
+// Buffer.
+`timescale 1ns/1ps
+`celldefine
+module ibd_case_short (Y, A);
+  output Y;
+  input A;
+
+  buf (Y, A);
+endmodule
+`endcelldefine

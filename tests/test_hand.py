@@ -1,0 +1,80 @@
+from pathlib import Path
+
+import pytest
+
+from ibdomino import hand
+from ibdomino.liberty_reader import read
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBERTY = ROOT / "lib" / "ibdomino_tt_1p20V_25C.lib"
+
+# IBD_INV_4 SCHEMATIC
+NMOS_WIDTH_UM = 2 * 1.30
+PMOS_WIDTH_UM = 2 * 1.94
+LENGTH_UM = 0.13
+
+# Worked by hand: 13.03 fF/um2 x 0.338 um2 + 14.09 fF/um2 x 0.5044 um2 + 3 x (0.936 + 1.358) fF.
+BY_HAND_PF = 0.01840
+
+# Set wide enough for the wiring that the estimate leaves out, and narrow enough that a factor of two
+# either way fails.
+LEAST_RATIO = 0.7
+GREATEST_RATIO = 1.4
+
+
+# Worked by hand for a 1.2 V edge: 13.03 x 2.60 x 0.0747 x 0.70 / 1.2 + 14.09 x 3.88 x 0.0803 x 0.73 / 1.2
+# + 3 x 2.294 fF, with overlap lengths 0.36 / 13.03 and 0.35 / 14.09 um.
+SWITCHED_BY_HAND_PF = 0.01103
+VDD = 1.2
+
+
+def estimate():
+    return hand.input_capacitance_pf(NMOS_WIDTH_UM, PMOS_WIDTH_UM, LENGTH_UM)
+
+
+def test_oxide_capacitance_of_the_nmos():
+    assert hand.oxide_ff_per_um2(2.65) == pytest.approx(13.03, rel=1e-3)
+
+
+def test_estimate_matches_the_hand_figure():
+    assert estimate() == pytest.approx(BY_HAND_PF, rel=1e-3)
+
+
+def test_terms_add_up_and_drain_counts_twice():
+    terms = hand.input_terms_pf(NMOS_WIDTH_UM, PMOS_WIDTH_UM, LENGTH_UM)
+    assert sum(terms.values()) == pytest.approx(estimate())
+    assert terms["gate_drain"] == pytest.approx(2 * terms["gate_source"])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the drawn-area estimate is 1.86 times the Liberty figure, "
+                   "because it counts the overlaps twice and channel charge below threshold")
+def test_liberty_pin_capacitance_is_near_the_estimate():
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing, so the pin capacitance cannot be checked"
+    pin = read(LIBERTY).cells["ibd_inv_4"].pins["A"]
+    liberty_pf = float(pin.attributes["capacitance"])
+    ratio = liberty_pf / estimate()
+    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
+        f"pin A of ibd_inv_4 is {liberty_pf:.5g} pF in {LIBERTY.name}, {ratio:.2f} of the estimate "
+        f"{estimate():.5g} pF")
+
+
+def test_switched_estimate_matches_the_hand_figure():
+    switched = hand.switched_input_capacitance_pf(NMOS_WIDTH_UM, PMOS_WIDTH_UM, LENGTH_UM, VDD)
+    assert switched == pytest.approx(SWITCHED_BY_HAND_PF, rel=2e-3)
+
+
+def test_switched_estimate_keeps_the_overlap_terms():
+    plain = hand.input_terms_pf(NMOS_WIDTH_UM, PMOS_WIDTH_UM, LENGTH_UM)
+    switched = hand.switched_input_terms_pf(NMOS_WIDTH_UM, PMOS_WIDTH_UM, LENGTH_UM, VDD)
+    assert switched["gate_drain"] == plain["gate_drain"] and switched["gate_source"] == plain["gate_source"]
+    assert switched["nmos_gate"] < plain["nmos_gate"] and switched["pmos_gate"] < plain["pmos_gate"]
+
+
+def test_liberty_pin_capacitance_is_near_the_switched_estimate():
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing, so the pin capacitance cannot be checked"
+    pin = read(LIBERTY).cells["ibd_inv_4"].pins["A"]
+    liberty_pf = float(pin.attributes["capacitance"])
+    switched = hand.switched_input_capacitance_pf(NMOS_WIDTH_UM, PMOS_WIDTH_UM, LENGTH_UM, VDD)
+    ratio = liberty_pf / switched
+    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
+        f"pin A of ibd_inv_4 is {liberty_pf:.5g} pF in {LIBERTY.name}, {ratio:.2f} of the estimate {switched:.5g} pF")

@@ -1,0 +1,189 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ibdomino import verilog
+from ibdomino.liberty_reader import LibertyError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MODELS = ROOT / "verilog" / "model"
+CELLS = CASES / "verilog_cells.lib"
+FAULTS = CASES / "verilog_faults.lib"
+CASE_MODELS = CASES / "verilog_model"
+PATH_DELAY = re.compile(r"^    \((\w+) => (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
+BLOCK = re.compile(r"\n  specify\n(?:.*\n)*?  endspecify\n")
+
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", "ibdomino.verilog", *map(str, args)], cwd=ROOT,
+                          env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+
+
+def positions(arc, text):
+    """Every (table, row, column) of an arc whose entry prints as text at three decimals."""
+    return [(kind, row, column) for kind, table in arc.tables.items()
+            for row, entries in enumerate(table.values) for column, value in enumerate(entries)
+            if f"{value:.3f}" == text]
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    out = tmp_path_factory.mktemp("verilog")
+    paths = verilog.write(CELLS, out)
+    assert sorted(path.name for path in out.iterdir()) == sorted(path.name for path in paths)
+    return {path.stem: path.read_text() for path in paths}
+
+
+# ROW CELLS
+def test_case_library_holds_every_model():
+    assert sorted(read(CELLS).cells) == sorted(path.stem for path in MODELS.glob("*.v"))
+
+
+def test_case_tables_are_all_different():
+    (arc,) = read(CELLS).cells["ibd_inv_4"].pins["Y"].timing
+    entries = [f"{value:.3f}" for table in arc.tables.values() for row in table.values for value in row]
+    assert len(entries) == 4 * 3 * 4 and len(set(entries)) == len(entries)
+
+
+def test_delay_is_taken_at_second_slew_and_third_load(written):
+    (arc,) = read(CELLS).cells["ibd_inv_4"].pins["Y"].timing
+    ((related, pin, rise, fall),) = PATH_DELAY.findall(written["ibd_inv_4"])
+    assert (related, pin) == ("A", "Y")
+    assert positions(arc, rise) == [("cell_rise", 1, 2)]
+    assert positions(arc, fall) == [("cell_fall", 1, 2)]
+
+
+def test_inverter_specify_block(written):
+    assert "\n  specify\n    (A => Y) = (0.114, 0.315);\n  endspecify\nendmodule\n" in written["ibd_inv_4"]
+
+
+@pytest.mark.parametrize("name", ["ibd_tap_1", "ibd_fill_1"])
+def test_cell_without_arcs_has_no_specify(written, name):
+    assert "specify" not in written[name]
+    assert written[name].splitlines()[1:] == (MODELS / f"{name}.v").read_text().splitlines()[1:]
+
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in MODELS.glob("*.v")))
+def test_first_line_keeps_the_model_sentence(written, name):
+    sentence = (MODELS / f"{name}.v").read_text().splitlines()[0]
+    assert sentence.startswith("// ") and sentence.endswith(".")
+    added = "specify delays written by" if name == "ibd_inv_4" else "written by"
+    assert written[name].splitlines()[0] == f"{sentence[:-1]}; {added} ibdomino.verilog from verilog_cells.lib."
+
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in MODELS.glob("*.v")))
+def test_model_source_is_copied_unchanged(written, name):
+    model = (MODELS / f"{name}.v").read_text()
+    assert "`timescale 1ns/1ps\n" in model
+    assert BLOCK.sub("", written[name]).split("\n", 1)[1] == model.split("\n", 1)[1]
+
+
+def test_output_is_repeatable(written, tmp_path):
+    verilog.write(CELLS, tmp_path / "again")
+    result = run(CELLS, "--out", tmp_path / "command")
+    assert result.returncode == 0, result.stderr
+    for name, text in written.items():
+        assert (tmp_path / "again" / f"{name}.v").read_bytes() == text.encode()
+        assert (tmp_path / "command" / f"{name}.v").read_bytes() == text.encode()
+
+
+def test_only_the_named_cells_are_written(tmp_path):
+    result = run(CELLS, "--out", tmp_path, "ibd_inv_4")
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["ibd_inv_4.v"]
+
+
+# TWO-INPUT CELL
+def test_one_path_per_input_in_liberty_order(tmp_path):
+    (path,) = verilog.write(FAULTS, tmp_path, ["ibd_case_nand2"], CASE_MODELS)
+    text = path.read_text()
+    assert PATH_DELAY.findall(text) == [("A", "Y", "0.114", "0.314"), ("B", "Y", "0.514", "0.714")]
+    assert text.count("=>") == 2
+
+
+# REFUSED CELLS
+REFUSED = [
+    ("ibd_case_orphan", "no model source"),
+    ("ibd_case_noend", "exactly one endmodule"),
+    ("ibd_case_noport", "the model has no port B"),
+    ("ibd_case_nofall", "cell_fall of A to Y is missing"),
+    ("ibd_case_narrow", "cell_rise of A to Y is 3 x 2, too small"),
+    ("ibd_case_short", "cell_rise of A to Y is 1 x 4, too small"),
+    ("ibd_case_swapped", "must be indexed by input_net_transition and total_output_net_capacitance"),
+    ("ibd_case_whenonly", "has 0 arcs without a when condition"),
+    ("ibd_case_twice", "has 2 arcs without a when condition"),
+    ("ibd_case_edge", "timing type rising_edge"),
+    ("ibd_case_timescale", "must set `timescale 1ns/1ps"),
+    ("ibd_case_negative", "cell_fall of A to Y is negative"),
+]
+
+
+def test_every_fault_cell_is_tested():
+    assert sorted(read(FAULTS).cells) == sorted(["ibd_case_nand2", *[name for name, _ in REFUSED]])
+
+
+@pytest.mark.parametrize("name, message", REFUSED, ids=[name for name, _ in REFUSED])
+def test_refused_cell_is_named(tmp_path, name, message):
+    with pytest.raises(verilog.VerilogError) as caught:
+        verilog.write(FAULTS, tmp_path / "out", ["ibd_case_nand2", name], CASE_MODELS)
+    assert str(caught.value).startswith(f"{name}: ")
+    assert message in str(caught.value)
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_fails_on_a_refused_cell(tmp_path):
+    result = run(FAULTS, "--models", CASE_MODELS, "--out", tmp_path, "ibd_case_orphan")
+    assert result.returncode == 1
+    assert "ibd_case_orphan: no model source" in result.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="ibd_nand2_1: no such cell"):
+        verilog.write(CELLS, tmp_path, ["ibd_nand2_1"])
+
+
+def test_missing_liberty_is_refused(tmp_path):
+    with pytest.raises(LibertyError, match="no such Liberty file"):
+        verilog.write(tmp_path / "absent.lib", tmp_path)
+    result = run(tmp_path / "absent.lib", "--out", tmp_path / "out")
+    assert result.returncode == 1 and "no such Liberty file" in result.stderr
+
+
+def test_time_unit_other_than_ns_is_refused(tmp_path):
+    liberty = tmp_path / "verilog_cells.lib"
+    text = CELLS.read_text()
+    assert text.count('time_unit : "1ns";') == 1
+    liberty.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ps";'))
+    with pytest.raises(verilog.VerilogError, match="time_unit must be 1ns"):
+        verilog.write(liberty, tmp_path / "out")
+
+
+# EDITED MODEL SOURCES
+def edited_models(folder, old, new):
+    shutil.copytree(MODELS, folder)
+    path = folder / "ibd_inv_4.v"
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    return folder
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("// Inverter at four times the unit drive.\n", "", "must begin with a one-sentence"),
+    ("module ibd_inv_4 (Y, A);", "module ibd_inv_8 (Y, A);", "must hold the one module ibd_inv_4"),
+    ("  not (Y, A);\n", "  not (Y, A);\n  specify\n  endspecify\n", "has its own specify block"),
+    ("endmodule\n", "endmodule\nendmodule\n", "exactly one endmodule"),
+    ("  not (Y, A);\nendmodule", "  not (Y, A); endmodule", "exactly one endmodule"),
+], ids=["no_title", "other_module", "own_specify", "two_endmodule", "endmodule_inline"])
+def test_edited_model_is_refused(tmp_path, old, new, message):
+    models = edited_models(tmp_path / "model", old, new)
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)) as caught:
+        verilog.write(CELLS, tmp_path / "out", ["ibd_inv_4"], models)
+    assert str(caught.value).startswith("ibd_inv_4: ")

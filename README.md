@@ -24,20 +24,39 @@ last commit that changed a drawn shape. The kit's sg13g2_inv_4 is 2.88 x 3.78 um
 |---|---|
 | layout | `build/gds/CELL.gds` (built, never committed) |
 | schematic | `schematic/CELL.spice` |
-| Verilog | `verilog/CELL.v` |
+| Verilog | `verilog/CELL.v` (function from `verilog/model/CELL.v`, `specify` delays written by `ibdomino.verilog` from the tt Liberty, committed) |
 | LEF | `lef/CELL.lef`, `lef/ibd_site.lef` (written by `ibdomino.lef`, committed) |
+| Liberty | `lib/ibdomino_tt_1p20V_25C.lib`, `lib/ibdomino_ss_1p08V_125C.lib` (written by `ibdomino.characterise`, committed) |
+
+## Characterisation
+
+`ibdomino.characterise` simulates the netlists that `signoff extract` writes to `build/extracted/`, with
+the kit's ngspice models at each corner of `signoff/ibdomino.limits.toml`. The grid is in `lib/cells.toml`.
+
+| item | how it is measured |
+|---|---|
+| delay, slew | 5 x 5 tables of input slew by output load, straight-ramp input, 50 % delay, 20 to 80 % slew, slowest side state |
+| pin capacitance | input charge over a full edge divided by VDD, at 0.06 ns and the third load |
+| internal energy | supply energy of each edge less leakage and, on a rising output, the load's C VDD^2 |
+| leakage | VDD and the inputs held high, every input state, and their mean as the cell's figure |
+
+Each ngspice run has its own folder under `build/char/`, runs one thread, and a pool of workers as wide
+as the cores the process may use runs them side by side. A failed measure, an unreadable value or a
+missing netlist stops the run with its name. The `specify` delay of each arc is the table entry at the
+second slew and the third load.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | sets up the Python environment (`.venv`) and builds the GDS and LEF of every cell into `build/` |
+| `make` | sets up the Python environment (`.venv`), builds the GDS and LEF of every cell, extracts them and writes the Liberty and Verilog into `build/` |
 | `make test` | runs the unit tests, rebuilds from source and runs `signoff run signoff/ibdomino.toml` whole |
-| `make views` | copies freshly built LEF over the committed files in `lef/` |
+| `make views` | copies freshly built LEF, Liberty and Verilog over the committed files |
+| `make benchmark` | characterises the library on every core and then on two (`taskset -c 0,1`), printing the run count and wall time of each |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the kit's KLayout
 DRC, Magic and Netgen for LVS and extraction, and ngspice), `klayout`, `magic`, `netgen`, `ngspice`,
-GNU make and Python 3.11 or newer. `PDK_ROOT` must hold `ihp-sg13g2`.
+GNU make, `taskset` (for `make benchmark` only) and Python 3.11 or newer. `PDK_ROOT` must hold `ihp-sg13g2`.
 
 ## Sign-off
 
