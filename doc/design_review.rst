@@ -128,7 +128,9 @@ stands for its test. CI prints that row on each run until the test exists and pa
        count. Faults that change layout only are built with ``make gds``. No waveforms
        kept, and each stage's time logged.
      - The layout fault now in the signoff configuration is built with ``make gds``.
-       The run pinned to two cores (``taskset -c 0,1``), logging each stage and ending
+       Delay, slew and energy tables are 5 x 5 (``lib/cells.toml``), and ``make
+       benchmark`` at c8657c1 characterised both corners in 58 ngspice runs, 6.9 s on
+       eight cores and 17.0 s on two. The run pinned to two cores (``taskset -c 0,1``), logging each stage and ending
        under 50 min at release 2 counts, is pending as ``plan:budget:two_cores``.
    * - R7
      - The planted generator fault could not bring an overlap below t_hold.

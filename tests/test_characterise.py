@@ -217,12 +217,19 @@ def test_energy_and_capacitance_follow_the_hand_calculation():
     assert data.leakage[(("A", 0), ("B", 0), ("C", 0))] == pytest.approx(LEAK_PW)
 
 
-def test_an_output_that_does_not_settle_fails():
+@pytest.mark.parametrize("tag, end, settles", [
+    ("a", 1.2 * (1 - cells.SETTLED) + 0.001, True), ("a", 1.2 * (1 - cells.SETTLED) - 0.001, False),
+    ("b", 1.2 * cells.SETTLED - 0.001, True), ("b", 1.2 * cells.SETTLED + 0.001, False),
+])
+def test_an_output_must_settle_within_its_window(tag, end, settles):
     results = fake_results(lambda state, tag: 1e-11)
     name = next(name for name in results if "/A_Y/" in name)
-    results[name]["end_a"] = 1.0
-    with pytest.raises(CharacteriseError, match="not settled"):
+    results[name][f"end_{tag}"] = end
+    if settles:
         cells.collect(ANDOR, TT, NETLIST, SLEWS, results, 1.0)
+    else:
+        with pytest.raises(CharacteriseError, match="not settled"):
+            cells.collect(ANDOR, TT, NETLIST, SLEWS, results, 1.0)
 
 
 def test_a_negative_delay_fails():
