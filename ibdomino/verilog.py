@@ -3,13 +3,13 @@ import re
 import sys
 from pathlib import Path
 
+from ibdomino.characterise.cells import TYPICAL_POINT
 from ibdomino.liberty_reader import LibertyError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "verilog" / "model"
 
-SLEW = 1        # second index_1 entry, input transition
-LOAD = 2        # third index_2 entry, output load
+SLEW, LOAD = TYPICAL_POINT
 VARIABLES = ["input_net_transition", "total_output_net_capacitance"]
 
 # Checks, not paths, so they get no delay in the specify block

@@ -232,7 +232,9 @@ class CellData:
     max_capacitance: float = 0.0
 
 
-CAPACITANCE_POINT = (1, 2)           # slew and load index of the pin-capacitance and specify entry
+# Slew and load index of the typical grid point, where the pin capacitance is taken and ibdomino.verilog
+# reads the specify delays
+TYPICAL_POINT = (1, 2)
 
 
 def collect(spec, corner, netlist, slews, results, cell_area):
@@ -240,8 +242,8 @@ def collect(spec, corner, netlist, slews, results, cell_area):
     order = ports(netlist, spec.name)
     inputs = signal_inputs(spec, order)
     vdd = corner.vdd
-    if spec.kind == "combinational" and (CAPACITANCE_POINT[0] >= len(slews) or CAPACITANCE_POINT[1] >= len(spec.loads)):
-        raise CharacteriseError(f"cell {spec.name}: the grid has no entry {CAPACITANCE_POINT} for the pin capacitance")
+    if spec.kind == "combinational" and (TYPICAL_POINT[0] >= len(slews) or TYPICAL_POINT[1] >= len(spec.loads)):
+        raise CharacteriseError(f"cell {spec.name}: the grid has no entry {TYPICAL_POINT} for the pin capacitance")
     leakage = {}
     for bits in itertools.product((0, 1), repeat=len(inputs)):
         state = dict(zip(inputs, bits))
@@ -270,7 +272,7 @@ def collect(spec, corner, netlist, slews, results, cell_area):
                 tables[f"cell_{edge}"][slew_index][load_index] = chosen["delay"]
                 tables[f"{edge}_transition"][slew_index][load_index] = chosen["slew"]
                 tables[f"{edge}_power"][slew_index][load_index] = chosen["energy"]
-                if (slew_index, load_index) == CAPACITANCE_POINT:
+                if (slew_index, load_index) == TYPICAL_POINT:
                     charge[edge] = chosen["pin_charge"]
         data.arcs.append(ArcData(arc.pin, arc.output, arc.sense,
                                  {key: Table(slews, spec.loads, rows) for key, rows in tables.items()}, picked))

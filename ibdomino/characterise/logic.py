@@ -134,8 +134,4 @@ def slowest(delays):
     """The side state of the largest delay, from {state: delay}; equal delays keep the first state given."""
     if not delays:
         raise CharacteriseError("no side state to pick from")
-    best = None
-    for state, delay in delays.items():
-        if best is None or delay > delays[best]:
-            best = state
-    return best
+    return max(delays, key=delays.get)

@@ -108,7 +108,7 @@ def read_measures(run, text):
     values = {}
     for line in text.splitlines():
         match = _VALUE.match(line.strip())
-        if match and match[1].lower() in measures_of(run):
+        if match and match[1].lower() in run.measures:
             try:
                 value = float(match[2])
             except ValueError:
@@ -116,14 +116,10 @@ def read_measures(run, text):
             if not math.isfinite(value):
                 raise CharacteriseError(f"run {run.name}: measure {match[1]} reads '{match[2]}', not a number")
             values[match[1].lower()] = value
-    missing = [name for name in measures_of(run) if name not in values]
+    missing = [name for name in run.measures if name not in values]
     if missing:
         raise CharacteriseError(f"run {run.name}: no value for {', '.join(missing)} in the output")
     return values
-
-
-def measures_of(run):
-    return run.measures if isinstance(run, Run) else ()
 
 
 def execute(run, folder):
