@@ -10,9 +10,11 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/ibd_site.lef
 stage = @start=$$(date +%s); echo "== stage $(1)"; $(2); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all setup gds lef extract lib verilog views unit signoff test benchmark clean
+.PHONY: all library setup gds lef extract lib verilog views block picture unit signoff test benchmark clean
 
-all: setup gds lef lib verilog
+all: library block
+
+library: setup gds lef lib verilog
 
 # SETUP
 setup: $(VENV)/.done
@@ -45,6 +47,19 @@ views: lef lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
+# ROUTED BLOCK
+# The flow reads the committed LEF and Liberty; the stream-out takes the cell GDS from build/gds.
+block: gds
+	mkdir -p build/block
+	@start=$$(date +%s); openroad -no_init -exit -log build/block/flow.log block/flow.tcl > /dev/null \
+		|| { tail -20 build/block/flow.log; exit 1; }; \
+		echo "block flow: $$(( $$(date +%s) - start )) s, log in build/block/flow.log"
+	klayout -b -r block/stream.py
+	$(PY) -m ibdomino.pin_tracks build/block/ibd_block.odb
+
+picture: block
+	klayout -b -r block/picture.py
+
 # CHECKS
 unit: setup
 	$(PY) -m pytest -q tests
@@ -55,7 +70,8 @@ signoff: all
 test:
 	$(call stage,setup,$(MAKE) --no-print-directory setup)
 	$(call stage,unit,$(MAKE) --no-print-directory unit)
-	$(call stage,build,rm -rf build/gds build/lef build/extracted build/lib build/verilog build/char && $(MAKE) --no-print-directory all)
+	$(call stage,build,rm -rf build/gds build/lef build/extracted build/lib build/verilog build/char && $(MAKE) --no-print-directory library)
+	$(call stage,block,rm -rf build/block && $(MAKE) --no-print-directory block)
 	$(call stage,signoff,signoff run signoff/ibdomino.toml)
 
 # Characterisation on every core this machine gives, then on two

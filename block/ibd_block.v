@@ -1,0 +1,22 @@
+// Test block of the ibdomino row cells: an inverter chain and a node at fanout four.
+module ibd_block (
+    input  wire       a,
+    input  wire       b,
+    output wire       y_chain,
+    output wire [3:0] y_fo
+);
+    wire c1, c2, c3, n_fo;
+
+    // CHAIN
+    ibd_inv_4 u_chain0 (.A(a),  .Y(c1));
+    ibd_inv_4 u_chain1 (.A(c1), .Y(c2));
+    ibd_inv_4 u_chain2 (.A(c2), .Y(c3));
+    ibd_inv_4 u_chain3 (.A(c3), .Y(y_chain));
+
+    // FANOUT OF FOUR
+    ibd_inv_4 u_fo_drv (.A(b),    .Y(n_fo));
+    ibd_inv_4 u_fo_ld0 (.A(n_fo), .Y(y_fo[0]));
+    ibd_inv_4 u_fo_ld1 (.A(n_fo), .Y(y_fo[1]));
+    ibd_inv_4 u_fo_ld2 (.A(n_fo), .Y(y_fo[2]));
+    ibd_inv_4 u_fo_ld3 (.A(n_fo), .Y(y_fo[3]));
+endmodule

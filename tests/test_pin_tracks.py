@@ -1,0 +1,181 @@
+import copy
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ibdomino import pin_tracks
+from ibdomino.pin_tracks import Landing, PinTrackError, check
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = json.loads((ROOT / "tests" / "cases" / "pin_tracks" / "two_inverters.json").read_text())
+FAULT = ROOT / "tests" / "faults" / "block_metal2_tracks_on_site_edges.patch"
+LANDING = pin_tracks.landing_from_tables(1000)
+
+
+def design(**changes):
+    case = copy.deepcopy(CASE)
+    case.update(changes)
+    return case
+
+
+def inverter(case, name):
+    return next(inst for inst in case["instances"] if inst["name"] == name)
+
+
+def shift_pin(case, name, pin, dx):
+    for shape in inverter(case, name)["pins"][pin]:
+        shape[1] += dx
+        shape[3] += dx
+
+
+# LANDING RULE
+def test_landing_comes_from_the_rule_table_and_template():
+    assert LANDING == Landing(across=210, along=290, offset=240, pitch=480)
+
+
+def test_case_passes_with_one_landing_per_pin_by_hand():
+    # u_chain0 at x = 7.20: A lands on the first site centre (7.44), Y on the third (8.40)
+    report = check(design(), LANDING)
+    assert report.faults == []
+    assert (report.instances, report.pins, report.landings) == (3, 4, 4)
+    assert pin_tracks.pin_landings([7200, 0, 9120, 5040], inverter(CASE, "u_chain0")["pins"]["A"], LANDING) == [7440]
+    assert pin_tracks.pin_landings([7200, 0, 9120, 5040], inverter(CASE, "u_chain0")["pins"]["Y"], LANDING) == [8400]
+
+
+# TRACKS
+def test_tracks_one_grid_step_off_fail():
+    report = check(design(metal2_x_patterns=[[245, 50, 480]]), LANDING)
+    assert len(report.faults) == 4
+    assert all("-0.005 um from the Metal2 track" in fault for fault in report.faults)
+
+
+def test_tracks_at_offset_zero_fail_every_landing():
+    report = check(design(metal2_x_patterns=[[0, 50, 480]]), LANDING)
+    assert len(report.faults) == 4
+    assert "u_chain0/A: landing at x = 7.440 um, +0.240 um from the Metal2 track at 7.200 um" in report.faults
+
+
+@pytest.mark.parametrize("origin, nearest", [(100, "7.300"), (380, "7.580")])
+def test_nearest_track_is_named_from_either_side(origin, nearest):
+    # tracks 0.14 um below or above the landing, the other neighbour 0.34 um away
+    report = check(design(metal2_x_patterns=[[origin, 50, 480]]), LANDING)
+    assert any(fault.startswith("u_chain0/A:") and fault.endswith(f"track at {nearest} um") for fault in report.faults)
+
+
+def test_instance_off_the_site_grid_fails():
+    case = design()
+    inst = inverter(case, "u_chain1")
+    inst["bbox"][0] += 5
+    inst["bbox"][2] += 5
+    shift_pin(case, "u_chain1", "A", 5)
+    shift_pin(case, "u_chain1", "Y", 5)
+    report = check(case, LANDING)
+    assert [fault.split(":")[0] for fault in report.faults] == ["u_chain1/A", "u_chain1/Y"]
+
+
+# PIN SHAPES
+def test_landing_exactly_as_wide_as_the_via_needs():
+    shapes = [["Metal1", 1095, 0, 1305, 290]]
+    assert pin_tracks.pin_landings([0, 0, 1920, 5040], shapes, LANDING) == [1200]
+
+
+@pytest.mark.parametrize("shape", [
+    ["Metal1", 1100, 0, 1305, 290],   # 5 nm short on the left
+    ["Metal1", 1095, 0, 1300, 290],   # 5 nm short on the right
+    ["Metal1", 1095, 0, 1305, 285],   # 5 nm short of the endcaps
+    ["Metal2", 1095, 0, 1305, 290],   # not on Metal1
+])
+def test_landing_one_step_short_is_no_landing(shape):
+    assert pin_tracks.pin_landings([0, 0, 1920, 5040], [shape], LANDING) == []
+
+
+def test_landing_turned_across_the_pin():
+    shapes = [["Metal1", 1055, 0, 1345, 210]]
+    assert pin_tracks.pin_landings([0, 0, 1920, 5040], shapes, LANDING) == [1200]
+
+
+def test_pin_without_landing_fails():
+    case = design()
+    inverter(case, "u_chain0")["pins"]["A"] = [["Metal1", 7290, 12630, 7480, 12990]]
+    report = check(case, LANDING)
+    assert report.faults == ["u_chain0/A: no Via1 landing on a site centre"]
+
+
+def test_unplaced_instance_fails():
+    case = design()
+    inverter(case, "u_chain1")["placed"] = False
+    assert check(case, LANDING).faults == ["u_chain1: not placed"]
+
+
+# INPUTS THAT CANNOT BE CHECKED
+@pytest.mark.parametrize("changes", [
+    {"metal2_x_patterns": []},
+    {"metal2_x_patterns": [[240, 0, 480]]},
+    {"metal2_x_patterns": [[240, 50]]},
+    {"metal2_x_patterns": [["240", 50, 480]]},
+    {"instances": []},
+    {"instances": [{"name": "u_chain0", "bbox": [0, 0, 1, 1]}]},
+    {"instances": [{"name": "u_chain0", "placed": True, "bbox": [0, 0, 1, 1], "pins": {"A": [["Metal1", "x"]]}}]},
+])
+def test_garbled_design_fails(changes):
+    with pytest.raises(PinTrackError):
+        check(design(**changes), LANDING)
+
+
+def test_design_without_a_key_fails():
+    case = design()
+    del case["metal2_x_patterns"]
+    with pytest.raises(PinTrackError):
+        check(case, LANDING)
+
+
+def test_design_without_signal_pins_fails():
+    case = design()
+    case["instances"] = [inst for inst in case["instances"] if not inst["pins"]]
+    with pytest.raises(PinTrackError, match="no instance has a signal pin"):
+        check(case, LANDING)
+
+
+def test_missing_odb_fails(tmp_path):
+    assert pin_tracks.main([str(tmp_path / "ibd_block.odb")]) == 1
+    with pytest.raises(PinTrackError, match="missing"):
+        pin_tracks.read_odb(tmp_path / "ibd_block.odb")
+
+
+def test_garbled_odb_fails(tmp_path):
+    odb = tmp_path / "ibd_block.odb"
+    odb.write_text("not a database\n")
+    with pytest.raises(PinTrackError, match="failed"):
+        pin_tracks.read_odb(odb)
+
+
+# ROUTED BLOCK
+def routed_copy(tmp_path, patch=None):
+    for tool in ("openroad", "patch"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
+    for folder in ("block", "lef", "lib"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    if patch:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    run = subprocess.run(["openroad", "-no_init", "-exit", str(tmp_path / "block" / "flow.tcl")],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return tmp_path / "build" / "block" / "ibd_block.odb"
+
+
+def test_routed_block_passes_with_a_landing_for_each_pin(tmp_path, capsys):
+    odb = routed_copy(tmp_path)
+    assert pin_tracks.main([str(odb)]) == 0
+    # nine inverters of two signal pins, each pin with exactly one landing on a site centre
+    assert "PASS 18 landings of 18 pins" in capsys.readouterr().out
+
+
+def test_planted_tracks_on_site_edges_fail(tmp_path, capsys):
+    odb = routed_copy(tmp_path, FAULT)
+    assert pin_tracks.main([str(odb)]) == 1
+    out = capsys.readouterr().out
+    assert out.count("+0.240 um from the Metal2 track") + out.count("-0.240 um from the Metal2 track") == 18
+    assert "FAIL 18 landings of 18 pins" in out

@@ -45,18 +45,28 @@ as the cores the process may use runs them side by side. A failed measure, an un
 missing netlist stops the run with its name. The `specify` delay of each arc is the table entry at the
 second slew and the third load.
 
+## Routed block
+
+`block/ibd_block.v` is a small structural netlist of `ibd_inv_4` (a four-stage chain and a node at fanout
+four) that `block/flow.tcl` places and routes in OpenROAD on `ibd_site`, with `ibd_tap_1` at the row ends
+and `ibd_fill_1` in every gap. `block/stream.py` merges the DEF with the cell GDS, and signoff's `routed`
+check runs the kit's DRC and LVS on the result. `ibdomino.pin_tracks` checks that every pin landing of
+every placed instance lies on a Metal2 track of the ODB. `doc/block.md` describes the block.
+
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | sets up the Python environment (`.venv`), builds the GDS and LEF of every cell, extracts them and writes the Liberty and Verilog into `build/` |
-| `make test` | runs the unit tests, rebuilds from source and runs `signoff run signoff/ibdomino.toml` whole |
+| `make` | sets up the Python environment (`.venv`), builds the GDS and LEF of every cell, extracts them, writes the Liberty and Verilog into `build/`, and builds the routed block |
+| `make block` | places and routes the block into `build/block/` (ODB, DEF, GDS), then checks its pin landings against the Metal2 tracks |
+| `make picture` | draws the routed block into `doc/ibd_block.png` |
+| `make test` | runs the unit tests, rebuilds the library and the block from source and runs `signoff run signoff/ibdomino.toml` whole |
 | `make views` | copies freshly built LEF, Liberty and Verilog over the committed files |
 | `make benchmark` | characterises the library on every core and then on two (`taskset -c 0,1`), printing the run count and wall time of each |
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the kit's KLayout
-DRC, Magic and Netgen for LVS and extraction, and ngspice), `klayout`, `magic`, `netgen`, `ngspice`,
-GNU make, `taskset` (for `make benchmark` only) and Python 3.11 or newer. `PDK_ROOT` must hold `ihp-sg13g2`.
+DRC, Magic and Netgen for LVS and extraction, and ngspice), `openroad`, `klayout`, `magic`, `netgen`,
+`ngspice`, GNU make, `patch` (for the tests), `taskset` (for `make benchmark` only) and Python 3.11 or newer. `PDK_ROOT` must hold `ihp-sg13g2`.
 
 ## Sign-off
 
