@@ -46,20 +46,24 @@ def components(def_path):
 
 
 def read_captured(layout, path, options):
-    """Read with the C++ reader's warnings (written to file descriptor 2) caught and returned."""
+    """Read with the C++ reader's messages caught and returned; KLayout writes its warnings to stdout."""
+    sys.stdout.flush()
     sys.stderr.flush()
-    saved = os.dup(2)
+    saved = {fd: os.dup(fd) for fd in (1, 2)}
     with tempfile.TemporaryFile(mode="w+") as caught:
-        os.dup2(caught.fileno(), 2)
+        for fd in saved:
+            os.dup2(caught.fileno(), fd)
         try:
             layout.read(path, options)
         finally:
+            sys.stdout.flush()
             sys.stderr.flush()
-            os.dup2(saved, 2)
-            os.close(saved)
+            for fd, copy in saved.items():
+                os.dup2(copy, fd)
+                os.close(copy)
         caught.seek(0)
         text = caught.read()
-    sys.stderr.write(text)
+    sys.stdout.write(text)
     return text
 
 

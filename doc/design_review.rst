@@ -44,8 +44,9 @@ stands for its test. CI prints that row on each run until the test exists and pa
        ``tests/test_cells.py`` on each generated cell (overhangs, full-width bands, tap
        contact x). Signoff ``drc`` (each cell alone and between taps) and ``abutment``
        (rows that share rails, in each pair and flip, with fills that offset cells by
-       one site) pass on ibd_inv_4, ibd_tap_1 and ibd_fill_1. DRC of the routed block
-       stands in ``ibdomino:routed`` until the block exists.
+       one site) pass on ibd_inv_4, ibd_tap_1 and ibd_fill_1. Signoff ``routed`` runs
+       the kit's DRC on the routed block, whose rows alternate in orientation with
+       taps at the row ends and one-site fills in every gap, and it passes.
    * - R2
      - Series gates of different nets cannot be contacted at the uncontacted finger
        pitch.
@@ -112,9 +113,11 @@ stands for its test. CI prints that row on each run until the test exists and pa
        0.48 um pitch, with the core origin on the site grid.
      - The cells draw no Metal2, and each pin offers a Via1 landing (0.21 x 0.29 um of
        Metal1) centred on a Metal2 track at x = 0.24 + 0.48 k. ``tests/test_cells.py``
-       checks both on each generated cell. The block with its tracks and the ODB check
-       that each pin landing lies on a track are pending as ``plan:block`` and
-       ``plan:check:pin_tracks``.
+       checks both on each generated cell. ``block/flow.tcl`` makes the tracks, and
+       ``ibdomino.pin_tracks`` checks on the ODB of each ``make block`` that every pin
+       landing lies on a Metal2 track. ``tests/test_pin_tracks.py`` routes a copy with
+       the tracks at the kit's offset of 0 and the check reports all 18 landings. Signoff
+       ``routed`` runs the kit's DRC on the routed block.
    * - R6
      - The CI time budget did not close on two cores.
      - high

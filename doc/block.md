@@ -1,0 +1,77 @@
+# Routed test block
+
+The block proves the 5.04 um row template in a real place and route before more cells are drawn. It is
+a structural netlist that is never synthesised, so nothing in the flow resizes or buffers a cell. This
+matters once domino gates join it, because a resizer can break their monotonic paths.
+
+![Routed block](ibd_block.png)
+
+The picture is drawn by `make picture` (`klayout -b -r block/picture.py`) from `build/block/ibd_block.gds`
+with the kit's layer properties.
+
+## Netlist
+
+`block/ibd_block.v` holds nine `ibd_inv_4`. The AND2 and DFF2 will extend it to the launch, evaluate and
+capture path of the plan.
+
+| port | direction | drives or is driven by |
+|---|---|---|
+| `a` | input | a chain of four inverters |
+| `y_chain` | output | the last inverter of the chain |
+| `b` | input | one inverter whose output drives four more (a node at fanout four) |
+| `y_fo[3:0]` | output | the four loads of that node |
+| `VDD`, `VSS` | supply | Metal4 straps, made pins by the power grid |
+
+## Flow
+
+`block/flow.tcl` runs in `openroad -exit`. It reads the kit's technology LEF, `lef/ibd_site.lef`, the
+committed cell LEFs and the tt Liberty.
+
+| step | setting |
+|---|---|
+| floorplan | core of 30 sites by 4 rows (14.40 x 20.16 um) at (4.80, 5.04) um, die 24.00 x 30.24 um, so the core origin is on the site grid |
+| tracks | the kit's pitches and offsets on every layer except Metal2, which runs at the core origin plus 0.24 um on a 0.48 um pitch, through the site centres where every pin offers its Via1 landing |
+| taps | `tapcell` puts `ibd_tap_1` at both ends of every row |
+| power | Metal1 followpins 0.48 um wide over the cell rails, Metal4 straps 0.80 um wide on a 7.20 um pitch, no Metal2 straps |
+| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; all seven signal ports of this block land on Metal3 |
+| placement | global placement at a target density of 0.5, then detailed placement |
+| routing | Metal2 to Metal5 (`set_routing_layers`), detailed routing with seed 1; any violation left stops the flow |
+| fill | `ibd_fill_1` in every gap |
+
+The flow writes `build/block/ibd_block.odb` and `ibd_block.def`. `block/stream.py` then reads the DEF
+in KLayout with the kit's technology and layer map, takes every macro from `build/gds/CELL.gds`, and
+writes `build/block/ibd_block.gds`. KLayout's DEF reader makes an empty stand-in for a macro whose LEF it
+cannot find and then places the GDS wrongly (NW.c and pSD.c errors at the row edges), so the script
+gives every LEF by absolute path and stops on the warning "creating dummy macro".
+
+The result does not depend on the thread count: DEFs written with `-threads 1` and `-threads 8` are
+identical.
+
+## Pin landings
+
+`python -m ibdomino.pin_tracks build/block/ibd_block.odb` reads the ODB through OpenROAD's Python
+(`ibdomino/odb_pins.py`). For each placed instance it takes the site centres of the instance where a
+Via1 landing of Metal1 (0.21 x 0.29 um, from V1.a, V1.c and V1.c1) fits on a signal pin, and requires
+each of them to lie on a vertical Metal2 track of the ODB. A pin with no such landing, an unplaced
+instance, an ODB with no Metal2 tracks and a missing or unreadable ODB all fail.
+
+The planted fault `tests/faults/block_metal2_tracks_on_site_edges.patch` moves the Metal2 tracks to the
+kit's offset of 0. The test routes the patched copy, and the check reports all 18 landings 0.24 um off
+their nearest track.
+
+## Results
+
+Figures of `make block` and `signoff run signoff/ibdomino.toml` on the tree of commit 3833288.
+
+| item | value |
+|---|---|
+| instances | 85 (9 `ibd_inv_4`, 8 `ibd_tap_1`, 68 `ibd_fill_1`) |
+| core utilisation by the inverters | 0.30 |
+| signal wire | 82 um (10 um Metal2, 71 um Metal3), 30 vias |
+| detailed-routing violations | 0 |
+| pin landings on Metal2 tracks | 18 of 18 pins, 18 landings |
+| signoff `routed` | 5 of 5 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 36 devices matched |
+| run time | flow 1 s, stream-out and pin check 2 s, signoff `routed` 13 s |
+
+signoff's `routed` does not check the block's timing, antennas or metal density, and neither does the
+flow.
