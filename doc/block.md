@@ -7,7 +7,8 @@ matters once domino gates join it, because a resizer can break their monotonic p
 ![Routed block](ibd_block.png)
 
 The picture is drawn by `make picture` (`klayout -b -r block/picture.py`) from `build/block/ibd_block.gds`
-with the kit's layer properties.
+with the kit's layer properties, at commit 441eaad. nSD, pSD and prBoundary are hidden, and NWell is drawn
+in outline.
 
 ## Netlist
 
@@ -61,7 +62,8 @@ their nearest track.
 
 ## Results
 
-Figures of `make block` and `signoff run signoff/ibdomino.toml` on the tree of commit 3833288.
+Figures of the `.ci/run` of a clean clone of commit 441eaad (its `block` and `signoff` stages) and of
+`build/block/flow.log` from that run.
 
 | item | value |
 |---|---|
@@ -71,7 +73,7 @@ Figures of `make block` and `signoff run signoff/ibdomino.toml` on the tree of c
 | detailed-routing violations | 0 |
 | pin landings on Metal2 tracks | 18 of 18 pins, 18 landings |
 | signoff `routed` | 5 of 5 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 36 devices matched |
-| run time | flow 1 s, stream-out and pin check 2 s, signoff `routed` 13 s |
+| run time | flow 1 s, the whole `make block` stage 6 s (cell GDS, flow, stream-out, pin check), signoff `routed` 18 s |
 
 signoff's `routed` does not check the block's timing, antennas or metal density, and neither does the
 flow.
