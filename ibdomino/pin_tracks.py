@@ -44,6 +44,13 @@ def landing_from_tables(dbu):
                    round(row.metal2_offset * dbu), round(row.metal2_pitch * dbu))
 
 
+def database_units(design):
+    dbu = design.get("dbu") if isinstance(design, dict) else None
+    if not isinstance(dbu, int) or dbu <= 0:
+        raise PinTrackError(f"unreadable database units {dbu!r}")
+    return dbu
+
+
 def track_positions(patterns):
     found = set()
     for pattern in patterns:
@@ -138,7 +145,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         design = read_odb(args.odb)
-        report = check(design, landing_from_tables(design.get("dbu", 0)))
+        report = check(design, landing_from_tables(database_units(design)))
     except PinTrackError as error:
         print(f"pin_tracks: FAIL {error}")
         return 1

@@ -1,6 +1,6 @@
 import pytest
 
-from ibdomino import layout, lef, rules, template
+from ibdomino import layout, lef, pin_tracks, rules, template
 from ibdomino.layout import devices
 from ibdomino.layout.shapes import LayoutError
 from ibdomino.rules import MissingRuleError, to_nm
@@ -9,6 +9,7 @@ from expected import DEVICE_CELLS, TAPPED
 TABLE = rules.load()
 ROW = template.load(rules=TABLE)
 BUILT = {name: layout.build(name, TABLE, ROW) for name in layout.CELLS}
+LANDING = pin_tracks.landing_from_tables(1000)  # database units of 1 nm
 
 
 def nm(value):
@@ -131,14 +132,14 @@ def test_no_metal2_and_no_via1(cell):
 
 
 def test_every_pin_offers_a_via1_landing_on_a_metal2_track(cell):
-    across, along = devices.via_landing(TABLE)
     tracks = ROW.metal2_tracks(cell.width)
     assert all(nm(t) % nm(ROW.site_width) == nm(ROW.metal2_offset) for t in tracks)
+    outline = [0, 0, nm(cell.width), nm(ROW.row_height)]
     for pin in cell.pins:
-        landings = [
-            x for shape in cell.net_metal(pin) for x in tracks for wide, tall in ((across, along), (along, across))
-            if nm(shape.x0) <= nm(x - wide / 2) and nm(x + wide / 2) <= nm(shape.x1) and nm(shape.height) >= nm(tall)]
+        shapes = [("Metal1", nm(s.x0), nm(s.y0), nm(s.x1), nm(s.y1)) for s in cell.net_metal(pin)]
+        landings = pin_tracks.pin_landings(outline, shapes, LANDING)
         assert landings, f"{cell.name}: pin {pin} has no Via1 landing on a Metal2 track"
+        assert set(landings) <= {nm(t) for t in tracks}
 
 
 def test_pins_have_pin_shapes_and_labels_inside_them(cell):

@@ -1,13 +1,12 @@
 import copy
 import json
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from ibdomino import pin_tracks
 from ibdomino.pin_tracks import Landing, PinTrackError, check
+from routing import routed_tree
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = json.loads((ROOT / "tests" / "cases" / "pin_tracks" / "two_inverters.json").read_text())
@@ -125,6 +124,13 @@ def test_garbled_design_fails(changes):
         check(design(**changes), LANDING)
 
 
+@pytest.mark.parametrize("dbu", [None, 0, -1000, "1000", 1000.0])
+def test_garbled_database_units_fail(dbu):
+    with pytest.raises(PinTrackError, match="database units"):
+        pin_tracks.database_units(design(dbu=dbu))
+    assert pin_tracks.database_units(design()) == 1000
+
+
 def test_design_without_a_key_fails():
     case = design()
     del case["metal2_x_patterns"]
@@ -153,29 +159,15 @@ def test_garbled_odb_fails(tmp_path):
 
 
 # ROUTED BLOCK
-def routed_copy(tmp_path, patch=None):
-    for tool in ("openroad", "patch"):
-        assert shutil.which(tool), f"{tool} is not on the PATH"
-    for folder in ("block", "lef", "lib"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    if patch:
-        subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
-    run = subprocess.run(["openroad", "-no_init", "-exit", str(tmp_path / "block" / "flow.tcl")],
-                         cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return tmp_path / "build" / "block" / "ibd_block.odb"
-
-
-def test_routed_block_passes_with_a_landing_for_each_pin(tmp_path, capsys):
-    odb = routed_copy(tmp_path)
-    assert pin_tracks.main([str(odb)]) == 0
+def test_routed_block_passes_with_a_landing_for_each_pin(routed, capsys):
+    assert pin_tracks.main([str(routed / "build" / "block" / "ibd_block.odb")]) == 0
     # nine inverters of two signal pins, each pin with exactly one landing on a site centre
     assert "PASS 18 landings of 18 pins" in capsys.readouterr().out
 
 
 def test_planted_tracks_on_site_edges_fail(tmp_path, capsys):
-    odb = routed_copy(tmp_path, FAULT)
-    assert pin_tracks.main([str(odb)]) == 1
+    tree = routed_tree(tmp_path, FAULT)
+    assert pin_tracks.main([str(tree / "build" / "block" / "ibd_block.odb")]) == 1
     out = capsys.readouterr().out
     assert out.count("+0.240 um from the Metal2 track") + out.count("-0.240 um from the Metal2 track") == 18
     assert "FAIL 18 landings of 18 pins" in out

@@ -1,34 +1,20 @@
 import shutil
 import struct
-import subprocess
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from ibdomino import generate
+from routing import run, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stream"
 TOP = "ibd_block"
 CELLS = ("ibd_inv_4", "ibd_tap_1", "ibd_fill_1")
-TIMEOUT = 120  # s for one tool run
 PICTURE_WIDTH = 1200  # pixels
 
 
 # TOOLS
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on the PATH")
-    return path
-
-
-def run(command, cwd):
-    return subprocess.run([str(word) for word in command], cwd=cwd, capture_output=True, text=True,
-                          timeout=TIMEOUT)
-
-
 def klayout(script, **variables):
     command = [tool("klayout"), "-b", "-r", script]
     for name, value in variables.items():
@@ -58,20 +44,6 @@ def png_size(path):
 
 
 # ROUTED BLOCK
-@pytest.fixture(scope="module")
-def routed(tmp_path_factory):
-    tree = tmp_path_factory.mktemp("routed")
-    for folder in ("block", "lef", "lib"):
-        shutil.copytree(ROOT / folder, tree / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    if generate.main(["gds", "--out", str(tree / "build")]) != 0:
-        pytest.fail("GDS generation failed")
-
-    flow = run([tool("openroad"), "-no_init", "-exit", tree / "block" / "flow.tcl"], tree)
-    if flow.returncode != 0 or not (tree / "build" / "block" / f"{TOP}.def").is_file():
-        pytest.fail(f"flow.tcl exit {flow.returncode}\n{flow.stdout[-3000:]}{flow.stderr[-3000:]}")
-    return tree
-
-
 @pytest.fixture
 def tree(routed, tmp_path):
     copy = tmp_path / "tree"
