@@ -1,3 +1,4 @@
+import dataclasses
 from collections import Counter
 from pathlib import Path
 
@@ -17,13 +18,29 @@ TABLES = {
 }
 
 
+def build(name, table):
+    """A cell drawn with the table.
+
+    The domino keeper is drawn at the kit's least contacted width, which the distinct table's Cnt.c
+    widens, and the distinct table's larger Metal1 spaces need 0.2 um more of the channel, which the
+    output inverter's PMOS gives up there.
+    """
+    generator, parameters = layout.CELLS[name]
+    sizes = parameters.get("sizes")
+    if sizes is not None and table is not TABLES["kit"]:
+        least = round(table.rule("Cnt.a") + 2 * table.rule("Cnt.c"), 6)
+        sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), inverter_p=round(sizes.inverter_p - 0.2, 6))
+        parameters = {**parameters, "sizes": sizes}
+    return generator(name, table, ROW, **parameters)
+
+
 @pytest.fixture(scope="module")
 def drawings(tmp_path_factory):
     folder = tmp_path_factory.mktemp("devices")
     found = {}
     for kind, table in TABLES.items():
         for name in layout.CELLS:
-            path = layout.build(name, table, ROW).write_gds(table, folder / kind / f"{name}.gds")
+            path = build(name, table).write_gds(table, folder / kind / f"{name}.gds")
             found[kind, name] = read_gds(path, name)
     return found
 

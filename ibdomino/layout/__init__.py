@@ -1,5 +1,6 @@
 """Cell generators of the ibdomino row."""
 
+from ibdomino.layout.domino import Sizes, domino
 from ibdomino.layout.fill import fill
 from ibdomino.layout.inverter import inverter
 from ibdomino.layout.tap import tap
@@ -7,6 +8,9 @@ from ibdomino.layout.tap import tap
 # Each row cell of the library, with its generator and the parameters that set its size
 CELLS = {
     "ibd_inv_4": (inverter, {"sites": 4, "fingers": 2, "wn": 1.30, "wp": 1.94}),
+    "ibd_dand2_1": (domino, {"sites": 7, "inputs": ("B", "A"),
+                             "sizes": Sizes(stack=0.9, precharge=0.8, keeper=0.3, keeper_length=0.18,
+                                            inverter_n=0.4, inverter_p=0.9)}),
     "ibd_tap_1": (tap, {"sites": 2}),
     "ibd_fill_1": (fill, {"sites": 1}),
 }

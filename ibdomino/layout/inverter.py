@@ -1,14 +1,8 @@
 """Static inverter: parallel fingers between contacted diffusions, input pad in the N/P gap."""
 
 from ibdomino.layout import devices
-from ibdomino.layout.row import new_cell
+from ibdomino.layout.row import check_pin_space, new_cell
 from ibdomino.layout.shapes import LayoutError
-
-
-def rect_distance(a, b):
-    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
-    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
-    return round((dx * dx + dy * dy) ** 0.5, 6)
 
 
 def inverter(name, rules, template, sites, fingers, wn, wp):
@@ -85,14 +79,7 @@ def inverter(name, rules, template, sites, fingers, wn, wp):
     cell.rect("Metal1", *landing, purpose="pin", net="Y")
     cell.pin("Y", "OUTPUT", (y_track, gap_y))
 
-    # Pin metal keeps m1_pin_space from other nets, so a router can widen it
-    space = rules.spacing("m1_pin_space")
-    for pin_net in ("A", "Y"):
-        for mine in cell.net_metal(pin_net):
-            for other in cell.on("Metal1"):
-                if other.net != pin_net and rect_distance(mine, other) < space:
-                    raise LayoutError(f"{name}: {pin_net} metal is {rect_distance(mine, other)} um from "
-                                      f"{other.net}, under m1_pin_space {space}")
+    check_pin_space(cell, rules, ("A", "Y"))
 
     # DEVICES
     for index in range(fingers):

@@ -34,3 +34,20 @@ def new_cell(name, sites, rules, template, kind="CORE", tapped=True):
             for x in template.tap_contacts(width):
                 cell.rect("Cont", x - contact, y - contact, x + contact, y + contact, net=net)
     return cell
+
+
+def rect_distance(a, b):
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
+    return round((dx * dx + dy * dy) ** 0.5, 6)
+
+
+def check_pin_space(cell, rules, nets):
+    """Pin metal keeps m1_pin_space from other nets, so that a router can widen it."""
+    space = rules.spacing("m1_pin_space")
+    for net in nets:
+        for mine in cell.net_metal(net):
+            for other in cell.on("Metal1"):
+                if other.net != net and rect_distance(mine, other) < space:
+                    raise LayoutError(f"{cell.name}: {net} metal is {rect_distance(mine, other)} um from "
+                                      f"{other.net}, under m1_pin_space {space}")

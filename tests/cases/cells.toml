@@ -8,3 +8,6 @@ class = "CORE WELLTAP"
 
 [ibd_fill_1]
 class = "CORE SPACER"
+
+[ibd_dand2_1]
+class = "CORE"
