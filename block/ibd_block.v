@@ -1,11 +1,15 @@
-// Test block of the ibdomino row cells: an inverter chain and a node at fanout four.
+// Test block of the ibdomino row cells: an inverter chain, a node at fanout four and a domino AND2 on the inverted clock.
 module ibd_block (
     input  wire       a,
     input  wire       b,
+    input  wire       clk,
+    input  wire       d0,
+    input  wire       d1,
     output wire       y_chain,
-    output wire [3:0] y_fo
+    output wire [3:0] y_fo,
+    output wire       y_and
 );
-    wire c1, c2, c3, n_fo;
+    wire c1, c2, c3, n_fo, clk_n, and_y;
 
     // CHAIN
     ibd_inv_4 u_chain0 (.A(a),  .Y(c1));
@@ -19,4 +23,9 @@ module ibd_block (
     ibd_inv_4 u_fo_ld1 (.A(n_fo), .Y(y_fo[1]));
     ibd_inv_4 u_fo_ld2 (.A(n_fo), .Y(y_fo[2]));
     ibd_inv_4 u_fo_ld3 (.A(n_fo), .Y(y_fo[3]));
+
+    // DOMINO AND2, evaluating while clk is low
+    ibd_inv_4   u_clk_inv (.A(clk), .Y(clk_n));
+    ibd_dand2_1 u_and     (.A(d0), .B(d1), .CLK(clk_n), .Y(and_y));
+    ibd_inv_4   u_and_out (.A(and_y), .Y(y_and));
 endmodule
