@@ -1,0 +1,120 @@
+import dataclasses
+import itertools
+
+import pytest
+
+from ibdomino import layout, rules, template
+from ibdomino.layout import devices
+from ibdomino.layout.domino import DYNAMIC, Sizes, domino
+from ibdomino.layout.shapes import LayoutError
+from ibdomino.rules import to_nm as nm
+
+TABLE = rules.load()
+ROW = template.load(rules=TABLE)
+GENERATOR, PARAMETERS = layout.CELLS["ibd_dand2_1"]
+SIZES = PARAMETERS["sizes"]
+
+
+def build(sites=PARAMETERS["sites"], inputs=PARAMETERS["inputs"], **sizes):
+    return domino("test_domino", TABLE, ROW, sites, inputs, dataclasses.replace(SIZES, **sizes))
+
+
+def gap(a, b):
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
+    return nm((dx * dx + dy * dy) ** 0.5)
+
+
+def pads(cell):
+    side = nm(devices.gate_pad(TABLE))
+    return [r for r in cell.on("GatPoly") if nm(r.width) == side and nm(r.height) == side]
+
+
+def stack_fingers(cell, inputs):
+    nets = ["CLK", *inputs]
+    found = {r.net: r for r in cell.on("GatPoly") if r.net in nets and nm(r.width) == nm(TABLE.rule("Gat.a"))}
+    return [found[net] for net in nets]
+
+
+# SERIES STACK (design review R2)
+@pytest.mark.parametrize("inputs", [("B", "A"), ("C", "B", "A")])
+def test_series_gates_of_different_nets_sit_at_the_split_pitch_on_tracks(inputs):
+    cell = build(sites=8, inputs=inputs)
+    centres = [nm((f.x0 + f.x1) / 2) for f in stack_fingers(cell, inputs)]
+    assert [b - a for a, b in zip(centres, centres[1:])] == [nm(devices.finger_pitch(TABLE, "split"))] * len(inputs)
+    assert set(centres) <= {nm(t) for t in ROW.metal2_tracks(cell.width)}
+
+
+@pytest.mark.parametrize("inputs", [("B", "A"), ("C", "B", "A")])
+def test_pads_keep_gat_b_from_poly_of_other_nets(inputs):
+    cell = build(sites=8, inputs=inputs)
+    poly = cell.on("GatPoly")
+    assert len(pads(cell)) == len(inputs) + 3
+    for pad, other in itertools.product(pads(cell), poly):
+        if other.net != pad.net:
+            assert gap(pad, other) >= nm(TABLE.rule("Gat.b")), (pad, other)
+
+
+def test_adjacent_stack_pads_are_exactly_gat_b_apart():
+    cell = build()
+    lower = sorted((p for p in pads(cell) if p.net in ("CLK", "B")), key=lambda p: p.x0)
+    assert gap(*lower) == nm(TABLE.rule("Gat.b"))
+
+
+def test_pad_contacts_keep_cnt_e_from_activ():
+    cell = build()
+    side = nm(TABLE.rule("Cnt.a"))
+    transistors = [r for r in cell.on("Activ") if r.net is None]
+    on_poly = [c for c in cell.on("Cont") if any(p.contains(c.x0, c.y0, c.x1, c.y1) for p in pads(cell))]
+    assert len(on_poly) == 5 and all(nm(c.width) == side for c in on_poly)
+    for contact, activ in itertools.product(on_poly, transistors):
+        assert gap(contact, activ) >= nm(TABLE.rule("Cnt.e"))
+
+
+def test_each_net_of_the_gate_has_its_metal():
+    cell = build()
+    for net in ("A", "B", "CLK", "Y", DYNAMIC, "VDD", "VSS"):
+        assert cell.net_metal(net), net
+    assert {p for p in cell.pins} == {"A", "B", "CLK", "Y", "VDD", "VSS"}
+
+
+def test_device_list_is_the_schematic_topology():
+    cell = build()
+    gates = sorted((d.model, d.gate, d.drain, d.source) for d in cell.devices)
+    assert gates == sorted([
+        ("sg13_lv_nmos", "CLK", "n2", "VSS"), ("sg13_lv_nmos", "B", "n1", "n2"), ("sg13_lv_nmos", "A", DYNAMIC, "n1"),
+        ("sg13_lv_pmos", "CLK", DYNAMIC, "VDD"), ("sg13_lv_pmos", "Y", DYNAMIC, "VDD"),
+        ("sg13_lv_nmos", DYNAMIC, "Y", "VSS"), ("sg13_lv_pmos", DYNAMIC, "Y", "VDD")])
+
+
+# LIMITS
+def test_stack_that_fills_its_band_is_drawn_and_one_step_more_fails():
+    full = round(ROW.nmos_top - ROW.nmos_bottom, 6)
+    with pytest.raises(LayoutError, match="channel"):
+        build(stack=full)
+    with pytest.raises(LayoutError, match="NMOS of .* does not fit its band"):
+        build(stack=round(full + 0.005, 6))
+
+
+def test_pmos_one_step_past_its_band_fails():
+    with pytest.raises(LayoutError, match="PMOS of .* does not fit its band"):
+        build(inverter_p=round(ROW.pmos_top - ROW.pmos_bottom + 0.005, 6))
+
+
+def test_tallest_inverter_pmos_that_leaves_the_channel():
+    # at 0.98 um its source takes a third contact, whose strip comes down to the output bar
+    build(inverter_p=0.975)
+    with pytest.raises(LayoutError, match="channel"):
+        build(inverter_p=0.98)
+
+
+def test_too_few_sites_fail():
+    with pytest.raises(LayoutError, match="sites"):
+        build(sites=6)
+    with pytest.raises(LayoutError, match="sites"):
+        build(sites=7, inputs=("C", "B", "A"))
+
+
+def test_no_input_fails():
+    with pytest.raises(LayoutError, match="input"):
+        build(inputs=())
