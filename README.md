@@ -14,11 +14,30 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | cell | function | sites | size (um) | area (um2) |
 |---|---|---|---|---|
 | `ibd_inv_4` | Y = !A, two fingers, Wn 2 x 1.30 um, Wp 2 x 1.94 um | 4 | 1.92 x 5.04 | 9.68 |
+| `ibd_dand2_1` | footed domino Y = A & B, evaluated while CLK is high (see below) | 7 | 3.36 x 5.04 | 16.93 |
 | `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
-Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6, the
-last commit that changed a drawn shape. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2).
+Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
+inverter, tap and fill) and 533a97f (`ibd_dand2_1`), the last commits that changed their shapes. The
+kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2) and its sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2).
+
+### Domino AND2
+
+`ibd_dand2_1` is drawn by `ibdomino/layout/domino.py`, which takes the series inputs from the foot
+upwards and the device sizes, so that wider AND gates use the same generator.
+
+| device | gate | W / L (um) |
+|---|---|---|
+| foot, B, A (series NMOS, foot at VSS) | CLK, B, A | 0.9 / 0.13 each |
+| precharge PMOS | CLK | 0.8 / 0.13 |
+| keeper PMOS | Y | 0.3 / 0.18 |
+| output inverter | dynamic node `dyn` | N 0.4 / 0.13, P 0.9 / 0.13 |
+
+NMOS Activ sits at the bottom of its band and PMOS Activ at the top, so the 2.3 um or so between them holds
+two rows of gate pads and the Metal1 that joins the halves. The CLK, B and A pads sit on Metal2
+tracks at the split pitch of 0.48 um and are their own pin landings, and the output bar offers three
+landings. The keeper has its own Activ, because it is narrower than the precharge device beside it.
 
 | view | path |
 |---|---|
@@ -48,7 +67,7 @@ second slew and the third load.
 ## Routed block
 
 `block/ibd_block.v` is a small structural netlist of `ibd_inv_4` (a four-stage chain and a node at fanout
-four) that `block/flow.tcl` places and routes in OpenROAD on `ibd_site`, with `ibd_tap_1` at the row ends
+four) and `ibd_dand2_1` on a clock inverted by `ibd_inv_4`, that `block/flow.tcl` places and routes in OpenROAD on `ibd_site`, with `ibd_tap_1` at the row ends
 and `ibd_fill_1` in every gap. `block/stream.py` merges the DEF with the cell GDS, and signoff's `routed`
 check runs the kit's DRC and LVS on the result. `ibdomino.pin_tracks` checks that every pin landing of
 every placed instance lies on a Metal2 track of the ODB. `doc/block.md` describes the block.
