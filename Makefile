@@ -66,6 +66,7 @@ unit: setup
 
 signoff: all
 	signoff run signoff/ibdomino.toml
+	signoff run signoff/ibdomino_keeper.toml
 
 test:
 	$(call stage,setup,$(MAKE) --no-print-directory setup)
@@ -73,6 +74,7 @@ test:
 	$(call stage,build,rm -rf build/gds build/lef build/extracted build/lib build/verilog build/char && $(MAKE) --no-print-directory library)
 	$(call stage,block,rm -rf build/block && $(MAKE) --no-print-directory block)
 	$(call stage,signoff,signoff run signoff/ibdomino.toml)
+	$(call stage,keeper,signoff run signoff/ibdomino_keeper.toml)
 
 # Characterisation on every core this machine gives, then on two
 benchmark: extract
