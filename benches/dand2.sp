@@ -1,0 +1,174 @@
+* Precharge and hold time of ibd_dand2_1 in FO4 of ibd_inv_4
+
+* TIMING
+* The period T is 2 ns, so the search range of -T/4 to +T/4 covers a hold time of 4.2 FO4 even at an
+* FO4 of 110.9 ps, the largest allowed at ss (466 ps). Clock edges are placed by their 50 % points, and
+* the overlap is the fall of clk1 less the rise of clk2.
+.param period = 2n
+.param overlap = {period/4}
+.param edge = 60p
+.param clk1_rise = 150p
+.param clk1_fall = {clk1_rise + period/2}
+.param clk2_rise = {clk1_fall - overlap}
+.param clk2_fall = {clk2_rise + period/2}
+.param stop = {clk1_fall + 3*period/4 + 50p}
+
+* LEVELS
+* y1 has precharged once it is 0.1 V below the lowest VTN10x013 of the SG13G2 Process Specification
+* (0.43 V, section 2.1), where the driven stack is off. The level stays in volts at every corner because
+* the threshold does not scale with the supply.
+.param low_level = 0.33
+
+* y2 counts as high within 10 % of the rail
+.param high_level = {0.9*vdd}
+
+.csparam period = {period}
+.csparam supply = {vdd}
+.csparam clk2_rise = {clk2_rise}
+.csparam clk2_fall = {clk2_fall}
+.csparam stop = {stop}
+.csparam low_level = {low_level}
+.csparam high_level = {high_level}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* FO4 CHAIN
+VFO4 fin 0 PULSE(0 {vdd} 200p 60p 60p 1.2n 2.4n)
+XF1 fin f1 vdd vss ibd_inv_4
+XF2 f1 f2 vdd vss ibd_inv_4
+XF3 f2 f3 vdd vss ibd_inv_4
+XF4 f3 f4 vdd vss ibd_inv_4
+XF5 f4 f5 vdd vss ibd_inv_4
+XF1a f1 fs1a vdd vss ibd_inv_4
+XF1b f1 fs1b vdd vss ibd_inv_4
+XF1c f1 fs1c vdd vss ibd_inv_4
+XF2a f2 fs2a vdd vss ibd_inv_4
+XF2b f2 fs2b vdd vss ibd_inv_4
+XF2c f2 fs2c vdd vss ibd_inv_4
+XF3a f3 fs3a vdd vss ibd_inv_4
+XF3b f3 fs3b vdd vss ibd_inv_4
+XF3c f3 fs3c vdd vss ibd_inv_4
+XF4a f4 fs4a vdd vss ibd_inv_4
+XF4b f4 fs4b vdd vss ibd_inv_4
+XF4c f4 fs4c vdd vss ibd_inv_4
+XF5a f5 fs5a vdd vss ibd_inv_4
+XF5b f5 fs5b vdd vss ibd_inv_4
+XF5c f5 fs5c vdd vss ibd_inv_4
+XF5d f5 fs5d vdd vss ibd_inv_4
+
+* CLOCKS
+* One pulse each, so the first AND2 evaluates once and a late clk2 cannot catch a second evaluation.
+VCLK1 clk1 0 PULSE(0 {vdd} {clk1_rise - edge/2} {edge} {edge} {period/2 - edge})
+VCLK2 clk2 0 PULSE(0 {vdd} {clk2_rise - edge/2} {edge} {edge} {period/2 - edge})
+
+* AND2 PAIR
+* y1 and y2 each drive four domino inputs. The loads share clk2, so they evaluate while y1 precharges.
+* The inputs of X1 stay high, so its precharge also charges the stack nodes, which is the slower case.
+X1 vdd vdd clk1 y1 vdd vss ibd_dand2_1
+X2 y1 vdd clk2 y2 vdd vss ibd_dand2_1
+X2a y1 vdd clk2 y2a vdd vss ibd_dand2_1
+X2b y1 vdd clk2 y2b vdd vss ibd_dand2_1
+X2c y1 vdd clk2 y2c vdd vss ibd_dand2_1
+X3a y2 vdd clk2 y3a vdd vss ibd_dand2_1
+X3b y2 vdd clk2 y3b vdd vss ibd_dand2_1
+X3c y2 vdd clk2 y3c vdd vss ibd_dand2_1
+X3d y2 vdd clk2 y3d vdd vss ibd_dand2_1
+
+.control
+* SEARCH STATE
+* Ten halvings of T/2 give a resolution of 0.98 ps. A decision stays at -1 unless the measure of y2
+* exists, so a probe without it stops the run instead of counting as a fail.
+let half = supply / 2
+let steps = 10
+let low = -period / 4
+let high = period / 4
+let decision = -1
+let fo4_s = -1
+let prech_s_kept = -1
+
+* REFERENCE RUN AT THE HIGH END
+* The 1 ps step matches the fo4 bench, so both FO4 figures agree. The probes after it run at 10 ps,
+* which gives the same t_hold at tt as a 2 ps step.
+tran 1p $&stop
+meas tran fall_s TRIG v(f2) VAL=$&half RISE=1 TARG v(f3) VAL=$&half FALL=1
+meas tran rise_s TRIG v(f2) VAL=$&half FALL=1 TARG v(f3) VAL=$&half RISE=1
+meas tran prech_s TRIG v(clk1) VAL=$&half FALL=1 TARG v(y1) VAL=$&low_level FALL=1
+meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+let fo4_s = (fall_s + rise_s) / 2
+let prech_s_kept = prech_s
+let decision = y2_max ge high_level
+destroy all
+
+if fo4_s le 0
+  echo "FO4 chain not measured"
+  quit 1
+end
+if prech_s_kept le 0
+  echo "t_prech not measured"
+  quit 1
+end
+let fo4_ps = fo4_s * 1e12
+let t_prech_ps = prech_s_kept * 1e12
+let t_prech_fo4 = prech_s_kept / fo4_s
+echo "fo4_ps = $&fo4_ps"
+echo "t_prech_ps = $&t_prech_ps"
+echo "t_prech_fo4 = $&t_prech_fo4"
+
+* HIGH END
+if decision lt 0
+  echo "t_hold probe at the high end undecided"
+  quit 1
+end
+if decision eq 0
+  echo "t_hold not bracketed: the high end fails"
+  quit 1
+end
+
+* LOW END
+alterparam overlap = $&low
+reset
+let decision = -1
+tran 10p $&stop
+meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+let decision = y2_max ge high_level
+destroy all
+if decision lt 0
+  echo "t_hold probe at the low end undecided"
+  quit 1
+end
+if decision eq 1
+  echo "t_hold not bracketed: the low end passes"
+  quit 1
+end
+
+* BISECTION
+repeat $&steps
+  let trial = (low + high) / 2
+  alterparam overlap = $&trial
+  reset
+  let decision = -1
+  tran 10p $&stop
+  meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+  let decision = y2_max ge high_level
+  destroy all
+  if decision lt 0
+    echo "t_hold probe at $&trial s undecided"
+    quit 1
+  end
+  if decision eq 1
+    let high = trial
+  else
+    let low = trial
+  end
+end
+
+* RESULT
+let t_hold_ps = high * 1e12
+let t_hold_fo4 = high / fo4_s
+echo "t_hold_ps = $&t_hold_ps"
+echo "t_hold_fo4 = $&t_hold_fo4"
+quit 0
+.endc
+
+.end
