@@ -1,3 +1,7 @@
+from dataclasses import dataclass
+
+from ibdomino import rules
+
 VACUUM_PERMITTIVITY = 8.8541878128e-18    # F/um
 OXIDE_PERMITTIVITY = 3.9                  # relative
 
@@ -57,3 +61,103 @@ def switched_input_terms_pf(nmos_width_um, pmos_width_um, length_um, vdd,
 
 def switched_input_capacitance_pf(nmos_width_um, pmos_width_um, length_um, vdd, **figures):
     return sum(switched_input_terms_pf(nmos_width_um, pmos_width_um, length_um, vdd, **figures).values())
+
+
+# PRECHARGE OF A DOMINO GATE
+# SG13G2 Process Specification Rev. 1.2: IDSN013 and CJUNCTIONN from section 2.1 (NMOS), IDSP013 and
+# CJUNCTIONP from section 2.2 (PMOS), all at their targets. Attachment A, A.b1, measures the saturation
+# currents at VGS = VDS = 1.2 V, so the estimate holds at that supply only.
+SPEC_SUPPLY_V = 1.2
+NMOS_SATURATION_UA_PER_UM = 480           # IDSN013
+PMOS_SATURATION_UA_PER_UM = 215           # IDSP013
+NMOS_JUNCTION_FF_PER_UM2 = 0.95           # CJUNCTIONN
+PMOS_JUNCTION_FF_PER_UM2 = 0.85           # CJUNCTIONP
+
+# A contacted source or drain of one finger reaches from the gate to the end of Activ.
+DIFFUSION_RULES = ("Cnt.f", "Cnt.a", "Cnt.c")
+
+
+@dataclass(frozen=True)
+class Domino:
+    """Device sizes of a footed domino gate in um. The stack counts its foot."""
+    precharge_width: float
+    keeper_width: float
+    keeper_length: float
+    stack_width: float
+    stack_height: int
+    inverter_nmos_width: float
+    inverter_pmos_width: float
+    length: float
+
+
+def diffusion_length_um(table=None):
+    table = table or rules.load()
+    return sum(table.rule(name) for name in DIFFUSION_RULES)
+
+
+def effective_current_ua(saturation_ua, threshold_v, vdd=SPEC_SUPPLY_V):
+    """Mean of the currents at (VGS = VDD, VDS = VDD/2) and (VGS = VDD/2, VDS = VDD). The first is taken as
+    the saturation current, and the second scales from it linearly in VGS - VT, as in velocity saturation."""
+    return saturation_ua * (1 + (vdd / 2 - threshold_v) / (vdd - threshold_v)) / 2
+
+
+def _channel_um(oxide_nm, miller_ff_per_um, length_um):
+    return length_um - 2 * miller_ff_per_um / oxide_ff_per_um2(oxide_nm)
+
+
+def dynamic_node_terms_ff(gate, diffusion_um, vdd=SPEC_SUPPLY_V):
+    """Capacitance that the precharge device charges to VDD/2, in fF, with every data input still high, so
+    the stack nodes follow the dynamic node."""
+    inputs = gate.stack_height - 1
+    pmos_drains = gate.precharge_width + gate.keeper_width
+    return {
+        "inverter": switched_input_capacitance_pf(gate.inverter_nmos_width, gate.inverter_pmos_width,
+                                                  gate.length, vdd) * 1e3,
+        "drain_junctions": (NMOS_JUNCTION_FF_PER_UM2 * gate.stack_width + PMOS_JUNCTION_FF_PER_UM2 * pmos_drains)
+        * diffusion_um,
+        "drain_overlaps": NMOS_MILLER_FF_PER_UM * gate.stack_width + PMOS_MILLER_FF_PER_UM * pmos_drains,
+        "stack_channels": inputs * oxide_ff_per_um2(NMOS_OXIDE_NM) * gate.stack_width
+        * _channel_um(NMOS_OXIDE_NM, NMOS_MILLER_FF_PER_UM, gate.length),
+        "stack_junctions": 2 * inputs * NMOS_JUNCTION_FF_PER_UM2 * gate.stack_width * diffusion_um,
+        "stack_overlaps": 2 * inputs * NMOS_MILLER_FF_PER_UM * gate.stack_width,
+    }
+
+
+def output_terms_ff(gate, loads, low_level_v, diffusion_um, vdd=SPEC_SUPPLY_V):
+    """Capacitance that the output NMOS discharges from VDD to low_level_v, in fF. Each load is the top input
+    of an evaluating domino gate of the same sizes, whose channel holds charge while the output is above VT
+    and whose source and drain stay low."""
+    channel_share = (vdd - NMOS_THRESHOLD_V) / (vdd - low_level_v)
+    load = (oxide_ff_per_um2(NMOS_OXIDE_NM) * gate.stack_width
+            * _channel_um(NMOS_OXIDE_NM, NMOS_MILLER_FF_PER_UM, gate.length) * channel_share
+            + 2 * NMOS_MILLER_FF_PER_UM * gate.stack_width)
+    inverter_overlap = (NMOS_MILLER_FF_PER_UM * gate.inverter_nmos_width
+                        + PMOS_MILLER_FF_PER_UM * gate.inverter_pmos_width)
+    return {
+        "loads": loads * load,
+        "keeper": switched_input_capacitance_pf(0, gate.keeper_width, gate.keeper_length, vdd) * 1e3,
+        "drain_junctions": (NMOS_JUNCTION_FF_PER_UM2 * gate.inverter_nmos_width
+                            + PMOS_JUNCTION_FF_PER_UM2 * gate.inverter_pmos_width) * diffusion_um,
+        "inverter_overlaps": DRAIN_FACTOR * inverter_overlap,
+    }
+
+
+def precharge_terms_ps(gate, low_level_v, loads=4, vdd=SPEC_SUPPLY_V, diffusion_um=None):
+    """Precharge time by stage, in ps: the precharge PMOS charges the dynamic node to VDD/2 from the 50 %
+    point of the clock, then the output NMOS pulls the output down to low_level_v."""
+    if vdd != SPEC_SUPPLY_V:
+        raise ValueError(f"the saturation currents are given at {SPEC_SUPPLY_V} V, not {vdd} V")
+    if diffusion_um is None:
+        diffusion_um = diffusion_length_um()
+    pmos_ua = effective_current_ua(PMOS_SATURATION_UA_PER_UM * gate.precharge_width, PMOS_THRESHOLD_V, vdd)
+    nmos_ua = effective_current_ua(NMOS_SATURATION_UA_PER_UM * gate.inverter_nmos_width, NMOS_THRESHOLD_V, vdd)
+    dynamic_ff = sum(dynamic_node_terms_ff(gate, diffusion_um, vdd).values())
+    output_ff = sum(output_terms_ff(gate, loads, low_level_v, diffusion_um, vdd).values())
+    return {
+        "dynamic": dynamic_ff * (vdd / 2) / pmos_ua * 1e3,
+        "output": output_ff * (vdd - low_level_v) / nmos_ua * 1e3,
+    }
+
+
+def precharge_ps(gate, low_level_v, **options):
+    return sum(precharge_terms_ps(gate, low_level_v, **options).values())

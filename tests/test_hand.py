@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from expected import DAND2
 from ibdomino import hand
 from ibdomino.liberty_reader import read
 
@@ -78,3 +79,39 @@ def test_liberty_pin_capacitance_is_near_the_switched_estimate():
     ratio = liberty_pf / switched
     assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
         f"pin A of ibd_inv_4 is {liberty_pf:.5g} pF in {LIBERTY.name}, {ratio:.2f} of the estimate {switched:.5g} pF")
+
+
+# IBD_DAND2_1 PRECHARGE
+# Worked by hand: 7.75 fF x 0.6 V / (172 uA x (1 + 0.13 / 0.73) / 2) for the dynamic node, then
+# 7.37 fF x 0.87 V / (192 uA x (1 + 0.10 / 0.70) / 2) for the output.
+DYNAMIC_BY_HAND_PS = 45.9
+OUTPUT_BY_HAND_PS = 58.4
+LOW_LEVEL_V = 0.33
+
+
+def test_diffusion_length_comes_from_the_contact_rules():
+    assert hand.diffusion_length_um() == pytest.approx(0.11 + 0.16 + 0.07)
+
+
+def test_effective_current_lies_between_half_and_all_of_saturation():
+    current = hand.effective_current_ua(100, 0.5)
+    assert current == pytest.approx(100 * (1 + 0.1 / 0.7) / 2)
+    assert 50 < current < 100
+
+
+def test_precharge_estimate_matches_the_hand_figure():
+    terms = hand.precharge_terms_ps(DAND2, LOW_LEVEL_V)
+    assert terms["dynamic"] == pytest.approx(DYNAMIC_BY_HAND_PS, rel=2e-3)
+    assert terms["output"] == pytest.approx(OUTPUT_BY_HAND_PS, rel=2e-3)
+    assert hand.precharge_ps(DAND2, LOW_LEVEL_V) == pytest.approx(sum(terms.values()))
+
+
+def test_precharge_estimate_grows_with_each_load():
+    three = hand.precharge_ps(DAND2, LOW_LEVEL_V, loads=3)
+    four = hand.precharge_ps(DAND2, LOW_LEVEL_V, loads=4)
+    assert three < four
+
+
+def test_precharge_estimate_refuses_another_supply():
+    with pytest.raises(ValueError, match="1.2 V"):
+        hand.precharge_ps(DAND2, LOW_LEVEL_V, vdd=1.08)
