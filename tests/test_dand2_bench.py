@@ -14,10 +14,8 @@ DECK = ROOT / "benches" / "dand2.sp"
 CONFIG = "signoff/ibdomino.toml"
 CASES = ROOT / "tests" / "cases" / "dand2"
 STANDIN = CASES / "standin.spice"
-SCHEMATICS = [ROOT / "schematic" / "ibd_dand2_1.spice", ROOT / "schematic" / "ibd_inv_4.spice"]
-
-# ibd_dand2_1 has no layout yet, so both benches run on the schematics.
-NETLIST = "--schematic"
+# The sweep reads the netlists that make library extracts, and signoff sim extracts its own.
+EXTRACTED = [ROOT / "build" / "extracted" / "ibd_dand2_1.spice", ROOT / "build" / "extracted" / "ibd_inv_4.spice"]
 
 # SEARCH OF THE DECK
 QUARTER_PS = 500.0                   # T/4 with T = 2 ns
@@ -118,7 +116,7 @@ def test_missing_cells_fail(tmp_path):
 # REAL CELLS AT TT
 def simulate(bench):
     """Figures that 'signoff sim' prints for one bench at tt; signoff exits 1 when a row is missed."""
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", NETLIST], cwd=ROOT,
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT,
                           capture_output=True, text=True, timeout=600)
     text = done.stdout + done.stderr
     line = next((line for line in text.splitlines() if line.startswith(f"{bench} tt:")), None)
@@ -161,7 +159,7 @@ def test_hold_decision_changes_within_one_step_of_the_search(dand2_tt, tmp_path)
     overlaps = [t_hold_ps + offset * STEP_PS for offset in offsets]
     corner, _ = runner.corners()["tt"]
     names = ["high_level"] + [f"peak_{index}" for index in range(len(overlaps))]
-    run = runner.Run("dand2_sweep", sweep_body(overlaps), tuple(SCHEMATICS), tuple(names), corner)
+    run = runner.Run("dand2_sweep", sweep_body(overlaps), tuple(EXTRACTED), tuple(names), corner)
     values = runner.execute(run, tmp_path / "sweep")
     passes = [values[f"peak_{index}"] >= values["high_level"] for index in range(len(overlaps))]
     table = ", ".join(f"{overlap:.2f} ps: {values[f'peak_{index}']:.3f} V" for index, overlap in enumerate(overlaps))
