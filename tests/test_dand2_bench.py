@@ -107,6 +107,15 @@ def test_garbled_decisive_measure_fails(tmp_path):
     assert_no_hold(code, text, "undecided")
 
 
+def test_unmeasured_fo4_chain_fails(tmp_path):
+    deck = DECK.read_text()
+    assert deck.count("TARG v(f3)") == 2
+    code, text = run_standin(tmp_path, -150.0, deck.replace("TARG v(f3)", "TARG v(f9)"))
+    assert code != 0
+    assert "FO4 chain not measured" in text
+    assert not figures(text), f"figures were printed without an FO4: {figures(text)}"
+
+
 def test_missing_cells_fail(tmp_path):
     code, text = run_standin(tmp_path, -150.0, include=False)
     assert code != 0
