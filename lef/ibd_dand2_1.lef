@@ -13,30 +13,30 @@ MACRO ibd_dand2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.117 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1235 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 2.47 1.785 2.9 ;
+        RECT 1.575 2.495 1.785 2.925 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.117 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1235 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.095 1.44 1.305 1.87 ;
+        RECT 1.095 1.465 1.305 1.895 ;
     END
   END B
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.221 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1755 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 1.44 0.825 1.87 ;
+        RECT 0.615 1.465 0.825 1.895 ;
     END
   END CLK
   PIN Y
@@ -44,11 +44,11 @@ MACRO ibd_dand2_1
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.054 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.442 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.425 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.985 0.55 3.145 4.41 ;
-        RECT 1.785 3.12 3.225 3.41 ;
+        RECT 2.985 0.5 3.145 4.385 ;
+        RECT 1.785 3.145 3.225 3.435 ;
     END
   END Y
   PIN VDD
@@ -57,8 +57,8 @@ MACRO ibd_dand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.475 3.81 2.635 5.04 ;
-        RECT 0.385 3.86 0.545 5.04 ;
+        RECT 2.475 3.785 2.635 5.04 ;
+        RECT 0.385 4.23 0.545 5.04 ;
         RECT 1.965 4.28 2.125 5.04 ;
         RECT 0 4.8 3.36 5.28 ;
     END
@@ -70,18 +70,18 @@ MACRO ibd_dand2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.24 3.36 0.24 ;
-        RECT 0.385 0 0.545 1.23 ;
-        RECT 2.475 0 2.635 0.81 ;
+        RECT 0.385 0 0.545 1.255 ;
+        RECT 2.475 0 2.635 0.76 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-        RECT 1.855 0.63 2.015 2.25 ;
-        RECT 2.605 2.04 2.765 2.3 ;
-        RECT 0.895 2.09 2.765 2.25 ;
-        RECT 0.895 2.09 1.055 4.46 ;
-        RECT 0.895 3.12 1.565 3.28 ;
-        RECT 1.405 3.12 1.565 4.54 ;
+        RECT 1.855 0.655 2.015 2.275 ;
+        RECT 2.605 2.065 2.765 2.325 ;
+        RECT 0.895 2.115 2.765 2.275 ;
+        RECT 0.895 2.115 1.055 4.49 ;
+        RECT 0.895 3.145 1.565 3.305 ;
+        RECT 1.405 3.145 1.565 4.54 ;
   END
 END ibd_dand2_1
 

@@ -18,5 +18,5 @@ TAPPED = sorted(name for name, kind in CLASSES.items() if kind != "CORE SPACER")
 DEVICE_CELLS = sorted(name for name in CLASSES if schematic(ROOT / "schematic" / f"{name}.spice", name)[1])
 
 # IBD_DAND2_1 SCHEMATIC
-DAND2 = hand.Domino(precharge_width=0.8, keeper_width=0.3, keeper_length=0.18, stack_width=0.9, stack_height=3,
-                    inverter_nmos_width=0.4, inverter_pmos_width=0.9, length=0.13)
+DAND2 = hand.Domino(precharge_width=0.4, keeper_width=0.3, keeper_length=0.18, stack_width=0.95, stack_height=3,
+                    inverter_nmos_width=0.3, inverter_pmos_width=0.95, length=0.13)

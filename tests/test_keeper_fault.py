@@ -67,7 +67,7 @@ def test_patch_widens_the_keeper_only(tmp_path):
     changed = [(before, after) for before, after in zip(original, widened) if before != after]
     assert len(original) == len(widened)
     assert changed == [("XMP1 dyn Y VDD VDD sg13_lv_pmos w=0.3u l=0.18u ng=1",
-                        "XMP1 dyn Y VDD VDD sg13_lv_pmos w=0.5u l=0.18u ng=1")]
+                        "XMP1 dyn Y VDD VDD sg13_lv_pmos w=0.55u l=0.18u ng=1")]
 
 
 @pytest.mark.parametrize("corner", CORNERS)

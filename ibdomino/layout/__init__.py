@@ -9,8 +9,8 @@ from ibdomino.layout.tap import tap
 CELLS = {
     "ibd_inv_4": (inverter, {"sites": 4, "fingers": 2, "wn": 1.30, "wp": 1.94}),
     "ibd_dand2_1": (domino, {"sites": 7, "inputs": ("B", "A"),
-                             "sizes": Sizes(stack=0.9, precharge=0.8, keeper=0.3, keeper_length=0.18,
-                                            inverter_n=0.4, inverter_p=0.9)}),
+                             "sizes": Sizes(stack=0.95, precharge=0.4, keeper=0.3, keeper_length=0.18,
+                                            inverter_n=0.3, inverter_p=0.95)}),
     "ibd_tap_1": (tap, {"sites": 2}),
     "ibd_fill_1": (fill, {"sites": 1}),
 }
