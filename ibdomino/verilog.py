@@ -21,6 +21,10 @@ CONSTRAINTS = {
     "non_seq_hold_rising", "non_seq_hold_falling", "min_pulse_width", "minimum_period",
 }
 
+# Arcs of one output edge, such as the evaluation through a domino data input, whose output cannot
+# take the other edge through that pin
+ONE_EDGE = {"combinational_rise": "rise", "combinational_fall": "fall"}
+
 
 class VerilogError(ValueError):
     pass
@@ -84,7 +88,7 @@ def _paths(cell, library, ports):
         for arc in pin.timing:
             if arc.timing_type in CONSTRAINTS:
                 continue
-            if arc.timing_type != "combinational":
+            if arc.timing_type != "combinational" and arc.timing_type not in ONE_EDGE:
                 raise VerilogError(f"{cell.name}: timing type {arc.timing_type} of pin {pin.name} "
                                    f"has no path delay here ({library.path}:{arc.line})")
             if not arc.related_pins:
@@ -101,13 +105,31 @@ def _paths(cell, library, ports):
     lines = []
     for (related, pin), arcs in found.items():
         plain = [arc for arc in arcs if "when" not in arc.attributes]
-        if len(plain) != 1:
-            raise VerilogError(f"{cell.name}: {related} to {pin} has {len(plain)} arcs without a when "
-                               "condition, the specify block takes exactly one")
-        rise = _entry(cell, plain[0], "cell_rise", pin, related, library)
-        fall = _entry(cell, plain[0], "cell_fall", pin, related, library)
-        lines.append(f"    ({related} => {pin}) = ({_ns(rise)}, {_ns(fall)});\n")
+        both = [arc for arc in plain if arc.timing_type == "combinational"]
+        if both and len(plain) == 1:
+            rise = _entry(cell, both[0], "cell_rise", pin, related, library)
+            fall = _entry(cell, both[0], "cell_fall", pin, related, library)
+            lines.append(f"    ({related} => {pin}) = ({_ns(rise)}, {_ns(fall)});\n")
+        elif plain and not both and len({arc.timing_type for arc in plain}) == len(plain):
+            lines += [_edge_path(cell, arc, pin, related, library) for arc in plain]
+        else:
+            raise VerilogError(f"{cell.name}: {related} to {pin} has {len(plain)} arcs without a when condition "
+                               f"({', '.join(arc.timing_type for arc in plain) or 'none'}), the specify block takes "
+                               "one combinational arc or one arc of each output edge")
     return lines
+
+
+def _edge_path(cell, arc, pin, related, library):
+    """An edge-sensitive path that holds the delay of the one output edge that the arc makes."""
+    edge = ONE_EDGE[arc.timing_type]
+    sense = arc.attributes.get("timing_sense")
+    if sense not in ("positive_unate", "negative_unate"):
+        raise VerilogError(f"{cell.name}: {arc.timing_type} arc of {related} to {pin} is {sense or 'without a sense'}, "
+                           f"and only a unate arc has one input edge ({library.path}:{arc.line})")
+    delay = _entry(cell, arc, f"cell_{edge}", pin, related, library)
+    positive = sense == "positive_unate"
+    trigger = "posedge" if positive == (edge == "rise") else "negedge"
+    return f"    ({trigger} {related} => ({pin} {'+' if positive else '-'}: {related})) = {_ns(delay)};\n"
 
 
 def model(cell, library, models=MODELS):

@@ -6,20 +6,24 @@ import sys
 import time
 from pathlib import Path
 
-from ibdomino.characterise import cells, liberty, runner
+from ibdomino.characterise import cells, domino, liberty, runner
 
 
-def characterise(corner, lib_name, spec, netlists, runs_folder, jobs):
+def _module(entry):
+    return domino if entry.kind == "domino" else cells
+
+
+def characterise(corner, lib_name, spec, netlists, runs_folder, jobs, lefs=runner.ROOT / "lef"):
     """Runs and collects every cell at one corner; returns the Liberty text and the number of runs."""
-    plans = {name: cells.plan(entry, corner, Path(netlists) / f"{name}.spice", spec.slews)
+    plans = {name: _module(entry).plan(entry, corner, Path(netlists) / f"{name}.spice", spec.slews)
              for name, entry in spec.cells.items()}
     every = [run for runs in plans.values() for run in runs]
     shutil.rmtree(Path(runs_folder) / corner.name, ignore_errors=True)
     results = runner.run_all(every, runs_folder, jobs)
     collected = []
     for name, entry in spec.cells.items():
-        area = cells.area(runner.ROOT / "lef" / f"{name}.lef", name)
-        collected.append(cells.collect(entry, corner, Path(netlists) / f"{name}.spice", spec.slews, results, area))
+        area = cells.area(Path(lefs) / f"{name}.lef", name)
+        collected.append(_module(entry).collect(entry, corner, Path(netlists) / f"{name}.spice", spec.slews, results, area))
     return liberty.library(lib_name, corner, spec, collected), len(every)
 
 
@@ -28,6 +32,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="default: every corner of the specification")
     parser.add_argument("--table", type=Path, default=cells.DEFAULT_TABLE)
     parser.add_argument("--netlists", type=Path, default=runner.ROOT / "build" / "extracted")
+    parser.add_argument("--lef", type=Path, default=runner.ROOT / "lef", help="folder of the LEF that gives each area")
     parser.add_argument("--out", type=Path, default=runner.ROOT / "build" / "lib")
     parser.add_argument("--runs", type=Path, default=runner.ROOT / "build" / "char")
     parser.add_argument("--jobs", type=int, help="default: the cores this process may use")
@@ -45,7 +50,7 @@ def main(argv=None):
         for name in names:
             corner, lib_path = known[name]
             lib_name = Path(lib_path).stem
-            text, count = characterise(corner, lib_name, spec, args.netlists, args.runs, args.jobs)
+            text, count = characterise(corner, lib_name, spec, args.netlists, args.runs, args.jobs, args.lef)
             total += count
             args.out.mkdir(parents=True, exist_ok=True)
             (args.out / f"{lib_name}.lib").write_text(text)

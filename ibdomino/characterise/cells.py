@@ -11,10 +11,10 @@ from ibdomino.characterise.runner import ROOT, CharacteriseError, Run
 
 DEFAULT_TABLE = ROOT / "lib" / "cells.toml"
 SUPPLIES = ("VDD", "VSS")
-KINDS = ("combinational", "tap", "fill")
+KINDS = ("combinational", "domino", "tap", "fill")
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 START_NS = 0.1                       # first input edge
-SETTLE_NS = 0.5                      # window after a ramp, plus SETTLE_NS_PER_PF of load
+SETTLE_NS = 0.5                      # window after a ramp, plus a cell's settle time per pF of load
 SETTLE_NS_PER_PF = 10.0
 SETTLED = 0.02                       # output within 2 % of its rail when the window closes
 TAIL_NS = 0.01                       # ngspice cannot FIND at the very last time point
@@ -24,8 +24,10 @@ TAIL_NS = 0.01                       # ngspice cannot FIND at the very last time
 class CellSpec:
     name: str
     kind: str
-    outputs: dict
+    outputs: dict                    # a domino cell's give the function that it evaluates while its clock is high
     loads: tuple = ()
+    clock: str = ""
+    settle_ns_per_pf: float = SETTLE_NS_PER_PF
 
 
 @dataclass(frozen=True)
@@ -66,7 +68,8 @@ def load_table(path=DEFAULT_TABLE):
     cells = {}
     for entry in data.get("cell", []):
         label = f"{path}: cell {entry.get('name')}"
-        unknown = set(entry) - {"name", "kind", "outputs", "load_pf", "max_capacitance_pf"}
+        unknown = set(entry) - {"name", "kind", "outputs", "clock", "load_pf", "max_capacitance_pf",
+                                "settle_ns_per_pf"}
         if unknown:
             raise CharacteriseError(f"{label}: unknown key(s) {', '.join(sorted(unknown))}")
         kind = entry.get("kind", "combinational")
@@ -74,15 +77,26 @@ def load_table(path=DEFAULT_TABLE):
             raise CharacteriseError(f"{label}: kind {kind} is none of {', '.join(KINDS)}")
         if entry.get("name") in cells:
             raise CharacteriseError(f"{label}: listed twice")
-        if kind == "combinational":
+        if kind in ("combinational", "domino"):
             if not entry.get("outputs"):
-                raise CharacteriseError(f"{label}: a combinational cell needs outputs")
-            for text in entry["outputs"].values():
-                Function(text)
+                raise CharacteriseError(f"{label}: a {kind} cell needs outputs")
+            functions = [Function(text) for text in entry["outputs"].values()]
+            clock = entry.get("clock", "")
+            if kind == "domino":
+                if not isinstance(clock, str) or not clock:
+                    raise CharacteriseError(f"{label}: a domino cell needs the name of its clock pin")
+                named = [function.text for function in functions if clock in function.inputs]
+                if named:
+                    raise CharacteriseError(f"{label}: the evaluation function '{named[0]}' names the clock {clock}")
+            elif "clock" in entry:
+                raise CharacteriseError(f"{label}: only a domino cell has a clock")
             if "max_capacitance_pf" not in entry:
                 raise CharacteriseError(f"{label}: missing max_capacitance_pf")
             loads = _grid(entry.get("load_pf"), entry["max_capacitance_pf"], f"{label}: load_pf")
-            cells[entry["name"]] = CellSpec(entry["name"], kind, dict(entry["outputs"]), loads)
+            settle = entry.get("settle_ns_per_pf", SETTLE_NS_PER_PF)
+            if isinstance(settle, bool) or not isinstance(settle, (int, float)) or settle <= 0:
+                raise CharacteriseError(f"{label}: settle_ns_per_pf must be a positive number, got {settle!r}")
+            cells[entry["name"]] = CellSpec(entry["name"], kind, dict(entry["outputs"]), loads, clock, float(settle))
         else:
             if set(entry) - {"name", "kind"}:
                 raise CharacteriseError(f"{label}: a {kind} cell has no outputs or loads")
@@ -120,8 +134,8 @@ def ramp_ns(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def window_ns(slew, load):
-    return round(ramp_ns(slew) + SETTLE_NS + SETTLE_NS_PER_PF * load, 4)
+def window_ns(slew, load, settle_ns_per_pf=SETTLE_NS_PER_PF):
+    return round(ramp_ns(slew) + SETTLE_NS + settle_ns_per_pf * load, 4)
 
 
 def _instance(order):
@@ -131,7 +145,7 @@ def _instance(order):
 def arc_run(spec, order, arc, state, slew_index, load_index, corner, netlist, slews):
     """One transient: the pin ramps up, then down, with the side state held and the output loaded."""
     slew, load = slews[slew_index], spec.loads[load_index]
-    ramp, window = ramp_ns(slew), window_ns(slew, load)
+    ramp, window = ramp_ns(slew), window_ns(slew, load, spec.settle_ns_per_pf)
     first, second = START_NS, START_NS + window
     stop = second + window
     pin, out = arc.pin.lower(), arc.output.lower()
@@ -217,6 +231,7 @@ class ArcData:
     sense: str
     tables: dict                     # cell_rise, rise_transition, cell_fall, fall_transition, rise_power, fall_power
     states: dict                     # (output edge, slew index, load index) -> side state picked
+    kind: str = "combinational"      # Liberty timing_type
 
 
 @dataclass
@@ -255,38 +270,45 @@ def collect(spec, corner, netlist, slews, results, cell_area):
     data.max_capacitance = spec.loads[-1]
 
     for arc in arcs(inputs, spec.outputs):
-        tables = {key: [[None] * len(spec.loads) for _ in slews] for key in
-                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")}
-        picked = {}
-        charge = {}
-        for slew_index, load_index in itertools.product(range(len(slews)), range(len(spec.loads))):
-            values = {}
-            for state in arc.side_states:
-                run = arc_run(spec, order, arc, state, slew_index, load_index, corner, netlist, slews)
-                values[state] = _edges(run, _result(results, run), arc, vdd, spec.loads[load_index],
-                                       slews[slew_index], leakage, dict(state))
-            for edge in ("rise", "fall"):
-                state = slowest({state: edges[edge]["delay"] for state, edges in values.items()})
-                picked[(edge, slew_index, load_index)] = state
-                chosen = values[state][edge]
-                tables[f"cell_{edge}"][slew_index][load_index] = chosen["delay"]
-                tables[f"{edge}_transition"][slew_index][load_index] = chosen["slew"]
-                tables[f"{edge}_power"][slew_index][load_index] = chosen["energy"]
-                if (slew_index, load_index) == TYPICAL_POINT:
-                    charge[edge] = chosen["pin_charge"]
-        data.arcs.append(ArcData(arc.pin, arc.output, arc.sense,
-                                 {key: Table(slews, spec.loads, rows) for key, rows in tables.items()}, picked))
+        def measure(state, slew_index, load_index, arc=arc):
+            run = arc_run(spec, order, arc, state, slew_index, load_index, corner, netlist, slews)
+            load = spec.loads[load_index]
+            window = window_ns(slews[slew_index], load, spec.settle_ns_per_pf)
+            return _edges(run, _result(results, run), arc, vdd, load, window, leakage, dict(state))
+
+        tables, picked, typical = fill(arc, slews, spec.loads, measure)
+        data.arcs.append(ArcData(arc.pin, arc.output, arc.sense, tables, picked))
         if arc.pin not in data.capacitance:
             # the input rises when the output rises for a positive unate arc
             rising_input = "rise" if arc.sense == "positive_unate" else "fall"
             falling_input = "fall" if rising_input == "rise" else "rise"
-            data.capacitance[arc.pin] = (charge[rising_input] / vdd, -charge[falling_input] / vdd)
+            data.capacitance[arc.pin] = (typical[rising_input]["pin_charge"] / vdd,
+                                         -typical[falling_input]["pin_charge"] / vdd)
     return data
 
 
-def _edges(run, values, arc, vdd, load, slew, leakage, side):
+def fill(arc, slews, loads, measure):
+    """An arc's tables from measure(side state, slew index, load index), which gives figures by output edge.
+    Each entry comes from the slowest side state of its edge. Also returns the states picked and, by edge,
+    the figures picked at the typical point."""
+    tables, picked, typical = {}, {}, {}
+    for slew_index, load_index in itertools.product(range(len(slews)), range(len(loads))):
+        values = {state: measure(state, slew_index, load_index) for state in arc.side_states}
+        for edge in ("rise", "fall"):
+            if edge not in values[arc.side_states[0]]:
+                continue
+            state = slowest({state: edges[edge]["delay"] for state, edges in values.items()})
+            picked[(edge, slew_index, load_index)] = state
+            chosen = values[state][edge]
+            for kind, figure in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew"), (f"{edge}_power", "energy")):
+                tables.setdefault(kind, [[None] * len(loads) for _ in slews])[slew_index][load_index] = chosen[figure]
+            if (slew_index, load_index) == TYPICAL_POINT:
+                typical[edge] = chosen
+    return {kind: Table(slews, loads, rows) for kind, rows in tables.items()}, picked, typical
+
+
+def _edges(run, values, arc, vdd, load, window, leakage, side):
     """Per output edge: delay and slew in ns, internal energy in pJ and the pin's charge in pC."""
-    window = window_ns(slew, load)
     low = {**side, arc.pin: 0}
     high = {**side, arc.pin: 1}
     mean_leak = (leakage[_key(low)] + leakage[_key(high)]) / 2 * 1e-12

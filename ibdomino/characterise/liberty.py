@@ -96,14 +96,16 @@ def cell(data, max_transition):
                  f"      max_capacitance : {number(data.max_capacitance)};\n")
         for arc in (arc for arc in data.arcs if arc.output == output):
             text += (f"      timing () {{\n        related_pin : \"{arc.pin}\";\n"
-                     f"        timing_sense : {arc.sense};\n        timing_type : combinational;\n")
+                     f"        timing_sense : {arc.sense};\n        timing_type : {arc.kind};\n")
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                text += _table(kind, DELAY_TEMPLATE, arc.tables[kind], 8)
+                if kind in arc.tables:
+                    text += _table(kind, DELAY_TEMPLATE, arc.tables[kind], 8)
             text += "      }\n"
         for arc in (arc for arc in data.arcs if arc.output == output):
             text += f'      internal_power () {{\n        related_pin : "{arc.pin}";\n'
             for kind in ("rise_power", "fall_power"):
-                text += _table(kind, ENERGY_TEMPLATE, arc.tables[kind], 8)
+                if kind in arc.tables:
+                    text += _table(kind, ENERGY_TEMPLATE, arc.tables[kind], 8)
             text += "      }\n"
         text += "    }\n"
 
