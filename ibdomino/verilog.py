@@ -177,7 +177,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="default: every cell of the Liberty file")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "verilog")
     parser.add_argument("--models", type=Path, default=MODELS)
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
 
     try:
         written = write(args.liberty, args.out, args.cells, args.models)

@@ -17,6 +17,7 @@ CELLS = CASES / "verilog_cells.lib"
 FAULTS = CASES / "verilog_faults.lib"
 CASE_MODELS = CASES / "verilog_model"
 PATH_DELAY = re.compile(r"^    \((\w+) => (\w+)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
+EDGE_DELAY = re.compile(r"^    \((posedge|negedge) (\w+) => \((\w+) ([+-]): (\w+)\)\) = (\d+\.\d{3});$", re.M)
 BLOCK = re.compile(r"\n  specify\n(?:.*\n)*?  endspecify\n")
 
 
@@ -63,6 +64,19 @@ def test_inverter_specify_block(written):
     assert "\n  specify\n    (A => Y) = (0.114, 0.315);\n  endspecify\nendmodule\n" in written["ibd_inv_4"]
 
 
+def test_domino_clock_path_has_both_edges_and_data_paths_only_the_rise(written):
+    timing = {arc.related_pins[0]: arc for arc in read(CELLS).cells["ibd_dand2_1"].pins["Y"].timing}
+    ((related, pin, rise, fall),) = PATH_DELAY.findall(written["ibd_dand2_1"])
+    assert (related, pin) == ("CLK", "Y")
+    assert positions(timing["CLK"], rise) == [("cell_rise", 1, 2)]
+    assert positions(timing["CLK"], fall) == [("cell_fall", 1, 2)]
+    edges = EDGE_DELAY.findall(written["ibd_dand2_1"])
+    assert [edge[:5] for edge in edges] == [("posedge", "A", "Y", "+", "A"), ("posedge", "B", "Y", "+", "B")]
+    for edge, related, pin, sign, source, delay in edges:
+        assert positions(timing[related], delay) == [("cell_rise", 1, 2)]
+    assert written["ibd_dand2_1"].count("=>") == 3
+
+
 @pytest.mark.parametrize("name", ["ibd_tap_1", "ibd_fill_1"])
 def test_cell_without_arcs_has_no_specify(written, name):
     assert "specify" not in written[name]
@@ -73,7 +87,7 @@ def test_cell_without_arcs_has_no_specify(written, name):
 def test_first_line_keeps_the_model_sentence(written, name):
     sentence = (MODELS / f"{name}.v").read_text().splitlines()[0]
     assert sentence.startswith("// ") and sentence.endswith(".")
-    added = "specify delays written by" if name == "ibd_inv_4" else "written by"
+    added = "specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1") else "written by"
     assert written[name].splitlines()[0] == f"{sentence[:-1]}; {added} ibdomino.verilog from verilog_cells.lib."
 
 
@@ -107,6 +121,14 @@ def test_one_path_per_input_in_liberty_order(tmp_path):
     assert text.count("=>") == 2
 
 
+def test_one_edge_arcs_take_their_input_edge(tmp_path):
+    (path,) = verilog.write(FAULTS, tmp_path, ["ibd_case_edges"], CASE_MODELS)
+    assert EDGE_DELAY.findall(path.read_text()) == [
+        ("posedge", "A", "Y", "-", "A", "0.314"), ("negedge", "A", "Y", "-", "A", "0.414"),
+        ("negedge", "B", "Y", "+", "B", "0.514")]
+    assert "    (" + "A => Y" not in path.read_text()
+
+
 # REFUSED CELLS
 REFUSED = [
     ("ibd_case_orphan", "no model source"),
@@ -121,11 +143,15 @@ REFUSED = [
     ("ibd_case_edge", "timing type rising_edge"),
     ("ibd_case_timescale", "must set `timescale 1ns/1ps"),
     ("ibd_case_negative", "cell_fall of A to Y is negative"),
+    ("ibd_case_nonunate", "combinational_rise arc of A to Y is non_unate"),
+    ("ibd_case_mixed", "A to Y has 2 arcs without a when condition (combinational, combinational_rise)"),
+    ("ibd_case_risetwice", "A to Y has 2 arcs without a when condition (combinational_rise, combinational_rise)"),
+    ("ibd_case_norise", "cell_rise of A to Y is missing"),
 ]
 
 
 def test_every_fault_cell_is_tested():
-    assert sorted(read(FAULTS).cells) == sorted(["ibd_case_nand2", *[name for name, _ in REFUSED]])
+    assert sorted(read(FAULTS).cells) == sorted(["ibd_case_nand2", "ibd_case_edges", *[name for name, _ in REFUSED]])
 
 
 @pytest.mark.parametrize("name, message", REFUSED, ids=[name for name, _ in REFUSED])

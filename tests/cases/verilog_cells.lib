@@ -1,4 +1,4 @@
-/* The three row cells with made-up delays. Every entry of every table is different at
+/* The row cells with made-up delays. Every entry of every table is different at
    three decimals, so that the specify entry can be traced to its position. */
 
 library (verilog_cells) {
@@ -50,6 +50,92 @@ library (verilog_cells) {
             "0.4006, 0.4026, 0.4046, 0.4066", \
             "0.4106, 0.4126, 0.4146, 0.4166", \
             "0.4206, 0.4226, 0.4246, 0.4266" \
+          );
+        }
+      }
+    }
+  }
+  cell (ibd_dand2_1) {
+    area : 16.9344;
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (CLK) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4) {
+          values ( \
+            "0.6004, 0.6024, 0.6044, 0.6064", \
+            "0.6104, 0.6124, 0.6144, 0.6164", \
+            "0.6204, 0.6224, 0.6244, 0.6264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "0.7004, 0.7024, 0.7044, 0.7064", \
+            "0.7104, 0.7124, 0.7144, 0.7164", \
+            "0.7204, 0.7224, 0.7244, 0.7264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "0.8004, 0.8024, 0.8044, 0.8064", \
+            "0.8104, 0.8124, 0.8144, 0.8164", \
+            "0.8204, 0.8224, 0.8244, 0.8264" \
+          );
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "0.9004, 0.9024, 0.9044, 0.9064", \
+            "0.9104, 0.9124, 0.9144, 0.9164", \
+            "0.9204, 0.9224, 0.9244, 0.9264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "1.0004, 1.0024, 1.0044, 1.0064", \
+            "1.0104, 1.0124, 1.0144, 1.0164", \
+            "1.0204, 1.0224, 1.0244, 1.0264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "1.1004, 1.1024, 1.1044, 1.1064", \
+            "1.1104, 1.1124, 1.1144, 1.1164", \
+            "1.1204, 1.1224, 1.1244, 1.1264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "1.2004, 1.2024, 1.2044, 1.2064", \
+            "1.2104, 1.2124, 1.2144, 1.2164", \
+            "1.2204, 1.2224, 1.2244, 1.2264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "1.3004, 1.3024, 1.3044, 1.3064", \
+            "1.3104, 1.3124, 1.3144, 1.3164", \
+            "1.3204, 1.3224, 1.3244, 1.3264" \
           );
         }
       }

@@ -1,4 +1,4 @@
-/* Cells that the Verilog generator must refuse, each for one reason, and one two-input cell
+/* Cells that the Verilog generator must refuse, each for one reason, and two two-input cells
    that it must take. Their model sources are in verilog_model/. */
 
 library (verilog_faults) {
@@ -449,6 +449,181 @@ library (verilog_faults) {
             "0.300, 0.302, 0.304, 0.306", \
             "0.310, 0.312, -0.004, 0.316", \
             "0.320, 0.322, 0.324, 0.326" \
+          );
+        }
+      }
+    }
+  }
+  cell (ibd_case_edges) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational_fall;
+        cell_fall (delay_3x4) {
+          values ( \
+            "0.3004, 0.3024, 0.3044, 0.3064", \
+            "0.3104, 0.3124, 0.3144, 0.3164", \
+            "0.3204, 0.3224, 0.3244, 0.3264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "0.4004, 0.4024, 0.4044, 0.4064", \
+            "0.4104, 0.4124, 0.4144, 0.4164", \
+            "0.4204, 0.4224, 0.4244, 0.4264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational_fall;
+        cell_fall (delay_3x4) {
+          values ( \
+            "0.5004, 0.5024, 0.5044, 0.5064", \
+            "0.5104, 0.5124, 0.5144, 0.5164", \
+            "0.5204, 0.5224, 0.5244, 0.5264" \
+          );
+        }
+      }
+    }
+  }
+  cell (ibd_case_nonunate) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "0.3004, 0.3024, 0.3044, 0.3064", \
+            "0.3104, 0.3124, 0.3144, 0.3164", \
+            "0.3204, 0.3224, 0.3244, 0.3264" \
+          );
+        }
+      }
+    }
+  }
+  cell (ibd_case_mixed) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4) {
+          values ( \
+            "0.3004, 0.3024, 0.3044, 0.3064", \
+            "0.3104, 0.3124, 0.3144, 0.3164", \
+            "0.3204, 0.3224, 0.3244, 0.3264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "0.4004, 0.4024, 0.4044, 0.4064", \
+            "0.4104, 0.4124, 0.4144, 0.4164", \
+            "0.4204, 0.4224, 0.4244, 0.4264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "0.5004, 0.5024, 0.5044, 0.5064", \
+            "0.5104, 0.5124, 0.5144, 0.5164", \
+            "0.5204, 0.5224, 0.5244, 0.5264" \
+          );
+        }
+      }
+    }
+  }
+  cell (ibd_case_risetwice) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "0.3004, 0.3024, 0.3044, 0.3064", \
+            "0.3104, 0.3124, 0.3144, 0.3164", \
+            "0.3204, 0.3224, 0.3244, 0.3264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "0.5004, 0.5024, 0.5044, 0.5064", \
+            "0.5104, 0.5124, 0.5144, 0.5164", \
+            "0.5204, 0.5224, 0.5244, 0.5264" \
+          );
+        }
+      }
+    }
+  }
+  cell (ibd_case_norise) {
+    area : 4.8384;
+    pin (A) {
+      direction : input;
+    }
+    pin (B) {
+      direction : input;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        rise_transition (delay_3x4) {
+          values ( \
+            "0.3004, 0.3024, 0.3044, 0.3064", \
+            "0.3104, 0.3124, 0.3144, 0.3164", \
+            "0.3204, 0.3224, 0.3244, 0.3264" \
           );
         }
       }
