@@ -58,11 +58,16 @@ the kit's ngspice models at each corner of `signoff/ibdomino.limits.toml`. The g
 | pin capacitance | input charge over a full edge divided by VDD, at 0.06 ns and the third load |
 | internal energy | supply energy of each edge less leakage and, on a rising output, the load's C VDD^2 |
 | leakage | VDD and the inputs held high, every input state, and their mean as the cell's figure |
+| domino delay, slew | CLK to Y is one arc, whose rise is the evaluation with the data inputs high and whose fall is the precharge. Each data input to Y is a rise-only arc (`combinational_rise`), with CLK high for 0.5 ns before the pin rises. Every run starts from the operating point with CLK low. |
+| domino pin capacitance | a data pin's rise charge is taken as it evaluates, and its fall charge while CLK is low after the precharge |
+| domino internal energy | CLK as above, and a data pin's `rise_power` only, because Y falls only through CLK |
+| domino leakage | mean currents over the last microsecond of a 20 us transient in which CLK rises from the precharged state, so the dynamic node is where the keeper or the stack holds it |
 
 Each ngspice run has its own folder under `build/char/`, runs one thread, and a pool of workers as wide
 as the cores the process may use runs them side by side. A failed measure, an unreadable value or a
 missing netlist stops the run with its name. The `specify` delay of each arc is the table entry at the
-second slew and the third load.
+second slew and the third load. A rise-only arc is written as an edge-sensitive path, such as
+`(posedge A => (Y +: A)) = 0.140;`.
 
 ## Routed block
 
