@@ -144,37 +144,37 @@ library (ibdomino_ss_1p08V_125C) {
   }
   cell (ibd_dand2_1) {
     area : 16.9344;
-    cell_leakage_power : 478.586;
+    cell_leakage_power : 476.669;
     leakage_power () {
-      value : 409.286;
+      value : 429.242;
       when : "!A&!B&!CLK";
     }
     leakage_power () {
-      value : 427.726;
+      value : 451.336;
       when : "!A&!B&CLK";
     }
     leakage_power () {
-      value : 427.178;
+      value : 448.426;
       when : "!A&B&!CLK";
     }
     leakage_power () {
-      value : 557.765;
+      value : 591.386;
       when : "!A&B&CLK";
     }
     leakage_power () {
-      value : 426.055;
+      value : 447.215;
       when : "A&!B&!CLK";
     }
     leakage_power () {
-      value : 536.048;
+      value : 567.998;
       when : "A&!B&CLK";
     }
     leakage_power () {
-      value : 531.944;
+      value : 561.24;
       when : "A&B&!CLK";
     }
     leakage_power () {
-      value : 512.686;
+      value : 316.51;
       when : "A&B&CLK";
     }
     pin (Y) {
@@ -189,44 +189,44 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.139864, 0.163429, 0.215704, 0.38585, 0.866395",  \
-          "0.156076, 0.179586, 0.231904, 0.402123, 0.882685",  \
-          "0.193341, 0.216878, 0.269447, 0.439945, 0.920609",  \
-          "0.275424, 0.300912, 0.355632, 0.527358, 1.00852",  \
-          "0.448624, 0.479602, 0.541441, 0.722185, 1.20965" \
+          "0.126058, 0.147321, 0.195607, 0.355199, 0.807076",  \
+          "0.142502, 0.163776, 0.212126, 0.371751, 0.823627",  \
+          "0.179533, 0.201006, 0.249634, 0.409434, 0.861353",  \
+          "0.25792, 0.281663, 0.332626, 0.493681, 0.946036",  \
+          "0.419494, 0.449062, 0.507403, 0.677225, 1.13611" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0402578, 0.0625175, 0.12275, 0.340284, 0.967545",  \
-          "0.0402626, 0.0625275, 0.122754, 0.340284, 0.967545",  \
-          "0.0403848, 0.0626196, 0.122781, 0.340285, 0.967545",  \
-          "0.0447221, 0.0661762, 0.124602, 0.34037, 0.967545",  \
-          "0.0546234, 0.0756432, 0.132101, 0.344684, 0.968106" \
+          "0.0367291, 0.0579086, 0.115149, 0.32138, 0.915459",  \
+          "0.0367362, 0.0579148, 0.11515, 0.32138, 0.915459",  \
+          "0.0369222, 0.0580279, 0.115181, 0.321381, 0.915459",  \
+          "0.041596, 0.0618908, 0.117335, 0.321537, 0.915459",  \
+          "0.0518028, 0.071586, 0.124755, 0.325891, 0.916339" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.115303, 0.140478, 0.200496, 0.401568, 0.970375",  \
-          "0.13281, 0.157916, 0.217962, 0.419116, 0.987987",  \
-          "0.177695, 0.202605, 0.262681, 0.464161, 1.03331",  \
-          "0.264978, 0.290666, 0.351044, 0.552642, 1.12213",  \
-          "0.40027, 0.429316, 0.491295, 0.693163, 1.2627" \
+          "0.190721, 0.225482, 0.306422, 0.573553, 1.32606",  \
+          "0.207911, 0.24265, 0.323582, 0.590749, 1.34329",  \
+          "0.254021, 0.288631, 0.369405, 0.636667, 1.38939",  \
+          "0.365371, 0.399748, 0.480298, 0.747759, 1.50096",  \
+          "0.57562, 0.613226, 0.695195, 0.96235, 1.71556" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0415234, 0.0691748, 0.144851, 0.413611, 1.18346",  \
-          "0.0415438, 0.0691966, 0.144856, 0.413611, 1.18346",  \
-          "0.0416906, 0.0692781, 0.14486, 0.413605, 1.18346",  \
-          "0.0472924, 0.0728746, 0.146248, 0.413814, 1.18351",  \
-          "0.0628116, 0.084957, 0.152775, 0.416505, 1.18441" \
+          "0.0613435, 0.0970602, 0.195926, 0.551901, 1.57429",  \
+          "0.0613457, 0.0970645, 0.195929, 0.551901, 1.57429",  \
+          "0.0613681, 0.0971125, 0.195957, 0.551904, 1.57429",  \
+          "0.0625374, 0.0977457, 0.196164, 0.551931, 1.5743",  \
+          "0.0789737, 0.110072, 0.20229, 0.553466, 1.57468" \
           );
         }
       }
@@ -238,22 +238,22 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.122191, 0.14567, 0.197848, 0.367996, 0.848561",  \
-          "0.137602, 0.161036, 0.213443, 0.383784, 0.864395",  \
-          "0.183084, 0.206527, 0.259307, 0.430178, 0.911005",  \
-          "0.288137, 0.313712, 0.3687, 0.540879, 1.02234",  \
-          "0.502343, 0.534803, 0.597958, 0.780586, 1.26893" \
+          "0.109658, 0.130874, 0.179089, 0.33865, 0.790478",  \
+          "0.125048, 0.146407, 0.194914, 0.354621, 0.806481",  \
+          "0.170361, 0.191959, 0.24095, 0.401055, 0.85304",  \
+          "0.269421, 0.293398, 0.345089, 0.506736, 0.959314",  \
+          "0.468624, 0.499796, 0.559545, 0.731652, 1.19196" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0402596, 0.0625227, 0.122756, 0.340284, 0.967545",  \
-          "0.040292, 0.0625602, 0.122766, 0.340284, 0.967545",  \
-          "0.0405525, 0.0627568, 0.122829, 0.340286, 0.967545",  \
-          "0.045485, 0.0665615, 0.124696, 0.340358, 0.967545",  \
-          "0.0567461, 0.0756315, 0.13075, 0.344238, 0.967786" \
+          "0.0367268, 0.057906, 0.115151, 0.32138, 0.915459",  \
+          "0.0367809, 0.0579471, 0.115158, 0.32138, 0.915459",  \
+          "0.0371976, 0.058209, 0.115233, 0.321382, 0.915459",  \
+          "0.042584, 0.0623454, 0.117678, 0.321531, 0.915459",  \
+          "0.0538371, 0.0713639, 0.123266, 0.325812, 0.916247" \
           );
         }
       }
@@ -265,22 +265,22 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.133238, 0.156703, 0.209004, 0.379317, 0.859957",  \
-          "0.149407, 0.172861, 0.225211, 0.395572, 0.876229",  \
-          "0.190295, 0.213813, 0.26649, 0.437167, 0.917946",  \
-          "0.285396, 0.310873, 0.365633, 0.53756, 1.01887",  \
-          "0.485619, 0.517034, 0.578955, 0.759747, 1.24705" \
+          "0.120693, 0.141958, 0.190332, 0.350031, 0.801911",  \
+          "0.136824, 0.158121, 0.206562, 0.366301, 0.818196",  \
+          "0.177454, 0.199015, 0.247807, 0.407764, 0.859734",  \
+          "0.26787, 0.291766, 0.34308, 0.504364, 0.956816",  \
+          "0.455388, 0.48546, 0.54396, 0.714112, 1.17309" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0402668, 0.0625318, 0.122756, 0.340284, 0.967545",  \
-          "0.0402738, 0.0625395, 0.122759, 0.340284, 0.967545",  \
-          "0.0404538, 0.0626727, 0.122798, 0.340285, 0.967545",  \
-          "0.0451047, 0.0663372, 0.124541, 0.340355, 0.967545",  \
-          "0.0555695, 0.0756641, 0.131345, 0.344174, 0.967885" \
+          "0.0367393, 0.0579158, 0.11515, 0.321379, 0.915459",  \
+          "0.036753, 0.0579248, 0.115153, 0.32138, 0.915459",  \
+          "0.0370351, 0.0580968, 0.115199, 0.321381, 0.915459",  \
+          "0.0422009, 0.0622129, 0.117458, 0.321518, 0.915459",  \
+          "0.0528081, 0.0716213, 0.124033, 0.325666, 0.916226" \
           );
         }
       }
@@ -290,22 +290,22 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00505972, 0.00551412, 0.00629928, 0.00848714, 0.0144364",  \
-          "0.00501427, 0.00546253, 0.00625097, 0.00844682, 0.0143985",  \
-          "0.00517186, 0.00561614, 0.00642703, 0.00865474, 0.014622",  \
-          "0.00603845, 0.0065248, 0.00742895, 0.00977255, 0.0158012",  \
-          "0.0087426, 0.00932245, 0.0103951, 0.0130444, 0.0193679" \
+          "0.00496568, 0.00533726, 0.00600884, 0.00802699, 0.0136051",  \
+          "0.00494084, 0.00531252, 0.00599088, 0.00801292, 0.013591",  \
+          "0.00510432, 0.00549136, 0.0062, 0.00824569, 0.0138318",  \
+          "0.00591727, 0.00637154, 0.0071917, 0.00934949, 0.0149894",  \
+          "0.00844845, 0.00901235, 0.0100344, 0.0125111, 0.0184331" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00871086, 0.00884409, 0.00898824, 0.0091271, 0.00924095",  \
-          "0.00860913, 0.00873566, 0.00888025, 0.00902568, 0.00914181",  \
-          "0.00851401, 0.00862025, 0.00876616, 0.00893707, 0.0090736",  \
-          "0.008588, 0.00866842, 0.00880143, 0.00899173, 0.0091561",  \
-          "0.00915975, 0.00920551, 0.00930546, 0.00948764, 0.00966947" \
+          "0.0081807, 0.00829626, 0.00846626, 0.00865199, 0.00878662",  \
+          "0.00809309, 0.00820666, 0.00837416, 0.00856151, 0.00869585",  \
+          "0.00803274, 0.00813515, 0.0082892, 0.00848003, 0.00862412",  \
+          "0.00805972, 0.00813584, 0.00826703, 0.00846657, 0.00863632",  \
+          "0.00838823, 0.00842963, 0.0085238, 0.00870772, 0.00889654" \
           );
         }
       }
@@ -315,11 +315,11 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00567639, 0.00612273, 0.00689683, 0.00908392, 0.0150357",  \
-          "0.00571064, 0.00614795, 0.00694237, 0.00915042, 0.0151091",  \
-          "0.00626033, 0.00668699, 0.00751231, 0.00978029, 0.0157678",  \
-          "0.0079988, 0.00848012, 0.00938827, 0.0117756, 0.0178434",  \
-          "0.0118991, 0.0125266, 0.0136522, 0.0163559, 0.0227277" \
+          "0.00528342, 0.0056509, 0.00631479, 0.00832904, 0.013901",  \
+          "0.00531092, 0.00568773, 0.00638182, 0.00841379, 0.0139906",  \
+          "0.00588942, 0.00627969, 0.00702478, 0.00910977, 0.0147076",  \
+          "0.00756775, 0.00802673, 0.00887583, 0.0110964, 0.0167702",  \
+          "0.0112962, 0.0119145, 0.0129961, 0.015545, 0.0215304" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00582155, 0.00626517, 0.00705107, 0.00925664, 0.0152172",  \
-          "0.0058332, 0.00627464, 0.00706475, 0.00927561, 0.0152388",  \
-          "0.00613354, 0.00657263, 0.00739212, 0.0096397, 0.015621",  \
-          "0.0073759, 0.00785676, 0.00876491, 0.011134, 0.0171835",  \
-          "0.0106129, 0.0112071, 0.0122909, 0.0149502, 0.0212859" \
+          "0.00543513, 0.00580606, 0.00648706, 0.00851817, 0.0140976",  \
+          "0.00544604, 0.00581888, 0.00650679, 0.00854265, 0.0141245",  \
+          "0.00575867, 0.00615118, 0.00687737, 0.00894326, 0.014537",  \
+          "0.00695002, 0.00740704, 0.00824826, 0.0104406, 0.0160985",  \
+          "0.0100521, 0.010633, 0.01167, 0.0141698, 0.0201114" \
           );
         }
       }
@@ -341,23 +341,23 @@ library (ibdomino_ss_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.0015247;
-      rise_capacitance : 0.00191492;
-      fall_capacitance : 0.00113449;
+      capacitance : 0.00158664;
+      rise_capacitance : 0.00199523;
+      fall_capacitance : 0.00117806;
     }
     pin (B) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00140092;
-      rise_capacitance : 0.00177421;
-      fall_capacitance : 0.00102763;
+      capacitance : 0.00146086;
+      rise_capacitance : 0.00185194;
+      fall_capacitance : 0.00106979;
     }
     pin (CLK) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00279852;
-      rise_capacitance : 0.00284083;
-      fall_capacitance : 0.0027562;
+      capacitance : 0.00242566;
+      rise_capacitance : 0.00247066;
+      fall_capacitance : 0.00238066;
     }
   }
   cell (ibd_tap_1) {

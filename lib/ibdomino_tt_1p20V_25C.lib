@@ -144,37 +144,37 @@ library (ibdomino_tt_1p20V_25C) {
   }
   cell (ibd_dand2_1) {
     area : 16.9344;
-    cell_leakage_power : 106.226;
+    cell_leakage_power : 101.007;
     leakage_power () {
-      value : 76.6329;
+      value : 67.7867;
       when : "!A&!B&!CLK";
     }
     leakage_power () {
-      value : 96.314;
+      value : 96.9122;
       when : "!A&!B&CLK";
     }
     leakage_power () {
-      value : 82.1427;
+      value : 73.6796;
       when : "!A&B&!CLK";
     }
     leakage_power () {
-      value : 145.937;
+      value : 150.029;
       when : "!A&B&CLK";
     }
     leakage_power () {
-      value : 78.3903;
+      value : 69.6692;
       when : "A&!B&!CLK";
     }
     leakage_power () {
-      value : 112.74;
+      value : 114.549;
       when : "A&!B&CLK";
     }
     leakage_power () {
-      value : 94.4797;
+      value : 86.9454;
       when : "A&B&!CLK";
     }
     leakage_power () {
-      value : 163.174;
+      value : 148.488;
       when : "A&B&CLK";
     }
     pin (Y) {
@@ -189,44 +189,44 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.086721, 0.101744, 0.135125, 0.243432, 0.549034",  \
-          "0.101076, 0.116055, 0.149488, 0.257894, 0.563532",  \
-          "0.13375, 0.149128, 0.182949, 0.291675, 0.597447",  \
-          "0.19739, 0.215024, 0.251769, 0.363458, 0.670484",  \
-          "0.332417, 0.354697, 0.397675, 0.517222, 0.833176" \
+          "0.0788172, 0.0925032, 0.123406, 0.225034, 0.512527",  \
+          "0.0932311, 0.106938, 0.137925, 0.239616, 0.527123",  \
+          "0.124873, 0.139193, 0.17067, 0.272625, 0.560221",  \
+          "0.184314, 0.201023, 0.235501, 0.340382, 0.629278",  \
+          "0.307058, 0.32882, 0.369974, 0.482847, 0.780504" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0254664, 0.0399082, 0.0789499, 0.219779, 0.625725",  \
-          "0.0254848, 0.0399276, 0.078956, 0.219779, 0.625725",  \
-          "0.0267306, 0.0407241, 0.0791838, 0.219786, 0.625724",  \
-          "0.0315129, 0.0452564, 0.0825289, 0.220999, 0.625726",  \
-          "0.0395217, 0.0533233, 0.0889824, 0.224948, 0.628451" \
+          "0.0233065, 0.0370444, 0.0741312, 0.207633, 0.592121",  \
+          "0.0233328, 0.0370644, 0.0741366, 0.207632, 0.592122",  \
+          "0.0247654, 0.038062, 0.0744776, 0.207643, 0.592121",  \
+          "0.0296771, 0.0426133, 0.077792, 0.20896, 0.592128",  \
+          "0.0380808, 0.0510638, 0.0844647, 0.212774, 0.595013" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0747808, 0.0899907, 0.125714, 0.244521, 0.580278",  \
-          "0.0916648, 0.106785, 0.142522, 0.261437, 0.597251",  \
-          "0.131498, 0.146667, 0.182414, 0.301542, 0.637528",  \
-          "0.194015, 0.210467, 0.246876, 0.366274, 0.702286",  \
-          "0.287409, 0.307141, 0.345827, 0.4653, 0.801631" \
+          "0.120617, 0.141546, 0.18948, 0.346159, 0.786982",  \
+          "0.137501, 0.158395, 0.206289, 0.362999, 0.80385",  \
+          "0.182202, 0.202951, 0.250708, 0.407523, 0.848546",  \
+          "0.275537, 0.297084, 0.345104, 0.501872, 0.943092",  \
+          "0.42955, 0.454526, 0.504866, 0.661742, 1.10283" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.025428, 0.041733, 0.0864596, 0.245925, 0.703287",  \
-          "0.0254662, 0.0417716, 0.0864677, 0.245926, 0.703286",  \
-          "0.0268681, 0.0425189, 0.0866566, 0.24595, 0.703291",  \
-          "0.0334007, 0.0474517, 0.0892658, 0.246855, 0.703463",  \
-          "0.0462326, 0.0587134, 0.0959657, 0.249282, 0.704998" \
+          "0.037498, 0.05834, 0.116082, 0.325231, 0.92739",  \
+          "0.0375005, 0.0583502, 0.116091, 0.325232, 0.92739",  \
+          "0.0375965, 0.0584515, 0.11614, 0.325237, 0.92739",  \
+          "0.0430356, 0.0622215, 0.117767, 0.325533, 0.927458",  \
+          "0.0574986, 0.0747065, 0.125305, 0.328164, 0.9285" \
           );
         }
       }
@@ -238,22 +238,22 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0753931, 0.0903715, 0.123717, 0.232031, 0.537649",  \
-          "0.0917251, 0.106633, 0.14015, 0.248698, 0.554397",  \
-          "0.135325, 0.150663, 0.184553, 0.293527, 0.599452",  \
-          "0.220346, 0.238225, 0.275144, 0.387389, 0.694694",  \
-          "0.392751, 0.416783, 0.46169, 0.583869, 0.901837" \
+          "0.0682258, 0.0819072, 0.112802, 0.214425, 0.501904",  \
+          "0.0845921, 0.0983357, 0.129473, 0.231279, 0.518811",  \
+          "0.126251, 0.140739, 0.17246, 0.274666, 0.562357",  \
+          "0.205315, 0.222326, 0.257095, 0.362924, 0.652125",  \
+          "0.363707, 0.387211, 0.430234, 0.545831, 0.845973" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0254728, 0.0399198, 0.0789518, 0.219779, 0.625724",  \
-          "0.025532, 0.0399797, 0.0789685, 0.21978, 0.625725",  \
-          "0.0271908, 0.0410235, 0.0792675, 0.219789, 0.625724",  \
-          "0.0326528, 0.0454164, 0.082337, 0.220973, 0.625725",  \
-          "0.0416496, 0.0537793, 0.0877301, 0.224019, 0.628131" \
+          "0.0233125, 0.0370445, 0.0741339, 0.207632, 0.592122",  \
+          "0.0234023, 0.0371083, 0.0741473, 0.207633, 0.592121",  \
+          "0.0254532, 0.0385514, 0.0746363, 0.207647, 0.592121",  \
+          "0.0308911, 0.0427601, 0.0775972, 0.20915, 0.592124",  \
+          "0.0398499, 0.051063, 0.0828872, 0.211872, 0.594955" \
           );
         }
       }
@@ -265,22 +265,22 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.082484, 0.0974547, 0.130836, 0.239232, 0.544898",  \
-          "0.0977011, 0.112656, 0.146121, 0.254616, 0.56032",  \
-          "0.135698, 0.151064, 0.184952, 0.293818, 0.599685",  \
-          "0.211769, 0.229552, 0.266326, 0.37815, 0.685256",  \
-          "0.368748, 0.391877, 0.435593, 0.555784, 0.872116" \
+          "0.0753228, 0.0890035, 0.11995, 0.221646, 0.50916",  \
+          "0.0905071, 0.104237, 0.13529, 0.237063, 0.524604",  \
+          "0.127093, 0.141546, 0.17317, 0.275263, 0.562926",  \
+          "0.198229, 0.215158, 0.249795, 0.355045, 0.644012",  \
+          "0.343263, 0.365844, 0.407676, 0.521205, 0.819435" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0254731, 0.0399206, 0.0789506, 0.219779, 0.625725",  \
-          "0.0255044, 0.0399499, 0.0789586, 0.219779, 0.625725",  \
-          "0.0269724, 0.0408627, 0.0792194, 0.219788, 0.625725",  \
-          "0.0322293, 0.0455141, 0.082446, 0.220902, 0.625725",  \
-          "0.0408552, 0.0539219, 0.0885663, 0.224353, 0.628147" \
+          "0.0233134, 0.0370434, 0.0741321, 0.207633, 0.592122",  \
+          "0.0233593, 0.0370766, 0.0741394, 0.207633, 0.592121",  \
+          "0.0251846, 0.0383261, 0.0745462, 0.207645, 0.592122",  \
+          "0.0305158, 0.0429549, 0.0777913, 0.209009, 0.592125",  \
+          "0.0392334, 0.051467, 0.0839291, 0.212238, 0.594887" \
           );
         }
       }
@@ -290,22 +290,22 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0059221, 0.00650944, 0.00753576, 0.0103521, 0.0179923",  \
-          "0.00592539, 0.00650067, 0.007536, 0.010374, 0.0180223",  \
-          "0.00643325, 0.00702397, 0.00811869, 0.0110315, 0.0187134",  \
-          "0.00820203, 0.00885175, 0.0100944, 0.0132662, 0.021129",  \
-          "0.0133948, 0.0141778, 0.0156558, 0.0192582, 0.0276497" \
+          "0.00589496, 0.00639544, 0.00728545, 0.00988456, 0.0170419",  \
+          "0.00591429, 0.00641668, 0.00732481, 0.00993927, 0.0171007",  \
+          "0.00639317, 0.0069389, 0.00792443, 0.0106073, 0.0177943",  \
+          "0.00801879, 0.00864993, 0.00981882, 0.0127612, 0.0201186",  \
+          "0.0128071, 0.0135902, 0.0150325, 0.018458, 0.0263417" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0109246, 0.0110875, 0.0112642, 0.0114217, 0.0115364",  \
-          "0.0107861, 0.0109306, 0.0111073, 0.0112844, 0.0114068",  \
-          "0.0107714, 0.0108843, 0.0110571, 0.0112722, 0.0114253",  \
-          "0.0112485, 0.01132, 0.0114617, 0.0116878, 0.0118741",  \
-          "0.0130208, 0.0130382, 0.013123, 0.0133203, 0.0135271" \
+          "0.0102571, 0.0103892, 0.0105902, 0.0108061, 0.0109525",  \
+          "0.0101416, 0.0102687, 0.0104618, 0.0106814, 0.0108296",  \
+          "0.010121, 0.0102235, 0.0103934, 0.0106247, 0.0107959",  \
+          "0.0103856, 0.0104457, 0.0105763, 0.0108075, 0.0110121",  \
+          "0.0114572, 0.0114627, 0.0115317, 0.0117218, 0.0119413" \
           );
         }
       }
@@ -315,11 +315,11 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00674582, 0.00732338, 0.00834106, 0.0111581, 0.018801",  \
-          "0.00697722, 0.00753169, 0.00858069, 0.01145, 0.019113",  \
-          "0.00826858, 0.00883378, 0.00993259, 0.0129044, 0.0206285",  \
-          "0.0112919, 0.0119512, 0.0131977, 0.0164095, 0.0243305",  \
-          "0.0179923, 0.0188548, 0.0204418, 0.0241755, 0.0326763" \
+          "0.00631354, 0.00681302, 0.00770087, 0.0102985, 0.0174534",  \
+          "0.00655314, 0.00705721, 0.00799798, 0.0106416, 0.0178098",  \
+          "0.00781824, 0.00835703, 0.00938167, 0.0121353, 0.0193553",  \
+          "0.010705, 0.0113513, 0.0125413, 0.0155555, 0.0229781",  \
+          "0.0170729, 0.0179413, 0.0194983, 0.0230628, 0.0310719" \
           );
         }
       }
@@ -329,11 +329,11 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00692572, 0.00750135, 0.00852624, 0.011362, 0.0190158",  \
-          "0.00703215, 0.00760022, 0.00864083, 0.0114985, 0.0191622",  \
-          "0.00784973, 0.00843036, 0.00953456, 0.0124802, 0.020187",  \
-          "0.0101923, 0.0108439, 0.0120876, 0.0152864, 0.0231809",  \
-          "0.0158887, 0.0167061, 0.0182279, 0.0218748, 0.0303028" \
+          "0.00650517, 0.00700407, 0.00790356, 0.0105189, 0.0176827",  \
+          "0.00661489, 0.00712047, 0.00804347, 0.0106781, 0.0178482",  \
+          "0.00740475, 0.00795456, 0.00896793, 0.0116888, 0.0188958",  \
+          "0.00963278, 0.0102702, 0.0114555, 0.014444, 0.0218358",  \
+          "0.0150661, 0.0158858, 0.0173731, 0.0208468, 0.0287728" \
           );
         }
       }
@@ -341,23 +341,23 @@ library (ibdomino_tt_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00156732;
-      rise_capacitance : 0.00198597;
-      fall_capacitance : 0.00114867;
+      capacitance : 0.0016307;
+      rise_capacitance : 0.00206977;
+      fall_capacitance : 0.00119163;
     }
     pin (B) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00143952;
-      rise_capacitance : 0.00184703;
-      fall_capacitance : 0.00103201;
+      capacitance : 0.0015008;
+      rise_capacitance : 0.00192868;
+      fall_capacitance : 0.00107291;
     }
     pin (CLK) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00291953;
-      rise_capacitance : 0.0029612;
-      fall_capacitance : 0.00287787;
+      capacitance : 0.0025296;
+      rise_capacitance : 0.00257374;
+      fall_capacitance : 0.00248546;
     }
   }
   cell (ibd_tap_1) {

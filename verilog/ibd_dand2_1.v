@@ -16,9 +16,9 @@ module ibd_dand2_1 (Y, A, B, CLK);
   buf (Y, evaluated);
 
   specify
-    (CLK => Y) = (0.149, 0.143);
-    (posedge A => (Y +: A)) = 0.140;
-    (posedge B => (Y +: B)) = 0.146;
+    (CLK => Y) = (0.138, 0.206);
+    (posedge A => (Y +: A)) = 0.129;
+    (posedge B => (Y +: B)) = 0.135;
   endspecify
 endmodule
 `endcelldefine
