@@ -21,15 +21,16 @@ TABLES = {
 def build(name, table):
     """A cell drawn with the table.
 
-    The domino keeper is drawn at the kit's least contacted width, which the distinct table's Cnt.c
-    widens, and the distinct table's larger Metal1 spaces need 0.2 um more of the channel, which the
-    output inverter's PMOS gives up there.
+    The domino keeper and output NMOS are drawn at the kit's least contacted width, which the distinct
+    table's Cnt.c widens, and the distinct table's larger Metal1 spaces need 0.3 um more of the channel,
+    which the output inverter's PMOS gives up there.
     """
     generator, parameters = layout.CELLS[name]
     sizes = parameters.get("sizes")
     if sizes is not None and table is not TABLES["kit"]:
         least = round(table.rule("Cnt.a") + 2 * table.rule("Cnt.c"), 6)
-        sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), inverter_p=round(sizes.inverter_p - 0.2, 6))
+        sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), inverter_n=max(sizes.inverter_n, least),
+                                    inverter_p=round(sizes.inverter_p - 0.3, 6))
         parameters = {**parameters, "sizes": sizes}
     return generator(name, table, ROW, **parameters)
 

@@ -29,10 +29,10 @@ upwards and the device sizes, so that wider AND gates use the same generator.
 
 | device | gate | W / L (um) |
 |---|---|---|
-| foot, B, A (series NMOS, foot at VSS) | CLK, B, A | 0.9 / 0.13 each |
-| precharge PMOS | CLK | 0.8 / 0.13 |
+| foot, B, A (series NMOS, foot at VSS) | CLK, B, A | 0.95 / 0.13 each |
+| precharge PMOS | CLK | 0.4 / 0.13 |
 | keeper PMOS | Y | 0.3 / 0.18 |
-| output inverter | dynamic node `dyn` | N 0.4 / 0.13, P 0.9 / 0.13 |
+| output inverter | dynamic node `dyn` | N 0.3 / 0.13, P 0.95 / 0.13 |
 
 NMOS Activ sits at the bottom of its band and PMOS Activ at the top, so the 2.3 um or so between them holds
 two rows of gate pads and the Metal1 that joins the halves. The CLK, B and A pads sit on Metal2
