@@ -61,6 +61,7 @@ picture: block
 	klayout -b -r block/picture.py
 
 # CHECKS
+# Some unit tests simulate the extracted netlists of build/extracted, so make test runs them after the build
 unit: setup
 	$(PY) -m pytest -q tests
 
@@ -70,9 +71,9 @@ signoff: all
 
 test:
 	$(call stage,setup,$(MAKE) --no-print-directory setup)
-	$(call stage,unit,$(MAKE) --no-print-directory unit)
 	$(call stage,build,rm -rf build/gds build/lef build/extracted build/lib build/verilog build/char && $(MAKE) --no-print-directory library)
 	$(call stage,block,rm -rf build/block && $(MAKE) --no-print-directory block)
+	$(call stage,unit,$(MAKE) --no-print-directory unit)
 	$(call stage,signoff,signoff run signoff/ibdomino.toml)
 	$(call stage,keeper,signoff run signoff/ibdomino_keeper.toml)
 

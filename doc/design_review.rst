@@ -67,9 +67,13 @@ stands for its test. CI prints that row on each run until the test exists and pa
        read back from the drawn inverter that each diffusion contact sits exactly Cnt.f
        from its gates. ibd_inv_4 is drawn at the contacted pitch, and
        the planted fault that lowers Cnt.f by 5 nm is caught by ``drc`` on it. The
-       template constraint "N/P gap holds one row of gate pads" checks the gap. The
-       pad-spacing test on a two-input series stack and ``ibd_dand2_1`` DRC, alone and
-       abutted, are pending as ``plan:cell:ibd_dand2_1``.
+       template constraint "N/P gap holds one row of gate pads" checks the gap.
+       ``ibd_dand2_1`` draws its NMOS at the bottom and its PMOS at the top of their
+       bands, so its pads sit in two rows between them. ``tests/test_domino.py`` checks
+       on two- and three-input stacks that the series fingers sit at the split pitch on
+       Metal2 tracks, that every pad keeps Gat.b from poly of other nets, that the
+       adjacent stack pads are exactly Gat.b apart and that pad contacts keep Cnt.e from
+       Activ. Signoff ``drc``, ``abutment`` and ``routed`` pass on ``ibd_dand2_1``.
    * - R3
      - The keeper was shown only at the corners where it is easiest.
      - high
@@ -82,9 +86,15 @@ stands for its test. CI prints that row on each run until the test exists and pa
        sf 1.08 V at -40 C and 125 C, and at fs and ff 1.32 V 125 C. Stack-to-keeper
        margin and droop of the held node are specification rows, and CI runs the
        configuration whole. C4 extends it from the AND2 to each domino and DCVS cell.
-     - Pending as ``plan:config:ibdomino_keeper``. The planted case that widens the
-       keeper, which passes at ss and fails at sf, is pending as
-       ``plan:fault:keeper_widened``.
+     - ``signoff/ibdomino_keeper.toml`` runs ``benches/keeper.sp`` on the extracted
+       ``ibd_dand2_1`` at tt, ss, sf 1.08 V -40 C and 125 C, and fs and ff 1.32 V
+       125 C, with the rows ``dand2_keeper_margin`` (at least 1.5) and
+       ``dand2_keeper_droop`` (at most 10 % of VDD). ``make test`` runs it whole. The
+       planted case ``tests/faults/keeper_widened.patch`` widens the keeper from 0.3 to
+       0.55 um. On the schematic its margin is 1.71 at ss and 1.32 and 1.41 at the two
+       sf corners, and ``tests/test_keeper_fault.py`` asserts the pass at ss and the
+       misses at sf. The configuration's ``[[fault]]`` entry plants the same patch.
+       The OR2 and XOR2 rows wait in ``plan:config:ibdomino_keeper``.
    * - R4
      - The t_hold search and the FO4 scaling could not produce the locked figures.
      - medium
@@ -97,11 +107,16 @@ stands for its test. CI prints that row on each run until the test exists and pa
        search runs from -T/4 to +T/4, refuses a range that is not bracketed, decides
        each probe with a measure that always completes, and lists the crossing measures
        in ``may_fail``.
-     - Pending as ``plan:bench:dand2``. Its unit tests refuse a search whose ends both
-       pass or both fail and a deck without its measure, and pick the worst corner in
-       either order. The deck's FO4 must agree with the fo4 bench within 1 %
-       (``plan:bench:fo4``). The locked rows stand open as
-       ``ibdomino:spec:dand2_t_prech`` and ``ibdomino:spec:dand2_t_hold``.
+     - ``benches/dand2.sp`` searches from -T/4 to +T/4 with T = 2 ns in ten halvings,
+       decides each probe by the peak of the second output against 90 % of VDD, and
+       runs no crossing measure in a probe, so ``may_fail`` lists none.
+       ``tests/test_dand2_bench.py`` runs the search on stand-in cells and refuses a
+       range whose ends both pass, one whose ends both fail, a deck without its
+       decisive measure or with it on a wrong node, and an unmeasured FO4 chain. It
+       checks the deck's FO4 against the fo4 bench within 1 %, and sweeps the overlap
+       at fixed points around the searched t_hold. The locked rows ``dand2_t_prech``
+       and ``dand2_t_hold`` pass at tt and ss. The pick of the worst corner in either
+       order belongs to the calculator, ``plan:study:skew_calculator``.
    * - R5
      - The block's Metal2 tracks would sit half a pitch off the pin landings.
      - medium
@@ -187,7 +202,12 @@ stands for its test. CI prints that row on each run until the test exists and pa
      - Once Y has risen it holds until CLK falls, and the Verilog of each domino cell
        is written that way. Model and extracted cell are compared on a sequence in
        which an input falls after evaluation.
-     - Pending as ``plan:cell:ibd_dand2_1``.
+     - ``verilog/model/ibd_dand2_1.v`` holds Y until CLK falls.
+       ``tests/test_hold_data.py`` runs the sequence on that model in Icarus Verilog
+       and refuses a model that recomputes Y. The bench
+       ``benches/dand2_hold_data.sp`` runs it on the extracted cell with four domino
+       loads, and the row ``dand2_hold_data`` (Y above 90 % of VDD for T/2 - d after
+       A falls) holds in both signoff configurations.
    * - C3
      - A flip-flop chain cannot measure the race-through bound of equation (7).
      - medium
@@ -214,7 +234,9 @@ stands for its test. CI prints that row on each run until the test exists and pa
        with margin and droop rows in its worst input state. For the OR2 this is the
        node held high with A = B = 0, and for the XOR2 its slowest stack against its
        keeper at sf 1.08 V.
-     - Pending as ``plan:cell:ibd_dor2_1``, ``plan:cell:ibd_dxor2_1`` and
+     - The AND2 is in the keeper configuration in its worst holding state, one input
+       off while the other rises onto a discharged inner node. The OR2 and XOR2 are
+       pending as ``plan:cell:ibd_dor2_1``, ``plan:cell:ibd_dxor2_1`` and
        ``plan:config:ibdomino_keeper``.
    * - C5
      - The overlap check leaves out clock skew.

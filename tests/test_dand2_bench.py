@@ -136,6 +136,7 @@ def simulate(bench):
             found[name] = float(value)
         except ValueError:
             pass
+    assert found, f"signoff sim gave no figure for {bench} (are the netlists extracted?):\n{text[-2000:]}"
     return found
 
 
