@@ -1,4 +1,5 @@
 import dataclasses
+import importlib
 import itertools
 
 import pytest
@@ -118,3 +119,22 @@ def test_too_few_sites_fail():
 def test_no_input_fails():
     with pytest.raises(LayoutError, match="input"):
         build(inputs=())
+
+
+# GRID
+def test_clearance_rounds_up_past_the_exact_distance():
+    generator = importlib.import_module("ibdomino.layout.domino")
+    # 0.22 um apart at 0.065 um sideways needs 0.21018 um, which the 5 nm grid takes to 0.215
+    assert nm(generator._clearance(0.22, 0.065)) == 215
+    assert nm(generator._clearance(0.22, 0.07)) == 210
+    assert generator._clearance(0.22, 0.22) == 0
+    assert nm(generator._up(0.43, 10)) == 430 and nm(generator._up(0.4286, 10)) == 430 and nm(generator._up(0.4301, 10)) == 440
+
+
+def test_pin_space_holds_with_cnt_f_one_step_below_the_kit():
+    # the planted Cnt.f fault must reach the kit's DRC, so the generator still draws the cell
+    lowered = dict(TABLE.rules)
+    lowered["Cnt.f"] = dataclasses.replace(TABLE.rules["Cnt.f"], value=round(TABLE.rule("Cnt.f") - 0.005, 6))
+    table = rules.RuleTable(TABLE.path, TABLE.layers, lowered, TABLE.spacings)
+    cell = domino("test_domino", table, ROW, PARAMETERS["sites"], PARAMETERS["inputs"], SIZES)
+    assert cell.pins

@@ -1,11 +1,12 @@
 """Footed domino gate: series NMOS stack on CLK, precharge and keeper PMOS, high-skew output inverter."""
 
+import math
 from dataclasses import dataclass
 
 from ibdomino.layout import devices
 from ibdomino.layout.row import check_pin_space, new_cell
 from ibdomino.layout.shapes import LayoutError
-from ibdomino.rules import GRID_NM, to_nm
+from ibdomino.rules import GRID_NM
 
 DYNAMIC = "dyn"
 
@@ -21,8 +22,8 @@ class Sizes:
 
 
 def _up(value, step=GRID_NM):
-    nm = to_nm(value)
-    return -(-nm // step) * step / 1000
+    # to the next step above the exact value; rounding to whole nm first would lose up to half a nm
+    return math.ceil(round(value * 1000 / step, 9)) * step / 1000
 
 
 def _clearance(space, sideways):

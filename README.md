@@ -90,7 +90,7 @@ every placed instance lies on a Metal2 track of the ODB. `doc/block.md` describe
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, which runs the kit's KLayout
 DRC, Magic and Netgen for LVS and extraction, and ngspice), `openroad`, `klayout`, `magic`, `netgen`,
-`ngspice`, GNU make, `patch` (for the tests), `taskset` (for `make benchmark` only) and Python 3.11 or newer. `PDK_ROOT` must hold `ihp-sg13g2`.
+`ngspice`, `iverilog` (for the tests of the domino model), GNU make, `patch` (for the tests), `taskset` (for `make benchmark` only) and Python 3.11 or newer. `PDK_ROOT` must hold `ihp-sg13g2`.
 
 ## Sign-off
 
@@ -98,3 +98,14 @@ DRC, Magic and Netgen for LVS and extraction, and ngspice), `openroad`, `klayout
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`, which also holds every cell, structure, study item and fault of the plan that is not
 built yet. `signoff/ibdomino.limits.toml` is the specification's locked part and is never edited here.
+
+`signoff run signoff/ibdomino_keeper.toml` judges the keeper of `ibd_dand2_1` at the corners where it
+is weakest or leaks most: tt, ss, sf at 1.08 V at -40 C and 125 C, and fs and ff at 1.32 V and 125 C.
+
+| row | limit | bench |
+|---|---|---|
+| `dand2_keeper_margin` | stack current over keeper current, at least 1.5 | `benches/keeper.sp` |
+| `dand2_keeper_droop` | droop of the held dynamic node for T/2 - d, at most 10 % of VDD | `benches/keeper.sp` |
+| `dand2_hold_data` | Y after A falls while CLK is high, at least 90 % of VDD | `benches/dand2_hold_data.sp` |
+
+Its limits are its own, since the specification's locked part names no such configuration.
