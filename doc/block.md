@@ -7,13 +7,14 @@ matters once domino gates join it, because a resizer can break their monotonic p
 ![Routed block](ibd_block.png)
 
 The picture is drawn by `make picture` (`klayout -b -r block/picture.py`) from `build/block/ibd_block.gds`
-with the kit's layer properties, at commit 441eaad. nSD, pSD and prBoundary are hidden, and NWell is drawn
+with the kit's layer properties, at commit 4c284ff. nSD, pSD and prBoundary are hidden, and NWell is drawn
 in outline.
 
 ## Netlist
 
-`block/ibd_block.v` holds nine `ibd_inv_4`. The AND2 and DFF2 will extend it to the launch, evaluate and
-capture path of the plan.
+`block/ibd_block.v` holds eleven `ibd_inv_4` and one `ibd_dand2_1`. The AND2 evaluates while `clk` is
+low, since its CLK pin takes the clock through an inverter. Its inputs are ports until the DFF2 launches
+them and a second DFF2 captures its output, which completes the path of the plan.
 
 | port | direction | drives or is driven by |
 |---|---|---|
@@ -21,6 +22,9 @@ capture path of the plan.
 | `y_chain` | output | the last inverter of the chain |
 | `b` | input | one inverter whose output drives four more (a node at fanout four) |
 | `y_fo[3:0]` | output | the four loads of that node |
+| `clk` | input | an inverter whose output is the AND2's CLK |
+| `d0`, `d1` | input | A and B of the AND2 |
+| `y_and` | output | an inverter on the AND2's output |
 | `VDD`, `VSS` | supply | Metal4 straps, made pins by the power grid |
 
 ## Flow
@@ -34,7 +38,7 @@ committed cell LEFs and the tt Liberty.
 | tracks | the kit's pitches and offsets on every layer except Metal2, which runs at the core origin plus 0.24 um on a 0.48 um pitch, through the site centres where every pin offers its Via1 landing |
 | taps | `tapcell` puts `ibd_tap_1` at both ends of every row |
 | power | Metal1 followpins 0.48 um wide over the cell rails, Metal4 straps 0.80 um wide on a 7.20 um pitch, no Metal2 straps |
-| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; all seven signal ports of this block land on Metal3 |
+| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; all ten signal ports of this block land on Metal3 |
 | placement | global placement at a target density of 0.5, then detailed placement |
 | routing | Metal2 to Metal5 (`set_routing_layers`), detailed routing with seed 1; any violation left stops the flow |
 | fill | `ibd_fill_1` in every gap |
@@ -57,23 +61,23 @@ each of them to lie on a vertical Metal2 track of the ODB. A pin with no such la
 instance, an ODB with no Metal2 tracks and a missing or unreadable ODB all fail.
 
 The planted fault `tests/faults/block_metal2_tracks_on_site_edges.patch` moves the Metal2 tracks to the
-kit's offset of 0. The test routes the patched copy, and the check reports all 18 landings 0.24 um off
+kit's offset of 0. The test routes the patched copy, and the check reports all 28 landings 0.24 um off
 their nearest track.
 
 ## Results
 
-Figures of the `.ci/run` of a clean clone of commit 441eaad (its `block` and `signoff` stages) and of
+Figures of the `.ci/run` of a clean clone of commit 4c284ff (its `block` and `signoff` stages) and of
 `build/block/flow.log` from that run.
 
 | item | value |
 |---|---|
-| instances | 85 (9 `ibd_inv_4`, 8 `ibd_tap_1`, 68 `ibd_fill_1`) |
-| core utilisation by the inverters | 0.30 |
-| signal wire | 82 um (10 um Metal2, 71 um Metal3), 30 vias |
+| instances | 73 (11 `ibd_inv_4`, 1 `ibd_dand2_1`, 8 `ibd_tap_1`, 53 `ibd_fill_1`) |
+| core utilisation by the logic cells | 0.42 |
+| signal wire | 158 um (42 um Metal2, 116 um Metal3), 45 vias |
 | detailed-routing violations | 0 |
-| pin landings on Metal2 tracks | 18 of 18 pins, 18 landings |
-| signoff `routed` | 5 of 5 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 36 devices matched |
-| run time | flow 1 s, the whole `make block` stage 6 s (cell GDS, flow, stream-out, pin check), signoff `routed` 18 s |
+| pin landings on Metal2 tracks | 26 of 26 pins, 28 landings (the AND2's output bar offers three) |
+| signoff `routed` | 6 of 6 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 51 devices matched |
+| run time | the whole `make block` stage 8 s (cell GDS, flow, stream-out, pin check), signoff `routed` 31 s |
 
 signoff's `routed` does not check the block's timing, antennas or metal density, and neither does the
 flow.

@@ -2,8 +2,8 @@
 
 Every timing figure of the study is given in FO4 delays of our own inverter, `ibd_inv_4`, so that the
 results carry over between corners and can be set beside the figures of "Skew-Tolerant Domino Circuits".
-This release measures the FO4 unit. The precharge and hold times of `ibd_dand2_1` and the adder waveform
-on SG13G2 follow with the domino AND2 and the timing calculator.
+This release measures the FO4 unit and the precharge and hold times of the domino AND2, `ibd_dand2_1`.
+The adder waveform on SG13G2 follows with the timing calculator.
 
 ## FO4 unit
 
@@ -38,6 +38,45 @@ over fourteen.
 The tt stage delay is the stretch row `fo4_ring_tt` of the same signoff run, and the goal
 `fo4_ring_over_chain` holds it within 10 % of the chain. The ss figure comes from
 `signoff sim signoff/ibdomino.toml fo4_ring --corner ss` at c8657c1 and is not gated.
+
+## Precharge and hold time of the domino AND2
+
+`benches/dand2.sp` measures both on the extracted `ibd_dand2_1` and carries its own FO4 chain of
+`ibd_inv_4`, built as the `fo4` bench, so that each figure is scaled by the FO4 of its own corner.
+
+- t_prech is the time from CLK falling through 50 % to Y falling through 0.33 V, with Y loaded by four
+  domino inputs. 0.33 V is the lowest VTN10x013 of the SG13G2 Process Specification (0.43 V, section
+  2.1) less 0.1 V, where the A devices of the four driven gates are off. The first gate keeps A and B
+  high, so its precharge also charges the stack nodes, which is the slower case.
+- t_hold is the least overlap of the first gate's falling clock and the second gate's rising clock for
+  which the second gate's output peaks above 90 % of VDD. The search runs from -T/4 to +T/4 with
+  T = 2 ns, requires the low end to fail and the high end to pass, and halves the range ten times, to
+  0.98 ps. Each clock is a single pulse, so a late second clock cannot catch a second evaluation.
+
+| corner | FO4 (ps) | t_prech (ps) | t_prech (FO4) | t_hold (ps) | t_hold (FO4) |
+|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 58.24 | 190.8 | 3.28 | -22.5 | -0.39 |
+| ss, 1.08 V, 125 C | 90.80 | 293.1 | 3.23 | -29.3 | -0.32 |
+
+The locked rows `dand2_t_prech` (at most 4.2 FO4) and `dand2_t_hold` (-4.2 to 0 FO4) both pass. The
+figures are `dand2.*` of `signoff run signoff/ibdomino.toml` in the `.ci/run` of a clean clone of commit 4c284ff.
+
+The first sizing of the cell (stack 0.9 um, precharge 0.8 um, output inverter N 0.4 / P 0.9 um) gave
+t_hold of +0.24 FO4 at tt and +0.30 FO4 at ss (`signoff sim signoff/ibdomino.toml dand2` on the
+extracted layout of commit 533a97f), because the second gate needed
+longer to evaluate to a full high than the first needed to precharge. Halving the precharge device,
+narrowing the output NMOS and widening the stack and the output PMOS made t_hold negative at the cost
+of about 1.1 FO4 of t_prech, which stays well inside its bound.
+
+Two further checks stand beside these figures.
+
+- `ibdomino/hand.py` estimates t_prech from the process specification's saturation currents and
+  junction and overlap capacitances, as the precharge PMOS charging the dynamic node to VDD/2 and then
+  the output NMOS pulling Y down to 0.33 V (91.1 ps and 80.5 ps, 171.6 ps in all at 1.2 V). The
+  simulated t_prech at tt is 1.11 times the estimate, and `tests/test_hand.py` bounds the ratio to 0.7
+  to 1.4.
+- `tests/test_dand2_bench.py` runs the probe of the search at tt at fixed overlaps one and ten search
+  steps either side of the searched t_hold. The two below fail and the two above pass.
 
 ## Input capacitance by hand
 
