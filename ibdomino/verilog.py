@@ -132,11 +132,81 @@ def _edge_path(cell, arc, pin, related, library):
     return f"    ({trigger} {related} => ({pin} {'+' if positive else '-'}: {related})) = {_ns(delay)};\n"
 
 
+# TIMING CHECKS
+EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
+CLOCK_EDGES = {"rising": "posedge", "falling": "negedge"}
+
+
+def _middle(cell, arc, kind, pin, library):
+    """The entry at the middle of a constraint table, which lies within the table's range."""
+    table = arc.tables[kind]
+    if len(table.values) < 1 or not table.values[0]:
+        raise VerilogError(f"{cell.name}: {kind} of {pin} is empty ({library.path}:{table.line})")
+    return table.values[len(table.values) // 2][len(table.values[0]) // 2]
+
+
+def _checks(cell, library, ports):
+    """$setuphold for each data edge and clock edge that has a setup and a hold, $setup or $hold for one
+    alone, and $width for the clock pulse widths."""
+    found = {}
+    for pin in cell.pins.values():
+        for arc in pin.timing:
+            match = re.fullmatch(r"(setup|hold)_(rising|falling)", arc.timing_type)
+            if not match:
+                continue
+            if len(arc.related_pins) != 1:
+                raise VerilogError(f"{cell.name}: {arc.timing_type} of pin {pin.name} needs one related_pin "
+                                   f"({library.path}:{arc.line})")
+            related = arc.related_pins[0]
+            for name in (related, pin.name):
+                if name not in ports:
+                    raise VerilogError(f"{cell.name}: the model has no port {name}, which the "
+                                       f"{arc.timing_type} of {pin.name} needs")
+            kinds = [kind for kind in EDGES if kind in arc.tables]
+            if not kinds:
+                raise VerilogError(f"{cell.name}: {arc.timing_type} of pin {pin.name} has no rise_constraint or "
+                                   f"fall_constraint ({library.path}:{arc.line})")
+            for kind in kinds:
+                key = (CLOCK_EDGES[match[2]], related, EDGES[kind], pin.name)
+                if match[1] in found.setdefault(key, {}):
+                    raise VerilogError(f"{cell.name}: {arc.timing_type} {kind} of pin {pin.name} is given twice")
+                found[key][match[1]] = _middle(cell, arc, kind, pin.name, library)
+
+    lines = []
+    for (clock_edge, related, data_edge, pin), values in found.items():
+        reference, data = f"{clock_edge} {related}", f"{data_edge} {pin}"
+        if len(values) == 2:
+            if values["setup"] + values["hold"] <= 0:
+                raise VerilogError(f"{cell.name}: setup and hold of {data} to {reference} leave no window")
+            lines.append(f"    $setuphold({reference}, {data}, {_ns(values['setup'])}, {_ns(values['hold'])});\n")
+            continue
+        (check, value), = values.items()
+        if value < 0:
+            raise VerilogError(f"{cell.name}: a lone {check} of {data} to {reference} is negative")
+        if check == "setup":
+            lines.append(f"    $setup({data}, {reference}, {_ns(value)});\n")
+        else:
+            lines.append(f"    $hold({reference}, {data}, {_ns(value)});\n")
+
+    for pin in cell.pins.values():
+        for attribute, edge in (("min_pulse_width_high", "posedge"), ("min_pulse_width_low", "negedge")):
+            if attribute not in pin.attributes:
+                continue
+            try:
+                value = float(pin.attributes[attribute])
+            except ValueError:
+                raise VerilogError(f"{cell.name}: {attribute} of pin {pin.name} is not a number") from None
+            if pin.name not in ports:
+                raise VerilogError(f"{cell.name}: the model has no port {pin.name}, which {attribute} needs")
+            lines.append(f"    $width({edge} {pin.name}, {_ns(value)});\n")
+    return lines
+
+
 def model(cell, library, models=MODELS):
     if any(cell.group.children(kind) for kind in ("bus", "bundle")):
         raise VerilogError(f"{cell.name}: bus and bundle pins are not modelled")
     title, lines, end, ports = _model(cell.name, Path(models) / f"{cell.name}.v")
-    paths = _paths(cell, library, ports)
+    paths = _paths(cell, library, ports) + _checks(cell, library, ports)
     source = library.path.name
 
     if paths:

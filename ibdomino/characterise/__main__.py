@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from ibdomino.characterise import cells, domino, liberty, runner
+from ibdomino.characterise import cells, constraints, domino, liberty, runner
 
 
 def _module(entry):
@@ -17,14 +17,28 @@ def characterise(corner, lib_name, spec, netlists, runs_folder, jobs, lefs=runne
     """Runs and collects every cell at one corner; returns the Liberty text and the number of runs."""
     plans = {name: _module(entry).plan(entry, corner, Path(netlists) / f"{name}.spice", spec.slews)
              for name, entry in spec.cells.items()}
+    domino_cells = {name: entry for name, entry in spec.cells.items() if entry.kind == "domino"}
+    for name, entry in domino_cells.items():
+        plans[name] += constraints.plan(entry, corner, Path(netlists) / f"{name}.spice", spec.slews)
     every = [run for runs in plans.values() for run in runs]
     shutil.rmtree(Path(runs_folder) / corner.name, ignore_errors=True)
     results = runner.run_all(every, runs_folder, jobs)
+
+    # the other grid points of each constraint are bracketed from its middle point
+    neighbours = [run for name, entry in domino_cells.items()
+                  for run in constraints.plan(entry, corner, Path(netlists) / f"{name}.spice", spec.slews, results)]
+    results.update(runner.run_all(neighbours, runs_folder, jobs))
+
     collected = []
     for name, entry in spec.cells.items():
         area = cells.area(Path(lefs) / f"{name}.lef", name)
-        collected.append(_module(entry).collect(entry, corner, Path(netlists) / f"{name}.spice", spec.slews, results, area))
-    return liberty.library(lib_name, corner, spec, collected), len(every)
+        netlist = Path(netlists) / f"{name}.spice"
+        data = _module(entry).collect(entry, corner, netlist, spec.slews, results, area)
+        if name in domino_cells:
+            data.constraints, data.pulse_widths = constraints.collect(entry, corner, netlist, spec.slews, results)
+            data.clock = entry.clock
+        collected.append(data)
+    return liberty.library(lib_name, corner, spec, collected), len(every) + len(neighbours)
 
 
 def main(argv=None):

@@ -245,6 +245,9 @@ class CellData:
     capacitance: dict = field(default_factory=dict)   # pin -> (rise pF, fall pF)
     arcs: list = field(default_factory=list)
     max_capacitance: float = 0.0
+    constraints: list = field(default_factory=list)
+    pulse_widths: dict = field(default_factory=dict)   # high, low -> ns
+    clock: str = ""
 
 
 # Slew and load index of the typical grid point, where the pin capacitance is taken and ibdomino.verilog

@@ -1,10 +1,11 @@
 """Liberty text of one corner, with the header of the kit's libraries (ns, pF, pW, 50 % delay, 20 to 80 % slew)."""
 
-from ibdomino.characterise.cells import SLEW_HIGH, SLEW_LOW
+from ibdomino.characterise.cells import SLEW_HIGH, SLEW_LOW, Table
 from ibdomino.characterise.runner import CharacteriseError
 
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
 
 
 def number(value):
@@ -30,7 +31,7 @@ def when(state):
     return "&".join(name if value else f"!{name}" for name, value in state)
 
 
-def header(name, corner, slews, loads):
+def header(name, corner, slews, loads, constraint_slews=None):
     grid = (f"    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
             f"    index_1 ({row(slews)});\n    index_2 ({row(loads)});\n")
     power_grid = grid.replace("input_net_transition", "input_transition_time")
@@ -72,6 +73,10 @@ def header(name, corner, slews, loads):
         f"  lu_table_template ({DELAY_TEMPLATE}) {{\n{grid}  }}",
         f"  power_lut_template ({ENERGY_TEMPLATE}) {{\n{power_grid}  }}",
     ]
+    if constraint_slews:
+        lines.append(f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{\n"
+                     "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+                     f"    index_1 ({row(constraint_slews)});\n    index_2 ({row(constraint_slews)});\n  }}")
     return "\n".join(lines) + "\n"
 
 
@@ -113,7 +118,17 @@ def cell(data, max_transition):
         rise, fall = data.capacitance[pin]
         text += (f'    pin ({pin}) {{\n      direction : "input";\n      max_transition : {number(max_transition)};\n'
                  f"      capacitance : {number((rise + fall) / 2)};\n      rise_capacitance : {number(rise)};\n"
-                 f"      fall_capacitance : {number(fall)};\n    }}\n")
+                 f"      fall_capacitance : {number(fall)};\n")
+        if pin == data.clock and data.pulse_widths:
+            text += (f"      min_pulse_width_high : {number(data.pulse_widths['high'])};\n"
+                     f"      min_pulse_width_low : {number(data.pulse_widths['low'])};\n")
+        for constraint in (entry for entry in data.constraints if entry.pin == pin):
+            text += (f'      timing () {{\n        related_pin : "{data.clock}";\n'
+                     f"        timing_type : {constraint.timing_type};\n")
+            grid = Table(constraint.slews, constraint.slews, constraint.values)
+            text += _table(constraint.table, CONSTRAINT_TEMPLATE, grid, 8)
+            text += "      }\n"
+        text += "    }\n"
     return text + "  }\n"
 
 
@@ -121,7 +136,10 @@ def library(name, corner, spec, cells):
     loads = next((entry.loads for entry in spec.cells.values() if entry.loads), None)
     if loads is None:
         raise CharacteriseError(f"{name}: no cell has a load grid for the table templates")
-    text = header(name, corner, spec.slews, loads)
+    grids = {tuple(entry.slews) for data in cells for entry in data.constraints}
+    if len(grids) > 1:
+        raise CharacteriseError(f"{name}: the constraint tables use {len(grids)} different slew grids")
+    text = header(name, corner, spec.slews, loads, next(iter(grids), None))
     for data in cells:
         text += cell(data, spec.max_transition)
     return text + "}\n"

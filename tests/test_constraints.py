@@ -1,0 +1,226 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from ibdomino import verilog
+from ibdomino.characterise import cells, constraints, liberty, runner
+from ibdomino.characterise.cells import CellData, LibrarySpec
+from ibdomino.characterise.runner import CharacteriseError, Corner, Run
+from ibdomino.liberty_reader import read
+
+ROOT = Path(__file__).resolve().parent.parent
+TT = Corner("tt", "tt", 1.2, 25)
+VDD = TT.vdd
+CASES = ROOT / "tests" / "cases"
+PRODUCT = CASES / "constraints" / "ibd_dproduct_1.spice"
+NETLIST = CASES / "characterise" / "ibd_dcase_1.spice"
+SCHEMATIC = ROOT / "schematic" / "ibd_dand2_1.spice"
+SLEWS = (0.06, 0.16, 0.4)
+LOADS = (0.001, 0.004, 0.012)
+ORDER = ["A", "B", "CLK", "Y", "VDD", "VSS"]
+KINDS = {kind.name: kind for kind in constraints.KINDS}
+
+
+def spec_of(name):
+    return cells.CellSpec(name, "domino", {"Y": "A & B"}, LOADS, "CLK", 30.0)
+
+
+def search(kind, bracket, folder, netlist=PRODUCT, name="ibd_dproduct_1", index=1):
+    spec = spec_of(name)
+    run = constraints.data_run(spec, ORDER, KINDS[kind], "A", "Y", (("B", 1),), SLEWS, index, index, bracket, TT,
+                               netlist)
+    values = runner.execute(run, folder)
+    return values["constraint"] * 1e9, values["step"] * 1e9
+
+
+# PASS RULE
+@pytest.mark.parametrize("outcome, level", [("high", constraints.HIGH_LEVEL), ("low", constraints.LOW_LEVEL)])
+def test_the_pass_rule_at_its_level(outcome, level):
+    edge = level * VDD
+    assert constraints.passes(outcome, edge, VDD)
+    assert constraints.passes(outcome, edge + 0.001, VDD) == (outcome == "high")
+    assert constraints.passes(outcome, edge - 0.001, VDD) == (outcome == "low")
+
+
+# Y = A CLK / VDD with equal ramps r peaks where the two edges cross, at (1/2 + offset / 2r)^2 VDD for rising
+# data before a falling clock and (1/2 - offset / 2r)^2 VDD for falling data before a rising clock
+RAMP = cells.ramp_ns(SLEWS[1])
+
+
+@pytest.mark.parametrize("kind, limit", [
+    ("setup_rise", 2 * RAMP * (math.sqrt(constraints.HIGH_LEVEL) - 0.5)),
+    ("setup_fall", 2 * RAMP * (0.5 - math.sqrt(constraints.LOW_LEVEL))),
+])
+def test_the_search_ends_within_one_step_of_the_limit(tmp_path, kind, limit):
+    """The result passes and one step below it fails, so the limit lies in between."""
+    found, step = search(kind, constraints.FIRST_BRACKET_NS["data"], tmp_path)
+    assert step == pytest.approx(1.0 / 2 ** constraints.STEPS, rel=1e-6)
+    assert limit - 0.0005 <= found <= limit + step + 0.0005
+
+
+@pytest.mark.parametrize("bracket, message", [
+    ((0.2, 0.5), "not bracketed, the low end passes"),
+    ((-0.5, 0.05), "not bracketed, the high end fails"),
+])
+def test_an_unbracketed_search_fails(tmp_path, bracket, message):
+    with pytest.raises(CharacteriseError, match=message):
+        search("setup_fall", bracket, tmp_path)
+
+
+def test_a_run_without_its_result_fails(tmp_path):
+    run = constraints.data_run(spec_of("ibd_dproduct_1"), ORDER, KINDS["setup_fall"], "A", "Y", (("B", 1),), SLEWS,
+                               1, 1, (-0.5, 0.5), TT, PRODUCT)
+    garbled = Run(run.name, run.body.replace('echo "constraint = $&high"', 'echo "constraint = high"'),
+                  run.netlists, run.measures, TT)
+    with pytest.raises(CharacteriseError, match="constraint reads 'high', not a number|no value for constraint"):
+        runner.execute(garbled, tmp_path)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="is missing"):
+        constraints.plan(spec_of("ibd_dcase_1"), TT, tmp_path / "ibd_dcase_1.spice", (0.02, 0.06, 0.16, 0.4, 1.0))
+
+
+def test_a_slew_grid_without_the_constraint_points_fails():
+    with pytest.raises(CharacteriseError, match="no entry 4"):
+        constraints.constraint_slews((0.02, 0.06, 0.16))
+
+
+# PLAN AND TABLES
+GRID = (0.02, 0.06, 0.16, 0.4, 1.0)
+
+
+def test_the_middle_point_comes_first_and_brackets_its_neighbours():
+    spec = spec_of("ibd_dcase_1")
+    first = constraints.plan(spec, TT, NETLIST, GRID)
+    assert len(first) == 2 * len(constraints.KINDS) + len(constraints.PULSES)
+    assert all(run.name.endswith("d1_c1") or run.name.endswith("/c1") for run in first)
+    results = {run.name: {"constraint": 0.1e-9, "step": 1e-12} for run in first}
+    second = constraints.plan(spec, TT, NETLIST, GRID, results)
+    assert len(second) == 2 * len(constraints.KINDS) * 8 + len(constraints.PULSES) * 2
+    corner = next(run for run in second if run.name.endswith("setup_fall/A_CLK/d2_c2"))
+    # half of each ramp's change from 0.16 to 1.0 ns of slew, plus the margin, about 0.1 ns
+    shift = (cells.ramp_ns(1.0) - cells.ramp_ns(0.16)) + constraints.BRACKET_MARGIN_NS
+    assert re.search(rf"let low = {0.1 - shift:.6g}e-9", corner.body)
+    assert re.search(rf"let high = {0.1 + shift:.6g}e-9", corner.body)
+    pulse = next(run for run in second if run.name.endswith("pulse_low/CLK/c0"))
+    assert "let low = 0e-9" in pulse.body
+
+
+def fake(values_of):
+    spec = spec_of("ibd_dcase_1")
+    first = constraints.plan(spec, TT, NETLIST, GRID)
+    results = {run.name: {"constraint": values_of(run.name) * 1e-9, "step": 1e-12} for run in first}
+    for run in constraints.plan(spec, TT, NETLIST, GRID, results):
+        results[run.name] = {"constraint": values_of(run.name) * 1e-9, "step": 1e-12}
+    return spec, results
+
+
+@pytest.mark.parametrize("widths, expected", [((0.3, 0.25, 0.2), 0.3), ((0.2, 0.25, 0.3), 0.3), ((0.2, 0.35, 0.3), 0.35)])
+def test_the_greatest_pulse_width_over_the_clock_slews_is_kept(widths, expected):
+    def values_of(name):
+        if "/pulse_" in name:
+            return widths[int(name[-1])] + (0.0 if "pulse_high" in name else 1.0)
+        return 0.05
+
+    spec, results = fake(values_of)
+    _, found = constraints.collect(spec, TT, NETLIST, GRID, results)
+    assert found == {"high": pytest.approx(expected), "low": pytest.approx(expected + 1.0)}
+
+
+def test_each_table_entry_comes_from_its_own_run():
+    def values_of(name):
+        match = re.search(r"d(\d)_c(\d)$", name)
+        pin = 0.5 if "/B_CLK/" in name else 0.0
+        return pin + (int(match[1]) * 0.01 + int(match[2]) * 0.001 if match else 0.2)
+
+    spec, results = fake(values_of)
+    tables, _ = constraints.collect(spec, TT, NETLIST, GRID, results)
+    assert [(table.pin, table.timing_type, table.table) for table in tables] == [
+        (pin, kind.timing_type, kind.table) for pin in "AB" for kind in constraints.KINDS]
+    assert tables[0].slews == (0.02, 0.16, 1.0)
+    assert tables[0].values[2][1] == pytest.approx(0.021)
+    assert tables[-1].values[0][2] == pytest.approx(0.502)
+
+
+def test_a_missing_result_fails():
+    spec, results = fake(lambda name: 0.1)
+    del results[next(name for name in results if name.endswith("hold_rise/B_CLK/d0_c2"))]
+    with pytest.raises(CharacteriseError, match="hold_rise/B_CLK/d0_c2: no result"):
+        constraints.collect(spec, TT, NETLIST, GRID, results)
+
+
+# LIBERTY AND VERILOG
+def test_constraints_are_written_read_back_and_checked_in_verilog(tmp_path):
+    values = {"setup_rising": -0.17, "hold_rising": 0.18, "setup_falling": 0.185, "hold_falling": -0.14}
+    tables = [constraints.ConstraintData(pin, kind.timing_type, kind.table, (0.02, 0.16, 1.0),
+                                         [[values[kind.timing_type] + 0.1 * (row - 1) + 0.01 * (column - 1)
+                                           for column in range(3)] for row in range(3)])
+              for pin in "AB" for kind in constraints.KINDS]
+    table = cells.Table((0.06, 0.16), (0.001, 0.004, 0.012), [[0.1, 0.2, 0.25], [0.3, 0.4, 0.45]])
+    arc = cells.ArcData("A", "Y", "positive_unate", {"cell_rise": table, "rise_transition": table},
+                        {}, "combinational_rise")
+    data = CellData("ibd_dand2_1", "domino", 16.9, {"Y": "(A & B) & CLK"}, ["A", "B", "CLK"],
+                    {(("A", 0),): 1.0}, {pin: (0.001, 0.001) for pin in ("A", "B", "CLK")}, [arc], 0.12,
+                    tables, {"high": 0.179, "low": 0.29}, "CLK")
+    spec = LibrarySpec((0.06, 0.16), 1.0, {"ibd_dand2_1": spec_of("ibd_dand2_1")})
+    path = tmp_path / "ibdomino_tt_1p20V_25C.lib"
+    path.write_text(liberty.library(path.stem, TT, spec, [data]))
+
+    cell = read(path).cells["ibd_dand2_1"]
+    assert cell.pins["CLK"].attributes["min_pulse_width_high"] == "0.179"
+    assert cell.pins["CLK"].attributes["min_pulse_width_low"] == "0.29"
+    timing = [(arc.attributes["timing_type"], sorted(arc.tables)) for arc in cell.pins["A"].timing]
+    assert timing == [("setup_rising", ["fall_constraint"]), ("hold_rising", ["fall_constraint"]),
+                      ("setup_falling", ["rise_constraint"]), ("hold_falling", ["rise_constraint"])]
+    setup = cell.pins["B"].timing[0].tables["fall_constraint"]
+    assert (setup.index_1, setup.index_2) == ([0.02, 0.16, 1.0], [0.02, 0.16, 1.0])
+    assert setup.values[2][0] == pytest.approx(-0.17 + 0.1 - 0.01)
+
+    (written,) = verilog.write(path, tmp_path / "verilog", ["ibd_dand2_1"])
+    text = written.read_text()
+    for pin in "AB":
+        assert f"    $setuphold(posedge CLK, negedge {pin}, -0.170, 0.180);\n" in text
+        assert f"    $setuphold(negedge CLK, posedge {pin}, 0.185, -0.140);\n" in text
+    assert "    $width(posedge CLK, 0.179);\n    $width(negedge CLK, 0.290);\n" in text
+
+
+def test_a_setup_and_hold_without_a_window_fails(tmp_path):
+    values = {"setup_rising": -0.2, "hold_rising": 0.1, "setup_falling": 0.185, "hold_falling": -0.14}
+    tables = [constraints.ConstraintData("A", kind.timing_type, kind.table, (0.02, 0.16, 1.0),
+                                         [[values[kind.timing_type]] * 3] * 3) for kind in constraints.KINDS]
+    table = cells.Table((0.06, 0.16), (0.001, 0.004, 0.012), [[0.1, 0.2, 0.25], [0.3, 0.4, 0.45]])
+    arc = cells.ArcData("A", "Y", "positive_unate", {"cell_rise": table, "rise_transition": table},
+                        {}, "combinational_rise")
+    data = CellData("ibd_dand2_1", "domino", 16.9, {"Y": "(A & B) & CLK"}, ["A", "B", "CLK"],
+                    {(("A", 0),): 1.0}, {pin: (0.001, 0.001) for pin in ("A", "B", "CLK")}, [arc], 0.12,
+                    tables, {"high": 0.179, "low": 0.29}, "CLK")
+    spec = LibrarySpec((0.06, 0.16), 1.0, {"ibd_dand2_1": spec_of("ibd_dand2_1")})
+    path = tmp_path / "ibdomino_tt_1p20V_25C.lib"
+    path.write_text(liberty.library(path.stem, TT, spec, [data]))
+    with pytest.raises(verilog.VerilogError, match="leave no window"):
+        verilog.write(path, tmp_path / "verilog", ["ibd_dand2_1"])
+
+
+# SECOND SIMULATION
+def test_setup_of_falling_data_agrees_with_a_transient_of_its_own(tmp_path):
+    """Setup of A falling to CLK rising at the middle point, on the schematic: in a deck of its own A falls
+    5 ps earlier than the setup and Y stays low, and 5 ps later and Y does not."""
+    found, step = search("setup_fall", constraints.FIRST_BRACKET_NS["data"], tmp_path / "search", SCHEMATIC,
+                         "ibd_dand2_1")
+    ramp = cells.ramp_ns(SLEWS[1])
+    clock_mid = 2.0
+    peaks = {}
+    for label, setup in (("early", found + 0.005), ("late", found - 0.005)):
+        data_mid = clock_mid - setup
+        body = "\n".join([
+            "VDD vdd 0 1.2", "VSS vss 0 0", "VB b 0 1.2",
+            f"VCLK clk 0 PULSE(0 1.2 {clock_mid - ramp / 2:.6f}n {ramp:.6f}n {ramp:.6f}n 10n 30n)",
+            f"VA a 0 PULSE(1.2 0 {data_mid - ramp / 2:.6f}n {ramp:.6f}n {ramp:.6f}n 10n 30n)",
+            "XDUT a b clk y vdd vss ibd_dand2_1", "CLOAD y 0 12f", ".tran 1p 4.5n",
+            ".meas tran y_peak MAX v(y) FROM=0 TO=4.5n"])
+        run = Run(f"tt/ibd_dand2_1/own_setup_{label}", body, (SCHEMATIC,), ("y_peak",), TT)
+        peaks[label] = runner.execute(run, tmp_path / label)["y_peak"]
+    assert peaks["early"] <= constraints.LOW_LEVEL * VDD < peaks["late"]

@@ -62,12 +62,32 @@ the kit's ngspice models at each corner of `signoff/ibdomino.limits.toml`. The g
 | domino pin capacitance | a data pin's rise charge is taken as it evaluates, and its fall charge while CLK is low after the precharge |
 | domino internal energy | CLK as above, and a data pin's `rise_power` only, because Y falls only through CLK |
 | domino leakage | mean currents over the last microsecond of a 20 us transient in which CLK rises from the precharged state, so the dynamic node is where the keeper or the stack holds it |
+| domino constraints | setup and hold of each data pin to either CLK edge, on 3 x 3 tables of data slew by clock slew at 0.02, 0.16 and 1 ns, and the least high and low CLK pulse widths, the greatest over those clock slews (see below) |
 
 Each ngspice run has its own folder under `build/char/`, runs one thread, and a pool of workers as wide
 as the cores the process may use runs them side by side. A failed measure, an unreadable value or a
 missing netlist stops the run with its name. The `specify` delay of each arc is the table entry at the
 second slew and the third load. A rise-only arc is written as an edge-sensitive path, such as
 `(posedge A => (Y +: A)) = 0.140;`.
+
+Each constraint is a bisection inside one ngspice run, with the output at the third load and the other data
+inputs high. The run first tries both ends of its range and stops with "not bracketed" unless the low end
+fails and the high end passes, then halves the range ten times and keeps the passing end. The middle grid
+point searches from -0.5 to +0.5 ns (pulse widths from 0 to 1 ns), and each other point searches around the
+middle point's result, widened by half the change of both ramps and 0.1 ns.
+
+| Liberty | offset, 50 % to 50 % | passes when |
+|---|---|---|
+| `setup_rising`, `fall_constraint` | data falls, then CLK rises | Y stays below 10 % of VDD |
+| `hold_rising`, `fall_constraint` | CLK rises, then data falls | Y reaches 90 % of VDD |
+| `setup_falling`, `rise_constraint` | data rises, then CLK falls | Y reaches 90 % of VDD |
+| `hold_falling`, `rise_constraint` | CLK falls, then data rises | Y stays below 10 % of VDD |
+| `min_pulse_width_high` | CLK high, data high | Y reaches 90 % of VDD |
+| `min_pulse_width_low` | CLK low after a full evaluation | Y falls below 10 % of VDD |
+
+The hold of falling data to rising CLK is the cell's form of t_hold, because a domino input falls when the
+gate that drives it precharges. Each `$setuphold` of the Verilog takes the middle entry of its setup and hold
+tables, and `$width` takes the pulse widths.
 
 ## Routed block
 
