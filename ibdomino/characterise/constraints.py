@@ -87,11 +87,10 @@ def data_pins(spec, inputs):
 def _search(lines, measure, outcome, low, high, guard=()):
     """The control block of a bracketed bisection over the parameter offset, in s. Both ends are tried
     first, and a search whose low end passes or whose high end fails stops the run."""
-    # decision lives in the constant plot, which destroy all keeps. Each probe pauses just past its stop time
-    # and never reaches the end of its tran, because ngspice-45 often fails the last step of a run with a
-    # timestep too small.
-    probe = ["let decision = -1", "stop when time > $&stop", "tran 1p $&tail", f"meas tran probe {measure}", *guard,
-             "let decision = " + _condition(outcome), "destroy all", "delete all",
+    # decision lives in the constant plot, which destroy all keeps. The probes step by 2 ps, because at 1 ps
+    # ngspice-45 often failed the last step of a tran with a timestep too small.
+    probe = ["let decision = -1", "tran 2p $&stop", f"meas tran probe {measure}", *guard,
+             "let decision = " + _condition(outcome), "destroy all",
              "if decision lt 0", '  echo "error: a probe was not decided"', "  quit 1", "end"]
     return lines + [
         ".control",
@@ -146,7 +145,7 @@ def data_run(spec, order, kind, pin, output, side, slews, data_index, clock_inde
     out = output.lower()
     lines = _head(spec, order, side, out, load, high)
     lines += [f"VCLK {spec.clock.lower()} 0 {clock_wave}", f"VIN {pin.lower()} 0 {data_wave}",
-              f".csparam stop = {_stop_time(stop)}e-9", f".csparam tail = {_stop_time(stop + 0.02)}e-9"]
+              f".csparam stop = {_stop_time(stop)}e-9"]
     lines = _search(lines, f"MAX v({out}) FROM=0 TO=$&stop", kind.outcome, low, high)
     name = f"{corner.name}/{spec.name}/{kind.name}/{pin}_{spec.clock}/d{data_index}_c{clock_index}"
     return Run(name, "\n".join(lines), (netlist,), ("constraint", "step"), corner)
@@ -183,7 +182,7 @@ def pulse_run(spec, order, pulse, state, output, slews, clock_index, bracket, co
                  "if evaluated lt high_level", '  echo "error: Y is not high before the low pulse"', "  quit 1",
                  "end")
     stop = edge + high + clock + settle
-    lines += [f"VCLK {spec.clock.lower()} 0 {wave}", f".csparam stop = {_stop_time(stop)}e-9", f".csparam tail = {_stop_time(stop + 0.02)}e-9"]
+    lines += [f"VCLK {spec.clock.lower()} 0 {wave}", f".csparam stop = {_stop_time(stop)}e-9"]
     lines = _search(lines, measure, "high" if pulse == "high" else "low", low, high, guard)
     tag = "/" + "_".join(f"{name}{value}" for name, value in state) if tagged else ""
     name = f"{corner.name}/{spec.name}/pulse_{pulse}/{spec.clock}{tag}/c{clock_index}"
