@@ -44,6 +44,12 @@ library (ibdomino_ss_1p08V_125C) {
     index_1 ("0.02, 0.06, 0.16, 0.4, 1");
     index_2 ("0.002, 0.012, 0.045, 0.15, 0.5");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.16, 1");
+    index_2 ("0.02, 0.16, 1");
+  }
   cell (ibd_inv_4) {
     area : 9.6768;
     cell_leakage_power : 1090.53;
@@ -344,6 +350,58 @@ library (ibdomino_ss_1p08V_125C) {
       capacitance : 0.00158664;
       rise_capacitance : 0.00199523;
       fall_capacitance : 0.00117806;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0930992, -0.147396, -0.383299",  \
+          "-0.163477, -0.216797, -0.451174",  \
+          "-0.479978, -0.532424, -0.793948" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.119141, 0.173014, 0.431314",  \
+          "0.180631, 0.234375, 0.484378",  \
+          "0.499348, 0.551566, 0.817388" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.20638, 0.18737, 0.400392",  \
+          "0.268197, 0.25, 0.448437",  \
+          "0.591962, 0.571875, 0.783203" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0768235, -0.122982, -0.367673",  \
+          "-0.13864, -0.179688, -0.412501",  \
+          "-0.435707, -0.471875, -0.74512" \
+          );
+        }
+      }
     }
     pin (B) {
       direction : "input";
@@ -351,6 +409,58 @@ library (ibdomino_ss_1p08V_125C) {
       capacitance : 0.00146086;
       rise_capacitance : 0.00185194;
       fall_capacitance : 0.00106979;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0865887, -0.140918, -0.373209",  \
+          "-0.151074, -0.203125, -0.429691",  \
+          "-0.448404, -0.496878, -0.753901" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.111979, 0.16595, 0.421385",  \
+          "0.168912, 0.222656, 0.467971",  \
+          "0.466144, 0.514846, 0.776371" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.217774, 0.198437, 0.425129",  \
+          "0.275033, 0.256836, 0.472464",  \
+          "0.575519, 0.556839, 0.778324" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0882166, -0.135417, -0.396324",  \
+          "-0.145573, -0.19043, -0.44043",  \
+          "-0.419599, -0.457617, -0.741211" \
+          );
+        }
+      }
     }
     pin (CLK) {
       direction : "input";
@@ -358,6 +468,8 @@ library (ibdomino_ss_1p08V_125C) {
       capacitance : 0.00242566;
       rise_capacitance : 0.00247066;
       fall_capacitance : 0.00238066;
+      min_pulse_width_high : 0.636339;
+      min_pulse_width_low : 0.856963;
     }
   }
   cell (ibd_tap_1) {

@@ -44,6 +44,12 @@ library (ibdomino_tt_1p20V_25C) {
     index_1 ("0.02, 0.06, 0.16, 0.4, 1");
     index_2 ("0.002, 0.012, 0.045, 0.15, 0.5");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.16, 1");
+    index_2 ("0.02, 0.16, 1");
+  }
   cell (ibd_inv_4) {
     area : 9.6768;
     cell_leakage_power : 205.637;
@@ -344,6 +350,58 @@ library (ibdomino_tt_1p20V_25C) {
       capacitance : 0.0016307;
       rise_capacitance : 0.00206977;
       fall_capacitance : 0.00119163;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0611982, -0.107292, -0.286296",  \
+          "-0.126335, -0.169922, -0.351172",  \
+          "-0.379395, -0.424609, -0.653318" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.0774743, 0.125195, 0.325032",  \
+          "0.137891, 0.183594, 0.374219",  \
+          "0.391276, 0.436719, 0.664059" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.12858, 0.125748, 0.297365",  \
+          "0.187955, 0.18457, 0.342382",  \
+          "0.451336, 0.442382, 0.641601" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0488281, -0.0905271, -0.276853",  \
+          "-0.105762, -0.142578, -0.319141",  \
+          "-0.341305, -0.38164, -0.623049" \
+          );
+        }
+      }
     }
     pin (B) {
       direction : "input";
@@ -351,6 +409,58 @@ library (ibdomino_tt_1p20V_25C) {
       capacitance : 0.0015008;
       rise_capacitance : 0.00192868;
       fall_capacitance : 0.00107291;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0569667, -0.102214, -0.277179",  \
+          "-0.115332, -0.157227, -0.329102",  \
+          "-0.347003, -0.388477, -0.614261" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.0725908, 0.120117, 0.315915",  \
+          "0.127311, 0.170898, 0.356835",  \
+          "0.357093, 0.399023, 0.625002" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.135742, 0.133203, 0.31722",  \
+          "0.188639, 0.186523, 0.35996",  \
+          "0.428222, 0.420898, 0.625973" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0559902, -0.100619, -0.298826",  \
+          "-0.107813, -0.148438, -0.340626",  \
+          "-0.32031, -0.360938, -0.605471" \
+          );
+        }
+      }
     }
     pin (CLK) {
       direction : "input";
@@ -358,6 +468,8 @@ library (ibdomino_tt_1p20V_25C) {
       capacitance : 0.0025296;
       rise_capacitance : 0.00257374;
       fall_capacitance : 0.00248546;
+      min_pulse_width_high : 0.469284;
+      min_pulse_width_low : 0.640824;
     }
   }
   cell (ibd_tap_1) {

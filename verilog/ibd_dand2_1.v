@@ -19,6 +19,12 @@ module ibd_dand2_1 (Y, A, B, CLK);
     (CLK => Y) = (0.138, 0.206);
     (posedge A => (Y +: A)) = 0.129;
     (posedge B => (Y +: B)) = 0.135;
+    $setuphold(posedge CLK, negedge A, -0.170, 0.184);
+    $setuphold(negedge CLK, posedge A, 0.185, -0.143);
+    $setuphold(posedge CLK, negedge B, -0.157, 0.171);
+    $setuphold(negedge CLK, posedge B, 0.187, -0.148);
+    $width(posedge CLK, 0.469);
+    $width(negedge CLK, 0.641);
   endspecify
 endmodule
 `endcelldefine
