@@ -264,4 +264,13 @@ stands for its test. CI prints that row on each run until the test exists and pa
        low pulse widths. The second review asked for the setup of falling data alone.
        The hold is added because it is the cell's form of t_hold, the overlap that
        equation (2) budgets.
-     - Pending as ``plan:char:domino_constraints``.
+     - ``ibdomino/characterise/constraints.py`` bisects each constraint inside one
+       ngspice run on 3 x 3 tables of data and clock slew: ``setup_rising`` and
+       ``hold_rising`` of falling data (the second is the cell's form of t_hold),
+       ``setup_falling`` and ``hold_falling`` of rising data, and the least high and
+       low CLK pulse widths. The Liberty of both corners holds them, and the Verilog
+       carries ``$setuphold`` and ``$width`` checks. ``tests/test_constraints.py``
+       tests the search on a stand-in cell and compares the setup of a falling input
+       with a separate transient. signoff's ``arcs`` simulates none of them under
+       ``precharge = "!CLK"``, so ``plan:char:domino_constraints`` stays open as a
+       ``tool:`` row.
