@@ -19,7 +19,7 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
-inverter, tap and fill) and 533a97f (`ibd_dand2_1`), the last commits that changed their shapes. The
+inverter, tap and fill) and 3ed893b (`ibd_dand2_1`), the last commits that changed their shapes. The
 kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2) and its sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2).
 
 ### Domino AND2
