@@ -153,12 +153,8 @@ def test_a_missing_result_fails():
 
 
 # LIBERTY AND VERILOG
-def test_constraints_are_written_read_back_and_checked_in_verilog(tmp_path):
-    values = {"setup_rising": -0.17, "hold_rising": 0.18, "setup_falling": 0.185, "hold_falling": -0.14}
-    tables = [constraints.ConstraintData(pin, kind.timing_type, kind.table, (0.02, 0.16, 1.0),
-                                         [[values[kind.timing_type] + 0.1 * (row - 1) + 0.01 * (column - 1)
-                                           for column in range(3)] for row in range(3)])
-              for pin in "AB" for kind in constraints.KINDS]
+def written_library(tmp_path, tables):
+    """A tt Liberty of ibd_dand2_1 with the given constraint tables, pulse widths of 0.179 and 0.29 ns."""
     table = cells.Table((0.06, 0.16), (0.001, 0.004, 0.012), [[0.1, 0.2, 0.25], [0.3, 0.4, 0.45]])
     arc = cells.ArcData("A", "Y", "positive_unate", {"cell_rise": table, "rise_transition": table},
                         {}, "combinational_rise")
@@ -168,6 +164,16 @@ def test_constraints_are_written_read_back_and_checked_in_verilog(tmp_path):
     spec = LibrarySpec((0.06, 0.16), 1.0, {"ibd_dand2_1": spec_of("ibd_dand2_1")})
     path = tmp_path / "ibdomino_tt_1p20V_25C.lib"
     path.write_text(liberty.library(path.stem, TT, spec, [data]))
+    return path
+
+
+def test_constraints_are_written_read_back_and_checked_in_verilog(tmp_path):
+    values = {"setup_rising": -0.17, "hold_rising": 0.18, "setup_falling": 0.185, "hold_falling": -0.14}
+    tables = [constraints.ConstraintData(pin, kind.timing_type, kind.table, (0.02, 0.16, 1.0),
+                                         [[values[kind.timing_type] + 0.1 * (row - 1) + 0.01 * (column - 1)
+                                           for column in range(3)] for row in range(3)])
+              for pin in "AB" for kind in constraints.KINDS]
+    path = written_library(tmp_path, tables)
 
     cell = read(path).cells["ibd_dand2_1"]
     assert cell.pins["CLK"].attributes["min_pulse_width_high"] == "0.179"
@@ -191,15 +197,7 @@ def test_a_setup_and_hold_without_a_window_fails(tmp_path):
     values = {"setup_rising": -0.2, "hold_rising": 0.1, "setup_falling": 0.185, "hold_falling": -0.14}
     tables = [constraints.ConstraintData("A", kind.timing_type, kind.table, (0.02, 0.16, 1.0),
                                          [[values[kind.timing_type]] * 3] * 3) for kind in constraints.KINDS]
-    table = cells.Table((0.06, 0.16), (0.001, 0.004, 0.012), [[0.1, 0.2, 0.25], [0.3, 0.4, 0.45]])
-    arc = cells.ArcData("A", "Y", "positive_unate", {"cell_rise": table, "rise_transition": table},
-                        {}, "combinational_rise")
-    data = CellData("ibd_dand2_1", "domino", 16.9, {"Y": "(A & B) & CLK"}, ["A", "B", "CLK"],
-                    {(("A", 0),): 1.0}, {pin: (0.001, 0.001) for pin in ("A", "B", "CLK")}, [arc], 0.12,
-                    tables, {"high": 0.179, "low": 0.29}, "CLK")
-    spec = LibrarySpec((0.06, 0.16), 1.0, {"ibd_dand2_1": spec_of("ibd_dand2_1")})
-    path = tmp_path / "ibdomino_tt_1p20V_25C.lib"
-    path.write_text(liberty.library(path.stem, TT, spec, [data]))
+    path = written_library(tmp_path, tables)
     with pytest.raises(verilog.VerilogError, match="leave no window"):
         verilog.write(path, tmp_path / "verilog", ["ibd_dand2_1"])
 
