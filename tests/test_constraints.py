@@ -37,11 +37,19 @@ def search(kind, bracket, folder, netlist=PRODUCT, name="ibd_dproduct_1", index=
 
 # PASS RULE
 @pytest.mark.parametrize("outcome, level", [("high", constraints.HIGH_LEVEL), ("low", constraints.LOW_LEVEL)])
-def test_the_pass_rule_at_its_level(outcome, level):
-    edge = level * VDD
-    assert constraints.passes(outcome, edge, VDD)
-    assert constraints.passes(outcome, edge + 0.001, VDD) == (outcome == "high")
-    assert constraints.passes(outcome, edge - 0.001, VDD) == (outcome == "low")
+def test_the_pass_rule_at_its_level(outcome, level, tmp_path):
+    # the deck's own rule, run in ngspice at the level and 1 mV either side of it
+    probes = [level * VDD, level * VDD + 0.001, level * VDD - 0.001]
+    lines = [f".csparam low_level = {{{constraints.LOW_LEVEL}*vdd}}",
+             f".csparam high_level = {{{constraints.HIGH_LEVEL}*vdd}}", "VDD vdd 0 {vdd}", "RDD vdd 0 1k",
+             ".control"]
+    for index, probe in enumerate(probes):
+        lines += [f"let probe = {probe:.6f}", f"let decision = {constraints.condition(outcome)}",
+                  f'echo "decision_{index} = $&decision"']
+    names = tuple(f"decision_{index}" for index in range(len(probes)))
+    run = Run("pass_rule", "\n".join(lines + ["quit 0", ".endc"]), (), names, TT)
+    values = runner.execute(run, tmp_path)
+    assert [values[name] for name in names] == [1, int(outcome == "high"), int(outcome == "low")]
 
 
 # Y = A CLK / VDD with equal ramps r peaks where the two edges cross, at (1/2 + offset / 2r)^2 VDD for rising

@@ -52,15 +52,9 @@ KINDS = (
 PULSES = ("high", "low")
 
 
-def passes(outcome, value, vdd):
-    """The pass rule of one probe on the output's maximum (or, after a low clock pulse, its minimum)."""
-    if outcome == "high":
-        return value >= HIGH_LEVEL * vdd
-    return value <= LOW_LEVEL * vdd
-
-
-def _condition(outcome):
-    """passes() as an ngspice control expression on the probe's value."""
+def condition(outcome):
+    """The pass rule of one probe, as an ngspice control expression on the output's maximum (or, after a
+    low clock pulse, its minimum)."""
     return "probe ge high_level" if outcome == "high" else "probe le low_level"
 
 
@@ -90,7 +84,7 @@ def _search(lines, measure, outcome, low, high, guard=()):
     # decision lives in the constant plot, which destroy all keeps. The probes step by 2 ps, because at 1 ps
     # ngspice-45 often failed the last step of a tran with a timestep too small.
     probe = ["let decision = -1", "tran 2p $&stop", f"meas tran probe {measure}", *guard,
-             "let decision = " + _condition(outcome), "destroy all",
+             "let decision = " + condition(outcome), "destroy all",
              "if decision lt 0", '  echo "error: a probe was not decided"', "  quit 1", "end"]
     return lines + [
         ".control",
