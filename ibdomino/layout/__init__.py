@@ -2,6 +2,8 @@
 
 from ibdomino.layout.domino import Sizes, domino
 from ibdomino.layout.fill import fill
+from ibdomino.layout.flop import flop
+from ibdomino.layout.flop import Sizes as FlopSizes
 from ibdomino.layout.inverter import inverter
 from ibdomino.layout.tap import tap
 
@@ -11,6 +13,8 @@ CELLS = {
     "ibd_dand2_1": (domino, {"sites": 7, "inputs": ("B", "A"),
                              "sizes": Sizes(stack=0.95, precharge=0.4, keeper=0.3, keeper_length=0.18,
                                             inverter_n=0.3, inverter_p=0.95)}),
+    "ibd_dff2_1": (flop, {"sites": 27, "bits": (("D0", "Q0"), ("D1", "Q1")),
+                          "sizes": FlopSizes(n=0.4, p=0.6, output_n=0.5, output_p=0.78)}),
     "ibd_tap_1": (tap, {"sites": 2}),
     "ibd_fill_1": (fill, {"sites": 1}),
 }
