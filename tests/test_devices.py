@@ -23,11 +23,15 @@ def build(name, table):
 
     The domino keeper and output NMOS are drawn at the kit's least contacted width, which the distinct
     table's Cnt.c widens, and the distinct table's larger Metal1 spaces need 0.3 um more of the channel,
-    which the output inverter's PMOS gives up there.
+    which the output inverter's PMOS gives up there. The flip-flop's seven channel levels grow with the
+    distinct table's spaces, and its output PMOS gives up 0.3 um.
     """
     generator, parameters = layout.CELLS[name]
     sizes = parameters.get("sizes")
-    if sizes is not None and table is not TABLES["kit"]:
+    if isinstance(sizes, layout.FlopSizes) and table is not TABLES["kit"]:
+        sizes = dataclasses.replace(sizes, output_p=round(sizes.output_p - 0.3, 6))
+        parameters = {**parameters, "sizes": sizes}
+    elif sizes is not None and table is not TABLES["kit"]:
         least = round(table.rule("Cnt.a") + 2 * table.rule("Cnt.c"), 6)
         sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), inverter_n=max(sizes.inverter_n, least),
                                     inverter_p=round(sizes.inverter_p - 0.3, 6))

@@ -36,8 +36,7 @@ def columns(rules, track):
     contacted = devices.finger_pitch(rules, "contacted")
     gate = {"clock": beside}
     supply = [round(2 * beside, 6)]
-    # the data finger sits on a Metal2 track, since its pad is the D pin's landing
-    gate["data"] = round(math.ceil(round((supply[0] + beside) / track, 9)) * track, 6)
+    gate["data"] = round(supply[0] + beside, 6)
     gate["enter"] = round(gate["data"] + split, 6)
     gate["hold"] = round(gate["enter"] + contacted, 6)
     gate["master"] = round(gate["hold"] + split, 6)
@@ -52,6 +51,8 @@ def columns(rules, track):
             "s": round(gate["pass"] + beside, 6), "sn": round(gate["slave"] + beside, 6),
             "q": round(gate["out"] + beside, 6)}
     supply += [round(gate["master"] + beside, 6), round(gate["slave_n"] + beside, 6), round(gate["out"] - beside, 6)]
+    # the D pin lands on the first Metal2 track beyond its finger
+    node["d"] = round(math.ceil(round(gate["data"] / track, 9)) * track, 6)
     return gate, node, supply, strip_end, round(gate["out"] + end, 6)
 
 
@@ -227,16 +228,23 @@ def flop(name, rules, template, sites, bits, sizes):
         cell.rect("Metal1", *box, purpose="pin", net=net)
         return box
 
-    # the D landing alone must meet the Metal1 area rule
+    # the D landing and the bar to its pad together meet the Metal1 area rule
     d_height = along
-    while across * d_height < rules.rule("M1.d"):
+    bar = abs(node["d"] - gate["data"]) + pad_end - across / 2
+    while across * d_height + bar * strip < rules.rule("M1.d"):
         d_height = round(d_height + 2 * GRID_NM / 1000, 6)
+    y = level["L0"]
     for side, names in zip((-1, 1), nets):
-        x = at(side, gate["data"])
-        box = (x - across / 2, level["L0"] - d_height / 2, x + across / 2, level["L0"] + d_height / 2)
+        x = at(side, node["d"])
+        box = (x - across / 2, y - d_height / 2, x + across / 2, y + d_height / 2)
         cell.rect("Metal1", *box, net=names["d"])
         cell.rect("Metal1", *box, purpose="pin", net=names["d"])
-        cell.pin(names["d"], "INPUT", (x, level["L0"]))
+        if node["d"] != gate["data"]:
+            pad_x = at(side, gate["data"])
+            joint = (pad_x - side * pad_end, y - strip / 2, x, y + strip / 2)
+            cell.rect("Metal1", *joint, net=names["d"])
+            cell.rect("Metal1", *joint, purpose="pin", net=names["d"])
+        cell.pin(names["d"], "INPUT", (x, y))
     landing(CLOCK, centre, level["K2"], vertical=False)
     cell.pin(CLOCK, "INPUT", (centre, level["K2"]))
 
@@ -252,7 +260,11 @@ def flop(name, rules, template, sites, bits, sizes):
         strip_box = (lower[q_net][0], lower[q_net][1], lower[q_net][2], upper[q_net][3])
         cell.rect("Metal1", *strip_box, net=q_net)
         cell.rect("Metal1", *strip_box, purpose="pin", net=q_net)
-        box = landing(q_net, q_track, level["K2"])
+        y = level["K2"]
+        box = (min(q_track - across / 2, strip_box[0]), y - along / 2, max(q_track + across / 2, strip_box[2]),
+               y + along / 2)
+        cell.rect("Metal1", *box, net=q_net)
+        cell.rect("Metal1", *box, purpose="pin", net=q_net)
         inner = max(box[2], strip_box[2]) if side < 0 else min(box[0], strip_box[0])
         pad_x = at(side, gate["out"])
         limit = round(inner - side * (pin_space + pad_end), 6)

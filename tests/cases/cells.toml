@@ -11,3 +11,6 @@ class = "CORE SPACER"
 
 [ibd_dand2_1]
 class = "CORE"
+
+[ibd_dff2_1]
+class = "CORE"
