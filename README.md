@@ -15,12 +15,14 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 |---|---|---|---|---|
 | `ibd_inv_4` | Y = !A, two fingers, Wn 2 x 1.30 um, Wp 2 x 1.94 um | 4 | 1.92 x 5.04 | 9.68 |
 | `ibd_dand2_1` | footed domino Y = A & B, evaluated while CLK is high (see below) | 7 | 3.36 x 5.04 | 16.93 |
+| `ibd_dff2_1` | Q0 and Q1 take D0 and D1 on the rising CLK, one local clock inverter (see below) | 27 | 12.96 x 5.04 | 65.32 |
 | `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
-inverter, tap and fill) and 3ed893b (`ibd_dand2_1`), the last commits that changed their shapes. The
-kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2) and its sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2).
+inverter, tap and fill), 3ed893b (`ibd_dand2_1`) and 2b97f88 (`ibd_dff2_1`), the last commits that changed
+their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its sg13g2_and2_1 is 2.40 x 3.78 um
+(9.07 um2) and its sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
 
 ### Domino AND2
 
@@ -38,6 +40,29 @@ NMOS Activ sits at the bottom of its band and PMOS Activ at the top, so the 2.3 
 two rows of gate pads and the Metal1 that joins the halves. The CLK, B and A pads sit on Metal2
 tracks at the split pitch of 0.48 um and are their own pin landings, and the output bar offers three
 landings. The keeper has its own Activ, because it is narrower than the precharge device beside it.
+
+### Two-bit flip-flop
+
+`ibd_dff2_1` is drawn by `ibdomino/layout/flop.py`. The two bits are mirror images on both sides of one
+local clock inverter (CLK to `clkn`, two fingers), and every device but the output inverters sits in one
+NMOS and one PMOS strip that runs through the whole cell.
+
+| stage of each bit | gates | open or closed |
+|---|---|---|
+| master input, clocked inverter D to `mn` | D, then CLK (P) and `clkn` (N) next to `mn` | open while CLK is low |
+| master loop, inverter `mn` to `m` and clocked inverter `m` to `mn` | `mn`; `m`, then `clkn` (P) and CLK (N) | closed while CLK is high |
+| pass gate `m` to `s` | CLK (N), `clkn` (P) | open while CLK is high |
+| slave loop, inverter `s` to `sn` and clocked inverter `sn` to `s` | `s`; `sn`, then CLK (P) and `clkn` (N) | closed while CLK is low |
+| output inverter `sn` to Q | `sn` | |
+
+The strips' devices are N 0.4 um and P 0.6 um wide, the output inverter's N 0.5 um and P 0.78 um, all at
+L = 0.13 um. The cell uses only poly and Metal1, so the channel between the strips holds seven levels. Three
+clock tracks run in the middle, `clkn` below and above CLK, so that every split clock finger can take the
+lower pad on its NMOS part and the upper pad on its PMOS part without the two crossing. The `clkn` tracks
+are joined beyond the end of the CLK track on each side. Above and below the clock tracks, two data levels
+on each side carry every node from its drains to pads on the gate it drives, so a node's NMOS and PMOS
+drains meet through that gate's poly. The D pins land on the first Metal2 track beyond their finger, CLK
+lands on the centre track and each Q on the track nearest its drains.
 
 | view | path |
 |---|---|
