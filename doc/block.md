@@ -12,9 +12,11 @@ in outline.
 
 ## Netlist
 
-`block/ibd_block.v` holds eleven `ibd_inv_4` and one `ibd_dand2_1`. The AND2 evaluates while `clk` is
-low, since its CLK pin takes the clock through an inverter. Its inputs are ports until the DFF2 launches
-them and a second DFF2 captures its output, which completes the path of the plan.
+`block/ibd_block.v` holds eleven `ibd_inv_4`, one `ibd_dand2_1` and two `ibd_dff2_1`, which completes the
+path of the plan. The launch DFF2 takes `d0` and `d1` on the rising `clk`, while the AND2 precharges. The
+AND2 evaluates while `clk` is low, since its CLK pin takes the clock through an inverter, and the capture
+DFF2 takes its output and the inverse of it at the next rising `clk`. The inverter and the AND2's
+precharge delay the fall of the AND2's output past that edge, which is the capture flop's hold margin.
 
 | port | direction | drives or is driven by |
 |---|---|---|
@@ -22,9 +24,10 @@ them and a second DFF2 captures its output, which completes the path of the plan
 | `y_chain` | output | the last inverter of the chain |
 | `b` | input | one inverter whose output drives four more (a node at fanout four) |
 | `y_fo[3:0]` | output | the four loads of that node |
-| `clk` | input | an inverter whose output is the AND2's CLK |
-| `d0`, `d1` | input | A and B of the AND2 |
-| `y_and` | output | an inverter on the AND2's output |
+| `clk` | input | both DFF2s, and an inverter whose output is the AND2's CLK |
+| `d0`, `d1` | input | D0 and D1 of the launch DFF2, whose Q0 and Q1 are A and B of the AND2 |
+| `y_and` | output | Q0 of the capture DFF2, which takes the AND2's output |
+| `y_nand` | output | Q1 of the capture DFF2, which takes the AND2's output through an inverter |
 | `VDD`, `VSS` | supply | Metal4 straps, made pins by the power grid |
 
 ## Flow
@@ -34,11 +37,11 @@ committed cell LEFs and the tt Liberty.
 
 | step | setting |
 |---|---|
-| floorplan | core of 30 sites by 4 rows (14.40 x 20.16 um) at (4.80, 5.04) um, die 24.00 x 30.24 um, so the core origin is on the site grid |
+| floorplan | core of 40 sites by 6 rows (19.20 x 30.24 um) at (4.80, 5.04) um, die 28.80 x 40.32 um, so the core origin is on the site grid. A row holds a 27-site DFF2 between its two taps |
 | tracks | the kit's pitches and offsets on every layer except Metal2, which runs at the core origin plus 0.24 um on a 0.48 um pitch, through the site centres where every pin offers its Via1 landing |
 | taps | `tapcell` puts `ibd_tap_1` at both ends of every row |
 | power | Metal1 followpins 0.48 um wide over the cell rails, Metal4 straps 0.80 um wide on a 7.20 um pitch, no Metal2 straps |
-| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; all ten signal ports of this block land on Metal3 |
+| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; of the eleven signal ports, `a`, `b`, `d0`, `d1` and `y_nand` land on Metal2 and the others on Metal3 |
 | placement | global placement at a target density of 0.5, then detailed placement |
 | routing | Metal2 to Metal5 (`set_routing_layers`), detailed routing with seed 1; any violation left stops the flow |
 | fill | `ibd_fill_1` in every gap |
