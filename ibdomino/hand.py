@@ -161,3 +161,48 @@ def precharge_terms_ps(gate, low_level_v, loads=4, vdd=SPEC_SUPPLY_V, diffusion_
 
 def precharge_ps(gate, low_level_v, **options):
     return sum(precharge_terms_ps(gate, low_level_v, **options).values())
+
+
+# CLOCK OF A SHARED-CLOCK FLIP-FLOP
+@dataclass(frozen=True)
+class SharedClock:
+    """Widths in um, summed over fingers and bits, of the gates on a flop's clock pin and on the output of
+    its local clock inverter."""
+    inverter_nmos_width: float
+    inverter_pmos_width: float
+    clock_nmos_width: float          # clocked gates of the bits, beside the inverter's own
+    clock_pmos_width: float
+    inverse_nmos_width: float        # gates on the inverter's output
+    inverse_pmos_width: float
+    length: float
+    bits: int
+
+
+def clock_terms_ff(flop, vdd=SPEC_SUPPLY_V, diffusion_um=None):
+    """Capacitance that one clock cycle charges, by term, in fF. The gate-drain overlap of a clocked gate in
+    a bit counts once, because with the data unchanged its drain does not swing against the clock."""
+    if diffusion_um is None:
+        diffusion_um = diffusion_length_um()
+    nmos, pmos = flop.inverter_nmos_width, flop.inverter_pmos_width
+    return {
+        "inverter_input": switched_input_capacitance_pf(nmos, pmos, flop.length, vdd) * 1e3,
+        "clock_gates": switched_input_capacitance_pf(flop.clock_nmos_width, flop.clock_pmos_width, flop.length, vdd,
+                                                     drain_factor=1) * 1e3,
+        "inverse_gates": switched_input_capacitance_pf(flop.inverse_nmos_width, flop.inverse_pmos_width, flop.length,
+                                                       vdd, drain_factor=1) * 1e3,
+        "inverter_junctions": (NMOS_JUNCTION_FF_PER_UM2 * nmos + PMOS_JUNCTION_FF_PER_UM2 * pmos) * diffusion_um,
+        "inverter_overlaps": DRAIN_FACTOR * (NMOS_MILLER_FF_PER_UM * nmos + PMOS_MILLER_FF_PER_UM * pmos),
+    }
+
+
+CLOCK_PIN_TERMS = ("inverter_input", "clock_gates")
+
+
+def clock_pin_ff(flop, vdd=SPEC_SUPPLY_V, **options):
+    terms = clock_terms_ff(flop, vdd, **options)
+    return sum(terms[name] for name in CLOCK_PIN_TERMS)
+
+
+def clock_energy_per_bit_fj(flop, vdd=SPEC_SUPPLY_V, **options):
+    """Energy of one clock cycle per bit: the clock pin and the inverter's output, each charged once to VDD."""
+    return sum(clock_terms_ff(flop, vdd, **options).values()) * vdd ** 2 / flop.bits

@@ -25,6 +25,9 @@ CONSTRAINTS = {
 # take the other edge through that pin
 ONE_EDGE = {"combinational_rise": "rise", "combinational_fall": "fall"}
 
+# Arcs of a register's output from its clock edge
+CLOCKED = {"rising_edge": "posedge", "falling_edge": "negedge"}
+
 
 class VerilogError(ValueError):
     pass
@@ -83,10 +86,16 @@ def _ns(value):
 
 
 def _paths(cell, library, ports):
-    found = {}
+    found, clocked = {}, {}
     for pin in cell.pins.values():
         for arc in pin.timing:
             if arc.timing_type in CONSTRAINTS:
+                continue
+            if arc.timing_type in CLOCKED:
+                if len(arc.related_pins) != 1:
+                    raise VerilogError(f"{cell.name}: {arc.timing_type} arc of pin {pin.name} needs one related_pin "
+                                       f"({library.path}:{arc.line})")
+                clocked.setdefault((arc.related_pins[0], pin.name), []).append(arc)
                 continue
             if arc.timing_type != "combinational" and arc.timing_type not in ONE_EDGE:
                 raise VerilogError(f"{cell.name}: timing type {arc.timing_type} of pin {pin.name} "
@@ -116,7 +125,41 @@ def _paths(cell, library, ports):
             raise VerilogError(f"{cell.name}: {related} to {pin} has {len(plain)} arcs without a when condition "
                                f"({', '.join(arc.timing_type for arc in plain) or 'none'}), the specify block takes "
                                "one combinational arc or one arc of each output edge")
+    for (related, pin), arcs in clocked.items():
+        plain = [arc for arc in arcs if "when" not in arc.attributes]
+        if len(plain) != 1:
+            raise VerilogError(f"{cell.name}: {related} to {pin} has {len(plain)} clock edge arcs without a when "
+                               "condition, the specify block takes one")
+        lines.append(_clocked_path(cell, plain[0], pin, related, library, ports))
     return lines
+
+
+def _clocked_path(cell, arc, pin, related, library, ports):
+    """An edge-sensitive path from the clock to a register's output, whose data source is the register's
+    next state."""
+    edge = CLOCKED[arc.timing_type]
+    for name in (related, pin):
+        if name not in ports:
+            raise VerilogError(f"{cell.name}: the model has no port {name}, which the arc {related} to {pin} needs")
+    function = cell.pins[pin].attributes.get("function", "")
+    registers = [group for group in cell.group.children("ff") if function in group.args]
+    if len(registers) != 1:
+        raise VerilogError(f"{cell.name}: the function '{function}' of pin {pin} names {len(registers)} ff groups, "
+                           f"and a {arc.timing_type} arc needs one ({library.path}:{arc.line})")
+    register = registers[0]
+    clocked_on = register.attributes.get("clocked_on", "").replace(" ", "")
+    if clocked_on != (related if edge == "posedge" else f"!{related}"):
+        raise VerilogError(f"{cell.name}: ff ({', '.join(register.args)}) is clocked on '{clocked_on}', which is not "
+                           f"the {edge} of {related} that the {arc.timing_type} arc of {pin} gives ({library.path}:{register.line})")
+    data = register.attributes.get("next_state", "").strip()
+    if not re.fullmatch(r"[A-Za-z_]\w*", data):
+        raise VerilogError(f"{cell.name}: the next_state '{data}' of ff ({', '.join(register.args)}) is not one pin, "
+                           f"which the data source of a Verilog edge path must be ({library.path}:{register.line})")
+    if data not in ports:
+        raise VerilogError(f"{cell.name}: the model has no port {data}, which the path of {related} to {pin} needs")
+    rise = _entry(cell, arc, "cell_rise", pin, related, library)
+    fall = _entry(cell, arc, "cell_fall", pin, related, library)
+    return f"    ({edge} {related} => ({pin} : {data})) = ({_ns(rise)}, {_ns(fall)});\n"
 
 
 def _edge_path(cell, arc, pin, related, library):

@@ -20,3 +20,9 @@ DEVICE_CELLS = sorted(name for name in CLASSES if schematic(ROOT / "schematic" /
 # IBD_DAND2_1 SCHEMATIC
 DAND2 = hand.Domino(precharge_width=0.4, keeper_width=0.3, keeper_length=0.18, stack_width=0.95, stack_height=3,
                     inverter_nmos_width=0.3, inverter_pmos_width=0.95, length=0.13)
+
+# IBD_DFF2_1 SCHEMATIC: the local inverter has two fingers of each type, and each bit has four clocked gates on
+# CLK and four on the inverter's output
+DFF2 = hand.SharedClock(inverter_nmos_width=2 * 0.4, inverter_pmos_width=2 * 0.6, clock_nmos_width=2 * 0.8,
+                        clock_pmos_width=2 * 1.2, inverse_nmos_width=2 * 0.8, inverse_pmos_width=2 * 1.2,
+                        length=0.13, bits=2)

@@ -78,7 +78,7 @@ def test_the_library_table_holds_the_domino_and2():
     ('"A & B"', '"A & B & CLK"', "names the clock CLK"),
     ('"A & B"', '"A & (B"', "unbalanced"),
     ('kind = "domino"\n', 'kind = "dynamic"\n', "is none of"),
-    ('kind = "domino"\n', "", "only a domino cell has a clock"),
+    ('kind = "domino"\n', "", "only a domino cell or a flop has a clock"),
     ("max_capacitance_pf = 0.12\n", "", "missing max_capacitance_pf"),
     ("settle_ns_per_pf = 30.0\n", "settle_ns_per_pf = 0\n", "positive number"),
     ("settle_ns_per_pf = 30.0\n", 'settle_ns_per_pf = "long"\n', "positive number"),

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from expected import DAND2
+from expected import DAND2, DFF2
 from ibdomino import hand
+from ibdomino.characterise.cells import TYPICAL_POINT
 from ibdomino.liberty_reader import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,3 +116,68 @@ def test_precharge_estimate_grows_with_each_load():
 def test_precharge_estimate_refuses_another_supply():
     with pytest.raises(ValueError, match="1.2 V"):
         hand.precharge_ps(DAND2, LOW_LEVEL_V, vdd=1.08)
+
+
+# IBD_DFF2_1 CLOCK
+# Term by term at 1.2 V, in fF: the inverter's input 0.8 x (0.568 + 3 x 0.36) + 1.2 x (0.688 + 3 x 0.35), the clocked
+# gates on each clock net 1.6 x (0.568 + 2 x 0.36) + 2.4 x (0.688 + 2 x 0.35), and the inverter's drains
+# (0.95 x 0.8 + 0.85 x 1.2) x 0.34 and 2 x (0.36 x 0.8 + 0.35 x 1.2). Each gate term is a switched channel per um
+# (13.03 x 0.0747 x 0.70 / 1.2 and 14.09 x 0.0803 x 0.73 / 1.2) and its overlaps.
+CLOCK_PIN_BY_HAND_FF = 8.80
+INVERSE_BY_HAND_FF = 7.41
+CLOCK_ENERGY_BY_HAND_FJ = (CLOCK_PIN_BY_HAND_FF + INVERSE_BY_HAND_FF) * VDD ** 2 / 2
+
+
+def test_clock_estimate_matches_the_hand_figure():
+    terms = hand.clock_terms_ff(DFF2, VDD)
+    assert hand.clock_pin_ff(DFF2, VDD) == pytest.approx(CLOCK_PIN_BY_HAND_FF, rel=2e-3)
+    inverse = sum(value for name, value in terms.items() if name not in hand.CLOCK_PIN_TERMS)
+    assert inverse == pytest.approx(INVERSE_BY_HAND_FF, rel=2e-3)
+    assert hand.clock_energy_per_bit_fj(DFF2, VDD) == pytest.approx(CLOCK_ENERGY_BY_HAND_FJ, rel=2e-3)
+
+
+def test_clocked_gates_in_the_bits_count_their_drain_overlap_once():
+    terms = hand.clock_terms_ff(DFF2, VDD)
+    overlap = hand.NMOS_MILLER_FF_PER_UM * DFF2.clock_nmos_width + hand.PMOS_MILLER_FF_PER_UM * DFF2.clock_pmos_width
+    channel = hand.switched_input_capacitance_pf(DFF2.clock_nmos_width, DFF2.clock_pmos_width, DFF2.length, VDD,
+                                                 drain_factor=0) * 1e3
+    assert terms["clock_gates"] == pytest.approx(channel + overlap)
+
+
+def dff2_clock(corner_vdd=VDD):
+    """The tt Liberty's CLK capacitance of ibd_dff2_1 in fF and its CLK rise and fall energies in fJ at the
+    typical slew, the data unchanged."""
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing, so the clock of ibd_dff2_1 cannot be checked"
+    cells = read(LIBERTY).cells
+    assert "ibd_dff2_1" in cells, f"{LIBERTY.name} holds no ibd_dff2_1"
+    pin = cells["ibd_dff2_1"].pins["CLK"]
+    (power,) = pin.internal_power
+    slew = TYPICAL_POINT[0]
+    energies = [power.tables[kind].values[0][slew] * 1e3 for kind in ("rise_power", "fall_power")]
+    return float(pin.attributes["capacitance"]) * 1e3, sum(energies)
+
+
+def test_dff2_clock_pin_capacitance_is_near_the_estimate():
+    capacitance, _ = dff2_clock()
+    ratio = capacitance / hand.clock_pin_ff(DFF2, VDD)
+    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, f"CLK of ibd_dff2_1 is {capacitance:.4g} fF, {ratio:.2f} of the estimate"
+
+
+def test_dff2_clock_energy_per_bit_is_near_the_estimate():
+    """The clock energy of a cycle, per bit: the clock driver charges the CLK pin once to VDD, and the cell's
+    supply gives the CLK internal energy, rise plus fall, with the data unchanged."""
+    capacitance, internal = dff2_clock()
+    simulated = (capacitance * VDD ** 2 + internal) / DFF2.bits
+    ratio = simulated / hand.clock_energy_per_bit_fj(DFF2, VDD)
+    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
+        f"{simulated:.4g} fJ a bit in {LIBERTY.name}, {ratio:.2f} of the estimate {hand.clock_energy_per_bit_fj(DFF2, VDD):.4g} fJ")
+
+
+def test_dff2_clock_internal_energy_per_bit_is_near_the_inverter_output_estimate():
+    """The CLK internal energy alone comes from the cell's supply, which charges the inverter's output but not
+    the CLK pin."""
+    _, internal = dff2_clock()
+    terms = hand.clock_terms_ff(DFF2, VDD)
+    estimate = sum(value for name, value in terms.items() if name not in hand.CLOCK_PIN_TERMS) * VDD ** 2 / DFF2.bits
+    ratio = internal / DFF2.bits / estimate
+    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, f"{internal / DFF2.bits:.4g} fJ a bit, {ratio:.2f} of {estimate:.4g} fJ"

@@ -87,7 +87,7 @@ def test_cell_without_arcs_has_no_specify(written, name):
 def test_first_line_keeps_the_model_sentence(written, name):
     sentence = (MODELS / f"{name}.v").read_text().splitlines()[0]
     assert sentence.startswith("// ") and sentence.endswith(".")
-    added = "specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1") else "written by"
+    added = "specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dff2_1") else "written by"
     assert written[name].splitlines()[0] == f"{sentence[:-1]}; {added} ibdomino.verilog from verilog_cells.lib."
 
 
@@ -140,7 +140,7 @@ REFUSED = [
     ("ibd_case_swapped", "must be indexed by input_net_transition and total_output_net_capacitance"),
     ("ibd_case_whenonly", "has 0 arcs without a when condition"),
     ("ibd_case_twice", "has 2 arcs without a when condition"),
-    ("ibd_case_edge", "timing type rising_edge"),
+    ("ibd_case_edge", "the function '' of pin Y names 0 ff groups"),
     ("ibd_case_timescale", "must set `timescale 1ns/1ps"),
     ("ibd_case_negative", "cell_fall of A to Y is negative"),
     ("ibd_case_nonunate", "combinational_rise arc of A to Y is non_unate"),

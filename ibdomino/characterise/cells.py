@@ -11,7 +11,7 @@ from ibdomino.characterise.runner import ROOT, CharacteriseError, Run
 
 DEFAULT_TABLE = ROOT / "lib" / "cells.toml"
 SUPPLIES = ("VDD", "VSS")
-KINDS = ("combinational", "domino", "tap", "fill")
+KINDS = ("combinational", "domino", "flop", "tap", "fill")
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 START_NS = 0.1                       # first input edge
 SETTLE_NS = 0.5                      # window after a ramp, plus a cell's settle time per pF of load
@@ -28,6 +28,7 @@ class CellSpec:
     loads: tuple = ()
     clock: str = ""
     settle_ns_per_pf: float = SETTLE_NS_PER_PF
+    bits: tuple = ()                 # a flop's (data pin, output pin) of each bit, in order
 
 
 @dataclass(frozen=True)
@@ -68,7 +69,7 @@ def load_table(path=DEFAULT_TABLE):
     cells = {}
     for entry in data.get("cell", []):
         label = f"{path}: cell {entry.get('name')}"
-        unknown = set(entry) - {"name", "kind", "outputs", "clock", "load_pf", "max_capacitance_pf",
+        unknown = set(entry) - {"name", "kind", "outputs", "clock", "bits", "load_pf", "max_capacitance_pf",
                                 "settle_ns_per_pf"}
         if unknown:
             raise CharacteriseError(f"{label}: unknown key(s) {', '.join(sorted(unknown))}")
@@ -77,33 +78,60 @@ def load_table(path=DEFAULT_TABLE):
             raise CharacteriseError(f"{label}: kind {kind} is none of {', '.join(KINDS)}")
         if entry.get("name") in cells:
             raise CharacteriseError(f"{label}: listed twice")
-        if kind in ("combinational", "domino"):
-            if not entry.get("outputs"):
-                raise CharacteriseError(f"{label}: a {kind} cell needs outputs")
-            functions = [Function(text) for text in entry["outputs"].values()]
-            clock = entry.get("clock", "")
-            if kind == "domino":
-                if not isinstance(clock, str) or not clock:
-                    raise CharacteriseError(f"{label}: a domino cell needs the name of its clock pin")
-                named = [function.text for function in functions if clock in function.inputs]
-                if named:
-                    raise CharacteriseError(f"{label}: the evaluation function '{named[0]}' names the clock {clock}")
-            elif "clock" in entry:
-                raise CharacteriseError(f"{label}: only a domino cell has a clock")
-            if "max_capacitance_pf" not in entry:
-                raise CharacteriseError(f"{label}: missing max_capacitance_pf")
-            loads = _grid(entry.get("load_pf"), entry["max_capacitance_pf"], f"{label}: load_pf")
-            settle = entry.get("settle_ns_per_pf", SETTLE_NS_PER_PF)
-            if isinstance(settle, bool) or not isinstance(settle, (int, float)) or settle <= 0:
-                raise CharacteriseError(f"{label}: settle_ns_per_pf must be a positive number, got {settle!r}")
-            cells[entry["name"]] = CellSpec(entry["name"], kind, dict(entry["outputs"]), loads, clock, float(settle))
-        else:
+        if kind in ("tap", "fill"):
             if set(entry) - {"name", "kind"}:
                 raise CharacteriseError(f"{label}: a {kind} cell has no outputs or loads")
             cells[entry["name"]] = CellSpec(entry["name"], kind, {})
+            continue
+
+        clock = entry.get("clock", "")
+        if kind in ("domino", "flop") and (not isinstance(clock, str) or not clock):
+            raise CharacteriseError(f"{label}: a {kind} cell needs the name of its clock pin")
+        if kind == "combinational" and "clock" in entry:
+            raise CharacteriseError(f"{label}: only a domino cell or a flop has a clock")
+        if "bits" in entry and kind != "flop":
+            raise CharacteriseError(f"{label}: only a flop has bits")
+        bits = ()
+        if kind == "flop":
+            if "outputs" in entry:
+                raise CharacteriseError(f"{label}: a flop's outputs follow from its bits")
+            bits = _bits(entry.get("bits"), clock, label)
+            outputs = {output: f"IQ{index}" for index, (_, output) in enumerate(bits)}
+        else:
+            if not entry.get("outputs"):
+                raise CharacteriseError(f"{label}: a {kind} cell needs outputs")
+            outputs = dict(entry["outputs"])
+            functions = [Function(text) for text in outputs.values()]
+            named = [function.text for function in functions if clock and clock in function.inputs]
+            if named:
+                raise CharacteriseError(f"{label}: the evaluation function '{named[0]}' names the clock {clock}")
+        if "max_capacitance_pf" not in entry:
+            raise CharacteriseError(f"{label}: missing max_capacitance_pf")
+        loads = _grid(entry.get("load_pf"), entry["max_capacitance_pf"], f"{label}: load_pf")
+        settle = entry.get("settle_ns_per_pf", SETTLE_NS_PER_PF)
+        if isinstance(settle, bool) or not isinstance(settle, (int, float)) or settle <= 0:
+            raise CharacteriseError(f"{label}: settle_ns_per_pf must be a positive number, got {settle!r}")
+        cells[entry["name"]] = CellSpec(entry["name"], kind, outputs, loads, clock, float(settle), bits)
     if not cells:
         raise CharacteriseError(f"{path}: no [[cell]]")
     return LibrarySpec(slews, float(data["max_transition_ns"]), cells)
+
+
+def _bits(entries, clock, label):
+    """The (data, output) pin pair of each bit of a flop, from a list of {d, q} tables."""
+    if not isinstance(entries, list) or not entries:
+        raise CharacteriseError(f"{label}: a flop needs bits, a list of {{d, q}} tables")
+    bits = []
+    for entry in entries:
+        if not isinstance(entry, dict) or set(entry) != {"d", "q"} or not all(
+                isinstance(value, str) and value for value in entry.values()):
+            raise CharacteriseError(f"{label}: each bit is a table of exactly d and q pin names, got {entry!r}")
+        bits.append((entry["d"], entry["q"]))
+    names = [name for bit in bits for name in bit] + [clock]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise CharacteriseError(f"{label}: pin {', '.join(twice)} is named twice among the bits and the clock")
+    return tuple(bits)
 
 
 # NETLIST AND LEF
@@ -225,6 +253,13 @@ class Table:
 
 
 @dataclass
+class Curve:
+    """A one-dimensional table by input slew, such as an input pin's own energy."""
+    slews: tuple
+    values: list
+
+
+@dataclass
 class ArcData:
     pin: str
     output: str
@@ -248,6 +283,8 @@ class CellData:
     constraints: list = field(default_factory=list)
     pulse_widths: dict = field(default_factory=dict)   # high, low -> ns
     clock: str = ""
+    registers: list = field(default_factory=list)      # (state, inverted state, clocked_on, next_state) of each bit
+    pin_energy: dict = field(default_factory=dict)     # input pin -> {rise_power, fall_power: Curve}, in pJ
 
 
 # Slew and load index of the typical grid point, where the pin capacitance is taken and ibdomino.verilog

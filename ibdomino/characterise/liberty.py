@@ -6,6 +6,7 @@ from ibdomino.characterise.runner import CharacteriseError
 DELAY_TEMPLATE = "delay_5x5"
 ENERGY_TEMPLATE = "energy_5x5"
 CONSTRAINT_TEMPLATE = "constraint_3x3"
+PIN_ENERGY_TEMPLATE = "pin_energy_5"
 
 
 def number(value):
@@ -27,11 +28,19 @@ def _table(kind, template, table, indent):
             f"{pad}}}\n")
 
 
+def _curve(kind, template, curve, indent):
+    pad = " " * indent
+    return (f"{pad}{kind} ({template}) {{\n"
+            f"{pad}  index_1 ({row(curve.slews)});\n"
+            f"{pad}  values ({row(curve.values)});\n"
+            f"{pad}}}\n")
+
+
 def when(state):
     return "&".join(name if value else f"!{name}" for name, value in state)
 
 
-def header(name, corner, slews, loads, constraint_slews=None):
+def header(name, corner, slews, loads, constraint_slews=None, pin_energy=False):
     grid = (f"    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;\n"
             f"    index_1 ({row(slews)});\n    index_2 ({row(loads)});\n")
     power_grid = grid.replace("input_net_transition", "input_transition_time")
@@ -77,6 +86,9 @@ def header(name, corner, slews, loads, constraint_slews=None):
         lines.append(f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{\n"
                      "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
                      f"    index_1 ({row(constraint_slews)});\n    index_2 ({row(constraint_slews)});\n  }}")
+    if pin_energy:
+        lines.append(f"  power_lut_template ({PIN_ENERGY_TEMPLATE}) {{\n    variable_1 : input_transition_time;\n"
+                     f"    index_1 ({row(slews)});\n  }}")
     return "\n".join(lines) + "\n"
 
 
@@ -95,6 +107,9 @@ def cell(data, max_transition):
     if data.inputs:
         for state, value in leakage:
             text += f'    leakage_power () {{\n      value : {number(value)};\n      when : "{when(state)}";\n    }}\n'
+    for state, inverted, clocked_on, next_state in data.registers:
+        text += (f'    ff ({state}, {inverted}) {{\n      clocked_on : "{clocked_on}";\n'
+                 f'      next_state : "{next_state}";\n    }}\n')
 
     for output, function in data.outputs.items():
         text += (f'    pin ({output}) {{\n      direction : "output";\n      function : "{function}";\n'
@@ -119,14 +134,26 @@ def cell(data, max_transition):
         text += (f'    pin ({pin}) {{\n      direction : "input";\n      max_transition : {number(max_transition)};\n'
                  f"      capacitance : {number((rise + fall) / 2)};\n      rise_capacitance : {number(rise)};\n"
                  f"      fall_capacitance : {number(fall)};\n")
+        if pin == data.clock and data.kind == "flop":
+            text += "      clock : true;\n"
         if pin == data.clock and data.pulse_widths:
             text += (f"      min_pulse_width_high : {number(data.pulse_widths['high'])};\n"
                      f"      min_pulse_width_low : {number(data.pulse_widths['low'])};\n")
+        if pin in data.pin_energy:
+            text += "      internal_power () {\n"
+            for kind in ("rise_power", "fall_power"):
+                text += _curve(kind, PIN_ENERGY_TEMPLATE, data.pin_energy[pin][kind], 8)
+            text += "      }\n"
+        # the tables of one timing type share its group
+        types = {}
         for constraint in (entry for entry in data.constraints if entry.pin == pin):
+            types.setdefault(constraint.timing_type, []).append(constraint)
+        for timing_type, tables in types.items():
             text += (f'      timing () {{\n        related_pin : "{data.clock}";\n'
-                     f"        timing_type : {constraint.timing_type};\n")
-            grid = Table(constraint.slews, constraint.slews, constraint.values)
-            text += _table(constraint.table, CONSTRAINT_TEMPLATE, grid, 8)
+                     f"        timing_type : {timing_type};\n")
+            for constraint in tables:
+                grid = Table(constraint.slews, constraint.slews, constraint.values)
+                text += _table(constraint.table, CONSTRAINT_TEMPLATE, grid, 8)
             text += "      }\n"
         text += "    }\n"
     return text + "  }\n"
@@ -139,7 +166,7 @@ def library(name, corner, spec, cells):
     grids = {tuple(entry.slews) for data in cells for entry in data.constraints}
     if len(grids) > 1:
         raise CharacteriseError(f"{name}: the constraint tables use {len(grids)} different slew grids")
-    text = header(name, corner, spec.slews, loads, next(iter(grids), None))
+    text = header(name, corner, spec.slews, loads, next(iter(grids), None), any(data.pin_energy for data in cells))
     for data in cells:
         text += cell(data, spec.max_transition)
     return text + "}\n"

@@ -11,6 +11,12 @@ library (verilog_cells) {
     index_1 ("0.0186, 0.0966, 0.3294");
     index_2 ("0.001, 0.0234, 0.0648, 0.18");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.02, 0.16, 1");
+    index_2 ("0.02, 0.16, 1");
+  }
   cell (ibd_inv_4) {
     area : 9.6768;
     pin (A) {
@@ -136,6 +142,175 @@ library (verilog_cells) {
             "1.3004, 1.3024, 1.3044, 1.3064", \
             "1.3104, 1.3124, 1.3144, 1.3164", \
             "1.3204, 1.3224, 1.3244, 1.3264" \
+          );
+        }
+      }
+    }
+  }
+  cell (ibd_dff2_1) {
+    area : 65.3184;
+    ff (IQ0, IQN0) {
+      clocked_on : "CLK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "CLK";
+      next_state : "D1";
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      min_pulse_width_high : 0.1534;
+      min_pulse_width_low : 0.1699;
+    }
+    pin (D0) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.0952, 0.0972, 0.0992", \
+            "0.1052, 0.1072, 0.1092", \
+            "0.1152, 0.1172, 0.1192" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.2052, 0.2072, 0.2092", \
+            "0.2152, 0.2172, 0.2192", \
+            "0.2252, 0.2272, 0.2292" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.0556, -0.0536, -0.0516", \
+            "-0.0456, -0.0436, -0.0416", \
+            "-0.0356, -0.0336, -0.0316" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.1856, -0.1836, -0.1816", \
+            "-0.1756, -0.1736, -0.1716", \
+            "-0.1656, -0.1636, -0.1616" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.1152, 0.1172, 0.1192", \
+            "0.1252, 0.1272, 0.1292", \
+            "0.1352, 0.1372, 0.1392" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.2252, 0.2272, 0.2292", \
+            "0.2352, 0.2372, 0.2392", \
+            "0.2452, 0.2472, 0.2492" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.0656, -0.0636, -0.0616", \
+            "-0.0556, -0.0536, -0.0516", \
+            "-0.0456, -0.0436, -0.0416" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.1956, -0.1936, -0.1916", \
+            "-0.1856, -0.1836, -0.1816", \
+            "-0.1756, -0.1736, -0.1716" \
+          );
+        }
+      }
+    }
+    pin (Q0) {
+      direction : output;
+      function : "IQ0";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x4) {
+          values ( \
+            "1.4004, 1.4024, 1.4044, 1.4064", \
+            "1.4104, 1.4124, 1.4144, 1.4164", \
+            "1.4204, 1.4224, 1.4244, 1.4264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "1.5004, 1.5024, 1.5044, 1.5064", \
+            "1.5104, 1.5124, 1.5144, 1.5164", \
+            "1.5204, 1.5224, 1.5244, 1.5264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "1.6004, 1.6024, 1.6044, 1.6064", \
+            "1.6104, 1.6124, 1.6144, 1.6164", \
+            "1.6204, 1.6224, 1.6244, 1.6264" \
+          );
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "1.7004, 1.7024, 1.7044, 1.7064", \
+            "1.7104, 1.7124, 1.7144, 1.7164", \
+            "1.7204, 1.7224, 1.7244, 1.7264" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : output;
+      function : "IQ1";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x4) {
+          values ( \
+            "1.8004, 1.8024, 1.8044, 1.8064", \
+            "1.8104, 1.8124, 1.8144, 1.8164", \
+            "1.8204, 1.8224, 1.8244, 1.8264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "1.9004, 1.9024, 1.9044, 1.9064", \
+            "1.9104, 1.9124, 1.9144, 1.9164", \
+            "1.9204, 1.9224, 1.9244, 1.9264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "2.0004, 2.0024, 2.0044, 2.0064", \
+            "2.0104, 2.0124, 2.0144, 2.0164", \
+            "2.0204, 2.0224, 2.0244, 2.0264" \
+          );
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "2.1004, 2.1024, 2.1044, 2.1064", \
+            "2.1104, 2.1124, 2.1144, 2.1164", \
+            "2.1204, 2.1224, 2.1244, 2.1264" \
           );
         }
       }

@@ -63,12 +63,18 @@ the kit's ngspice models at each corner of `signoff/ibdomino.limits.toml`. The g
 | domino internal energy | CLK as above, and a data pin's `rise_power` only, because Y falls only through CLK |
 | domino leakage | mean currents over the last microsecond of a 20 us transient in which CLK rises from the precharged state, so the dynamic node is where the keeper or the stack holds it |
 | domino constraints | setup and hold of each data pin to either CLK edge, on 3 x 3 tables of data slew by clock slew at 0.02, 0.16 and 1 ns, and the least high and low CLK pulse widths, the greatest over those clock slews (see below) |
+| flop clock to Q | a `rising_edge` arc of each Q on 5 x 5 tables of CLK slew by Q load. Every bit is in one transient: after a clock pulse that stores 0, each D rises in a window of its own, CLK rises (every Q rises), each D falls, CLK rises (every Q falls), and CLK rises once more with the data unchanged. |
+| flop pin capacitance | CLK's from the edges that move no Q (the cell's figure, so a bit's share is half of it for two bits), and each D's from its own window while CLK is low |
+| flop internal energy | CLK's own energy by slew from the edges that move no Q. Each Q arc takes its share of the supply energy beyond that of such an edge, less its load's C VDD^2 on a rising Q, and each D the energy of its own window. |
+| flop leakage | four states, CLK low and high, each bit holding its data or the other level, over the last microsecond of a 20 us hold |
+| flop constraints | setup and hold of each D, rising and falling, to the rising CLK on the 3 x 3 tables of the domino constraints, and the least CLK high and low pulse widths (see below) |
 
 Each ngspice run has its own folder under `build/char/`, runs one thread, and a pool of workers as wide
 as the cores the process may use runs them side by side. A failed measure, an unreadable value or a
 missing netlist stops the run with its name. The `specify` delay of each arc is the table entry at the
 second slew and the third load. A rise-only arc is written as an edge-sensitive path, such as
-`(posedge A => (Y +: A)) = 0.140;`.
+`(posedge A => (Y +: A)) = 0.140;`, and a flop's clock to Q as `(posedge CLK => (Q0 : D0)) = (0.181, 0.145);`,
+whose data source is the `next_state` of the bit's `ff` group.
 
 Each constraint is a bisection inside one ngspice run, with the output at the third load and the other data
 inputs high. The run first tries both ends of its range and stops with "not bracketed" unless the low end
@@ -88,6 +94,23 @@ middle point's result, widened by half the change of both ramps and 0.1 ns.
 The hold of falling data to rising CLK is the cell's form of t_hold, because a domino input falls when the
 gate that drives it precharges. Each `$setuphold` of the Verilog takes the middle entry of its setup and hold
 tables, and `$width` takes the pulse widths.
+
+A flop's bits are bisected in the same transients, each with its own offset parameter and bracket, and a
+bit whose low end passes or whose high end fails stops the run. A reference probe comes first, with every offset
+0.5 ns beyond its high end. A probe passes when each Q stands beyond 90 % of the level that it must take (below
+10 % for a low) at its deadline and stays there to the end of the run. The deadline is the capturing clock
+edge's 50 % point plus 1.1 times Q's delay to that level in the reference probe, so each constraint is where
+clock to Q has grown by 10 %.
+
+| Liberty | offset, 50 % to 50 % | Q must take |
+|---|---|---|
+| `setup_rising` | D moves, then CLK rises | the new level of D |
+| `hold_rising` | CLK rises, then D moves | the level that D leaves |
+| `min_pulse_width_high` | CLK high, after D has moved while CLK was low | the new level of D |
+| `min_pulse_width_low` | CLK low, after D has moved while CLK was high | the new level of D |
+
+A pulse width must serve every bit at once, and the bits store opposite levels. It is run again with the levels
+swapped, and the Liberty figure is the greatest over both runs and the three clock slews. The probes step by 5 ps.
 
 ## Routed block
 
