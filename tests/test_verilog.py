@@ -77,6 +77,32 @@ def test_domino_clock_path_has_both_edges_and_data_paths_only_the_rise(written):
     assert written["ibd_dand2_1"].count("=>") == 3
 
 
+CLOCKED_DELAY = re.compile(r"^    \(posedge (\w+) => \((\w+) : (\w+)\)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
+SETUPHOLD = re.compile(r"^    \$setuphold\(posedge CLK, (posedge|negedge) (\w+), (-?\d+\.\d{3}), (-?\d+\.\d{3})\);$", re.M)
+
+
+def test_flop_clock_paths_take_the_typical_entry_of_their_own_bit(written):
+    cell = read(CELLS).cells["ibd_dff2_1"]
+    paths = CLOCKED_DELAY.findall(written["ibd_dff2_1"])
+    assert [path[:3] for path in paths] == [("CLK", "Q0", "D0"), ("CLK", "Q1", "D1")]
+    for _, output, _, rise, fall in paths:
+        (arc,) = cell.pins[output].timing
+        assert positions(arc, rise) == [("cell_rise", 1, 2)]
+        assert positions(arc, fall) == [("cell_fall", 1, 2)]
+    assert written["ibd_dff2_1"].count("=>") == 2
+
+
+def test_flop_checks_take_the_middle_entry_of_each_bit_and_edge(written):
+    cell = read(CELLS).cells["ibd_dff2_1"]
+    checks = SETUPHOLD.findall(written["ibd_dff2_1"])
+    assert [check[:2] for check in checks] == [("posedge", "D0"), ("negedge", "D0"), ("posedge", "D1"), ("negedge", "D1")]
+    for edge, pin, setup, hold in checks:
+        table = "rise_constraint" if edge == "posedge" else "fall_constraint"
+        timing = {arc.timing_type: arc.tables[table].values for arc in cell.pins[pin].timing}
+        assert (f"{timing['setup_rising'][1][1]:.3f}", f"{timing['hold_rising'][1][1]:.3f}") == (setup, hold)
+    assert "    $width(posedge CLK, 0.153);\n    $width(negedge CLK, 0.170);\n" in written["ibd_dff2_1"]
+
+
 @pytest.mark.parametrize("name", ["ibd_tap_1", "ibd_fill_1"])
 def test_cell_without_arcs_has_no_specify(written, name):
     assert "specify" not in written[name]
