@@ -4,6 +4,7 @@ import pytest
 
 from expected import DAND2, DFF2
 from ibdomino import hand
+from ibdomino.characterise import cells, flop, runner
 from ibdomino.characterise.cells import TYPICAL_POINT
 from ibdomino.liberty_reader import read
 
@@ -144,40 +145,88 @@ def test_clocked_gates_in_the_bits_count_their_drain_overlap_once():
     assert terms["clock_gates"] == pytest.approx(channel + overlap)
 
 
-def dff2_clock(corner_vdd=VDD):
-    """The tt Liberty's CLK capacitance of ibd_dff2_1 in fF and its CLK rise and fall energies in fJ at the
+# The estimate counts devices only, while the extracted cell adds 4.9 fF of wiring on CLK (2.5 fF of it to clkn, which
+# swings against it) and 6.9 fF on clkn
+WIRING_MISS = ("listed miss: the estimate counts devices only, and the clock wiring of the extracted ibd_dff2_1 puts "
+               "the Liberty figure at 1.5 to 1.8 times it")
+
+
+def dff2_clock():
+    """The tt Liberty's CLK capacitance of ibd_dff2_1 in fF and its CLK rise plus fall energy in fJ at the
     typical slew, the data unchanged."""
     assert LIBERTY.is_file(), f"{LIBERTY} is missing, so the clock of ibd_dff2_1 cannot be checked"
-    cells = read(LIBERTY).cells
-    assert "ibd_dff2_1" in cells, f"{LIBERTY.name} holds no ibd_dff2_1"
-    pin = cells["ibd_dff2_1"].pins["CLK"]
+    cells_found = read(LIBERTY).cells
+    assert "ibd_dff2_1" in cells_found, f"{LIBERTY.name} holds no ibd_dff2_1"
+    pin = cells_found["ibd_dff2_1"].pins["CLK"]
     (power,) = pin.internal_power
-    slew = TYPICAL_POINT[0]
-    energies = [power.tables[kind].values[0][slew] * 1e3 for kind in ("rise_power", "fall_power")]
+    energies = [power.tables[kind].values[0][TYPICAL_POINT[0]] * 1e3 for kind in ("rise_power", "fall_power")]
     return float(pin.attributes["capacitance"]) * 1e3, sum(energies)
 
 
-def test_dff2_clock_pin_capacitance_is_near_the_estimate():
-    capacitance, _ = dff2_clock()
+@pytest.fixture(scope="module")
+def schematic_clock(tmp_path_factory):
+    """The same two figures from a clock-to-Q run of the schematic at tt at the typical point: the CLK charge
+    over VDD and the supply's energy on the CLK edges that move no Q."""
+    spec = cells.load_table().cells["ibd_dff2_1"]
+    corner, _ = runner.corners()["tt"]
+    netlist = ROOT / "schematic" / "ibd_dff2_1.spice"
+    run = flop.clock_run(spec, flop._check_ports(spec, netlist), *TYPICAL_POINT, corner, netlist,
+                         cells.load_table().slews)
+    values = runner.execute(run, tmp_path_factory.mktemp("dff2_clock"))
+    capacitance = (-values["qin_idle_rise"] + values["qin_idle_fall"]) / 2 / corner.vdd * 1e15
+    return capacitance, -(values["qdd_idle_rise"] + values["qdd_idle_fall"]) * corner.vdd * 1e15
+
+
+def inverse_energy_per_bit_fj():
+    terms = hand.clock_terms_ff(DFF2, VDD)
+    return sum(value for name, value in terms.items() if name not in hand.CLOCK_PIN_TERMS) * VDD ** 2 / DFF2.bits
+
+
+def check_clock_pin(capacitance, source):
     ratio = capacitance / hand.clock_pin_ff(DFF2, VDD)
-    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, f"CLK of ibd_dff2_1 is {capacitance:.4g} fF, {ratio:.2f} of the estimate"
+    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
+        f"CLK of ibd_dff2_1 is {capacitance:.4g} fF in {source}, {ratio:.2f} of the estimate")
 
 
-def test_dff2_clock_energy_per_bit_is_near_the_estimate():
+def check_clock_energy(capacitance, internal, source):
     """The clock energy of a cycle, per bit: the clock driver charges the CLK pin once to VDD, and the cell's
     supply gives the CLK internal energy, rise plus fall, with the data unchanged."""
-    capacitance, internal = dff2_clock()
     simulated = (capacitance * VDD ** 2 + internal) / DFF2.bits
     ratio = simulated / hand.clock_energy_per_bit_fj(DFF2, VDD)
     assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
-        f"{simulated:.4g} fJ a bit in {LIBERTY.name}, {ratio:.2f} of the estimate {hand.clock_energy_per_bit_fj(DFF2, VDD):.4g} fJ")
+        f"{simulated:.4g} fJ a bit in {source}, {ratio:.2f} of the estimate {hand.clock_energy_per_bit_fj(DFF2, VDD):.4g} fJ")
 
 
-def test_dff2_clock_internal_energy_per_bit_is_near_the_inverter_output_estimate():
+def check_internal_energy(internal, source):
     """The CLK internal energy alone comes from the cell's supply, which charges the inverter's output but not
     the CLK pin."""
-    _, internal = dff2_clock()
-    terms = hand.clock_terms_ff(DFF2, VDD)
-    estimate = sum(value for name, value in terms.items() if name not in hand.CLOCK_PIN_TERMS) * VDD ** 2 / DFF2.bits
-    ratio = internal / DFF2.bits / estimate
-    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, f"{internal / DFF2.bits:.4g} fJ a bit, {ratio:.2f} of {estimate:.4g} fJ"
+    ratio = internal / DFF2.bits / inverse_energy_per_bit_fj()
+    assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
+        f"{internal / DFF2.bits:.4g} fJ a bit in {source}, {ratio:.2f} of {inverse_energy_per_bit_fj():.4g} fJ")
+
+
+def test_schematic_clock_pin_capacitance_is_near_the_estimate(schematic_clock):
+    check_clock_pin(schematic_clock[0], "the schematic")
+
+
+def test_schematic_clock_energy_per_bit_is_near_the_estimate(schematic_clock):
+    check_clock_energy(*schematic_clock, "the schematic")
+
+
+def test_schematic_clock_internal_energy_per_bit_is_near_the_inverter_output_estimate(schematic_clock):
+    check_internal_energy(schematic_clock[1], "the schematic")
+
+
+@pytest.mark.xfail(strict=True, reason=WIRING_MISS)
+def test_dff2_clock_pin_capacitance_is_near_the_estimate():
+    check_clock_pin(dff2_clock()[0], LIBERTY.name)
+
+
+@pytest.mark.xfail(strict=True, reason=WIRING_MISS)
+def test_dff2_clock_energy_per_bit_is_near_the_estimate():
+    check_clock_energy(*dff2_clock(), LIBERTY.name)
+
+
+@pytest.mark.xfail(strict=True, reason=WIRING_MISS)
+def test_dff2_clock_internal_energy_per_bit_is_near_the_inverter_output_estimate():
+    check_internal_energy(dff2_clock()[1], LIBERTY.name)
