@@ -50,6 +50,10 @@ library (ibdomino_ss_1p08V_125C) {
     index_1 ("0.02, 0.16, 1");
     index_2 ("0.02, 0.16, 1");
   }
+  power_lut_template (pin_energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+  }
   cell (ibd_inv_4) {
     area : 9.6768;
     cell_leakage_power : 1090.53;
@@ -357,8 +361,8 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0930992, -0.147396, -0.383299",  \
-          "-0.163477, -0.216797, -0.451174",  \
+          "-0.0917971, -0.146973, -0.381508",  \
+          "-0.163053, -0.216797, -0.451174",  \
           "-0.479978, -0.532424, -0.793948" \
           );
         }
@@ -370,8 +374,8 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.119141, 0.173014, 0.431314",  \
-          "0.180631, 0.234375, 0.484378",  \
+          "0.117839, 0.172591, 0.431314",  \
+          "0.179785, 0.234375, 0.484378",  \
           "0.499348, 0.551566, 0.817388" \
           );
         }
@@ -383,9 +387,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.20638, 0.18737, 0.400392",  \
-          "0.268197, 0.25, 0.448437",  \
-          "0.591962, 0.571875, 0.783203" \
+          "0.207031, 0.186947, 0.400392",  \
+          "0.269043, 0.25, 0.448437",  \
+          "0.593752, 0.571875, 0.783203" \
           );
         }
       }
@@ -416,8 +420,8 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0865887, -0.140918, -0.373209",  \
-          "-0.151074, -0.203125, -0.429691",  \
+          "-0.0859376, -0.140918, -0.371418",  \
+          "-0.150228, -0.203125, -0.429691",  \
           "-0.448404, -0.496878, -0.753901" \
           );
         }
@@ -429,8 +433,8 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.111979, 0.16595, 0.421385",  \
-          "0.168912, 0.222656, 0.467971",  \
+          "0.110677, 0.165104, 0.419594",  \
+          "0.168489, 0.222656, 0.467971",  \
           "0.466144, 0.514846, 0.776371" \
           );
         }
@@ -442,9 +446,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.217774, 0.198437, 0.425129",  \
-          "0.275033, 0.256836, 0.472464",  \
-          "0.575519, 0.556839, 0.778324" \
+          "0.217774, 0.198014, 0.425129",  \
+          "0.275879, 0.256836, 0.472464",  \
+          "0.577309, 0.556839, 0.778324" \
           );
         }
       }
@@ -455,9 +459,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0882166, -0.135417, -0.396324",  \
-          "-0.145573, -0.19043, -0.44043",  \
-          "-0.419599, -0.457617, -0.741211" \
+          "-0.0875655, -0.134994, -0.396324",  \
+          "-0.145996, -0.19043, -0.44043",  \
+          "-0.421389, -0.457617, -0.741211" \
           );
         }
       }
@@ -469,7 +473,335 @@ library (ibdomino_ss_1p08V_125C) {
       rise_capacitance : 0.00247066;
       fall_capacitance : 0.00238066;
       min_pulse_width_high : 0.636339;
-      min_pulse_width_low : 0.856963;
+      min_pulse_width_low : 0.85643;
+    }
+  }
+  cell (ibd_dff2_1) {
+    area : 65.3184;
+    cell_leakage_power : 2423.56;
+    leakage_power () {
+      value : 2187.41;
+      when : "!CLK&!D0&D1&!Q0&Q1";
+    }
+    leakage_power () {
+      value : 2666.88;
+      when : "!CLK&D0&!D1&!Q0&Q1";
+    }
+    leakage_power () {
+      value : 2339.35;
+      when : "CLK&!D0&D1&!Q0&Q1";
+    }
+    leakage_power () {
+      value : 2500.6;
+      when : "CLK&D0&!D1&!Q0&Q1";
+    }
+    ff (IQ0, IQN0) {
+      clocked_on : "CLK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "CLK";
+      next_state : "D1";
+    }
+    pin (Q0) {
+      direction : "output";
+      function : "IQ0";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.299397, 0.308309, 0.330414, 0.425324, 0.917828",  \
+          "0.316472, 0.325396, 0.347495, 0.442411, 0.934916",  \
+          "0.363098, 0.37203, 0.394131, 0.489046, 0.981539",  \
+          "0.470315, 0.479232, 0.501337, 0.596254, 1.08874",  \
+          "0.645746, 0.654692, 0.676801, 0.771726, 1.26423" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0377097, 0.0447098, 0.0668811, 0.192966, 0.894828",  \
+          "0.037726, 0.044594, 0.066862, 0.192982, 0.894831",  \
+          "0.0376688, 0.0447235, 0.0669048, 0.192983, 0.894848",  \
+          "0.0376968, 0.0446363, 0.0668764, 0.192978, 0.894851",  \
+          "0.0377981, 0.0448551, 0.0669582, 0.192959, 0.89484" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.200127, 0.208955, 0.230792, 0.31956, 0.769526",  \
+          "0.21773, 0.226551, 0.248402, 0.337177, 0.787134",  \
+          "0.261437, 0.270268, 0.292112, 0.3809, 0.830861",  \
+          "0.34525, 0.354124, 0.376041, 0.464954, 0.914999",  \
+          "0.482255, 0.491419, 0.513784, 0.603285, 1.0533" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0357271, 0.0423638, 0.0625287, 0.170081, 0.774896",  \
+          "0.0358101, 0.0424646, 0.0625902, 0.170093, 0.774895",  \
+          "0.0359059, 0.0425316, 0.0626553, 0.170119, 0.774909",  \
+          "0.0363884, 0.0430266, 0.0630635, 0.170191, 0.774923",  \
+          "0.0387653, 0.0452052, 0.0647012, 0.170733, 0.77481" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.00949985, 0.00952717, 0.00958746, 0.00963512, 0.00841315",  \
+          "0.00953655, 0.00957409, 0.00963345, 0.00970976, 0.0085177",  \
+          "0.00967828, 0.00970394, 0.00976577, 0.0098637, 0.00877128",  \
+          "0.00991095, 0.00993743, 0.00999391, 0.0101021, 0.00926888",  \
+          "0.0103362, 0.0103608, 0.0104151, 0.0105267, 0.010235" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.00715657, 0.00722542, 0.0072667, 0.00734201, 0.00742981",  \
+          "0.00703624, 0.00707065, 0.00714388, 0.00725081, 0.0073061",  \
+          "0.00688097, 0.00691425, 0.00699243, 0.0070935, 0.00714701",  \
+          "0.00686201, 0.00689134, 0.00695462, 0.00706164, 0.00713215",  \
+          "0.00715888, 0.00718133, 0.00723483, 0.00734625, 0.00743256" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.299441, 0.308354, 0.330458, 0.425369, 0.917873",  \
+          "0.31652, 0.325444, 0.347544, 0.442459, 0.934964",  \
+          "0.363149, 0.372082, 0.394183, 0.489098, 0.981592",  \
+          "0.470352, 0.479269, 0.501374, 0.596291, 1.08878",  \
+          "0.645773, 0.654719, 0.676828, 0.771753, 1.26426" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0377107, 0.0447134, 0.0668808, 0.192966, 0.894828",  \
+          "0.0377247, 0.0445934, 0.0668644, 0.192982, 0.894831",  \
+          "0.0376747, 0.0447214, 0.0669047, 0.192984, 0.894848",  \
+          "0.0376944, 0.0446411, 0.0668773, 0.192978, 0.894851",  \
+          "0.0377965, 0.0448549, 0.0669587, 0.192958, 0.89484" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.200351, 0.209186, 0.231023, 0.319796, 0.769763",  \
+          "0.217917, 0.226744, 0.248597, 0.337374, 0.787331",  \
+          "0.261563, 0.270398, 0.292243, 0.381034, 0.830995",  \
+          "0.345318, 0.354192, 0.37611, 0.465023, 0.915069",  \
+          "0.482282, 0.491446, 0.513811, 0.603312, 1.05333" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0357385, 0.0423931, 0.0625411, 0.170086, 0.774897",  \
+          "0.0358275, 0.0424679, 0.0625916, 0.170098, 0.774896",  \
+          "0.0359156, 0.0425327, 0.062664, 0.170121, 0.774909",  \
+          "0.0363955, 0.043027, 0.0630658, 0.170193, 0.774923",  \
+          "0.0387677, 0.0452047, 0.0647026, 0.170733, 0.77481" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.00949985, 0.00952717, 0.00958746, 0.00963512, 0.00841315",  \
+          "0.00953655, 0.00957409, 0.00963345, 0.00970976, 0.0085177",  \
+          "0.00967828, 0.00970394, 0.00976577, 0.0098637, 0.00877128",  \
+          "0.00991095, 0.00993743, 0.00999391, 0.0101021, 0.00926888",  \
+          "0.0103362, 0.0103608, 0.0104151, 0.0105267, 0.010235" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.00715657, 0.00722542, 0.0072667, 0.00734201, 0.00742981",  \
+          "0.00703624, 0.00707065, 0.00714388, 0.00725081, 0.0073061",  \
+          "0.00688097, 0.00691425, 0.00699243, 0.0070935, 0.00714701",  \
+          "0.00686201, 0.00689134, 0.00695462, 0.00706164, 0.00713215",  \
+          "0.00715888, 0.00718133, 0.00723483, 0.00734625, 0.00743256" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.0133931;
+      rise_capacitance : 0.0134793;
+      fall_capacitance : 0.0133069;
+      clock : true;
+      min_pulse_width_high : 0.6188;
+      min_pulse_width_low : 0.566072;
+      internal_power () {
+        rise_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.000397677, -4.23208e-05, -0.000427678, -0.000541703, -0.000103493");
+        }
+        fall_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.0165608, 0.0161284, 0.0158096, 0.0157548, 0.0161631");
+        }
+      }
+    }
+    pin (D0) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00188578;
+      rise_capacitance : 0.00189368;
+      fall_capacitance : 0.00187789;
+      internal_power () {
+        rise_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00677267, 0.00659575, 0.00639525, 0.00629634, 0.00639159");
+        }
+        fall_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00686087, 0.0068452, 0.00681118, 0.00678293, 0.00689788");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.127605, 0.0735681, -0.053385",  \
+          "0.183594, 0.132813, 0.001563",  \
+          "0.447917, 0.382813, 0.203123" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.239584, 0.267839, 0.535157",  \
+          "0.289844, 0.320313, 0.582811",  \
+          "0.527995, 0.545311, 0.753904" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.003906, 0.0407554, 0.138672",  \
+          "-0.0591143, -0.0117188, 0.088281",  \
+          "-0.176432, -0.149219, -0.0351575" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.123698, -0.179688, -0.438154",  \
+          "-0.17461, -0.230469, -0.48047",  \
+          "-0.359378, -0.39922, -0.617189" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.0018904;
+      rise_capacitance : 0.00190288;
+      fall_capacitance : 0.00187793;
+      internal_power () {
+        rise_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00560888, 0.00557371, 0.00552953, 0.00548715, 0.00558989");
+        }
+        fall_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00686309, 0.00684703, 0.00681099, 0.00678273, 0.00689871");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.127605, 0.0735681, -0.053385",  \
+          "0.183594, 0.132813, 0.001563",  \
+          "0.447917, 0.382813, 0.203123" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.239584, 0.267839, 0.535157",  \
+          "0.289844, 0.320313, 0.582811",  \
+          "0.527995, 0.545311, 0.753904" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.003906, 0.0407554, 0.138672",  \
+          "-0.0591143, -0.0117188, 0.088281",  \
+          "-0.176432, -0.149219, -0.0351575" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.123698, -0.179688, -0.438154",  \
+          "-0.17461, -0.230469, -0.48047",  \
+          "-0.359378, -0.39922, -0.617189" \
+          );
+        }
+      }
     }
   }
   cell (ibd_tap_1) {

@@ -50,6 +50,10 @@ library (ibdomino_tt_1p20V_25C) {
     index_1 ("0.02, 0.16, 1");
     index_2 ("0.02, 0.16, 1");
   }
+  power_lut_template (pin_energy_5) {
+    variable_1 : input_transition_time;
+    index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+  }
   cell (ibd_inv_4) {
     area : 9.6768;
     cell_leakage_power : 205.637;
@@ -357,8 +361,8 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0611982, -0.107292, -0.286296",  \
-          "-0.126335, -0.169922, -0.351172",  \
+          "-0.0605471, -0.107292, -0.286296",  \
+          "-0.125488, -0.169922, -0.351172",  \
           "-0.379395, -0.424609, -0.653318" \
           );
         }
@@ -370,8 +374,8 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.0774743, 0.125195, 0.325032",  \
-          "0.137891, 0.183594, 0.374219",  \
+          "0.0761722, 0.124772, 0.323242",  \
+          "0.137468, 0.183594, 0.374219",  \
           "0.391276, 0.436719, 0.664059" \
           );
         }
@@ -383,9 +387,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.12858, 0.125748, 0.297365",  \
-          "0.187955, 0.18457, 0.342382",  \
-          "0.451336, 0.442382, 0.641601" \
+          "0.129232, 0.125748, 0.297365",  \
+          "0.188802, 0.18457, 0.342382",  \
+          "0.451336, 0.443945, 0.641601" \
           );
         }
       }
@@ -396,9 +400,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0488281, -0.0905271, -0.276853",  \
-          "-0.105762, -0.142578, -0.319141",  \
-          "-0.341305, -0.38164, -0.623049" \
+          "-0.0488281, -0.0905271, -0.275062",  \
+          "-0.106185, -0.142578, -0.320703",  \
+          "-0.343096, -0.38164, -0.623049" \
           );
         }
       }
@@ -416,8 +420,8 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0569667, -0.102214, -0.277179",  \
-          "-0.115332, -0.157227, -0.329102",  \
+          "-0.0563156, -0.102214, -0.277179",  \
+          "-0.114909, -0.157227, -0.329102",  \
           "-0.347003, -0.388477, -0.614261" \
           );
         }
@@ -429,8 +433,8 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.0725908, 0.120117, 0.315915",  \
-          "0.127311, 0.170898, 0.356835",  \
+          "0.0712887, 0.119693, 0.315915",  \
+          "0.126888, 0.170898, 0.356835",  \
           "0.357093, 0.399023, 0.625002" \
           );
         }
@@ -442,9 +446,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.135742, 0.133203, 0.31722",  \
-          "0.188639, 0.186523, 0.35996",  \
-          "0.428222, 0.420898, 0.625973" \
+          "0.136393, 0.133203, 0.31722",  \
+          "0.189485, 0.186523, 0.35996",  \
+          "0.428222, 0.42246, 0.625973" \
           );
         }
       }
@@ -455,7 +459,7 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0559902, -0.100619, -0.298826",  \
+          "-0.0559902, -0.100196, -0.298826",  \
           "-0.107813, -0.148438, -0.340626",  \
           "-0.32031, -0.360938, -0.605471" \
           );
@@ -469,7 +473,335 @@ library (ibdomino_tt_1p20V_25C) {
       rise_capacitance : 0.00257374;
       fall_capacitance : 0.00248546;
       min_pulse_width_high : 0.469284;
-      min_pulse_width_low : 0.640824;
+      min_pulse_width_low : 0.640335;
+    }
+  }
+  cell (ibd_dff2_1) {
+    area : 65.3184;
+    cell_leakage_power : 450.367;
+    leakage_power () {
+      value : 408.034;
+      when : "!CLK&!D0&D1&!Q0&Q1";
+    }
+    leakage_power () {
+      value : 495.676;
+      when : "!CLK&D0&!D1&!Q0&Q1";
+    }
+    leakage_power () {
+      value : 428.559;
+      when : "CLK&!D0&D1&!Q0&Q1";
+    }
+    leakage_power () {
+      value : 469.2;
+      when : "CLK&D0&!D1&!Q0&Q1";
+    }
+    ff (IQ0, IQN0) {
+      clocked_on : "CLK";
+      next_state : "D0";
+    }
+    ff (IQ1, IQN1) {
+      clocked_on : "CLK";
+      next_state : "D1";
+    }
+    pin (Q0) {
+      direction : "output";
+      function : "IQ0";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.183695, 0.189391, 0.203511, 0.26422, 0.578978",  \
+          "0.200947, 0.206647, 0.220786, 0.281498, 0.596283",  \
+          "0.246168, 0.251852, 0.26597, 0.326693, 0.64149",  \
+          "0.325878, 0.331554, 0.345643, 0.406338, 0.721132",  \
+          "0.441815, 0.447569, 0.461769, 0.522489, 0.837366" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0239929, 0.0284216, 0.0428882, 0.12446, 0.578533",  \
+          "0.0238124, 0.0284318, 0.0428861, 0.124458, 0.57856",  \
+          "0.024043, 0.0284008, 0.0428487, 0.124478, 0.578565",  \
+          "0.0237229, 0.0283264, 0.0428277, 0.124451, 0.578563",  \
+          "0.0241922, 0.0288642, 0.0430428, 0.124494, 0.578606" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.124167, 0.129654, 0.1431, 0.196463, 0.463511",  \
+          "0.140976, 0.146488, 0.15995, 0.213318, 0.48037",  \
+          "0.178484, 0.183982, 0.197436, 0.250827, 0.517914",  \
+          "0.237619, 0.243193, 0.256756, 0.310307, 0.577452",  \
+          "0.329545, 0.335528, 0.349832, 0.404372, 0.671585" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0222042, 0.0263449, 0.0383239, 0.102189, 0.463223",  \
+          "0.0222822, 0.0263354, 0.0384337, 0.102197, 0.463221",  \
+          "0.0223574, 0.0263615, 0.0384574, 0.102192, 0.463245",  \
+          "0.0230165, 0.0270269, 0.0389977, 0.102317, 0.463275",  \
+          "0.0261107, 0.0297543, 0.0412438, 0.103406, 0.463034" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0118529, 0.0118814, 0.0119498, 0.0120594, 0.0121579",  \
+          "0.0119437, 0.0119861, 0.0120541, 0.0121896, 0.0122703",  \
+          "0.0121874, 0.0122153, 0.0122882, 0.0124351, 0.0125048",  \
+          "0.0125952, 0.0126265, 0.0126976, 0.012841, 0.0129302",  \
+          "0.0134564, 0.0134842, 0.0135477, 0.0136889, 0.0137957" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.00880839, 0.00889126, 0.00894335, 0.00903403, 0.00913693",  \
+          "0.00861157, 0.00865241, 0.00874308, 0.00887308, 0.00893687",  \
+          "0.00848173, 0.00851997, 0.00861313, 0.00873906, 0.00880534",  \
+          "0.00869175, 0.00872211, 0.00879582, 0.00893377, 0.00902958",  \
+          "0.00965888, 0.00967417, 0.00972981, 0.00986282, 0.00997577" \
+          );
+        }
+      }
+    }
+    pin (Q1) {
+      direction : "output";
+      function : "IQ1";
+      max_capacitance : 0.1;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.183717, 0.189413, 0.203533, 0.264242, 0.579",  \
+          "0.20097, 0.206671, 0.22081, 0.281521, 0.596306",  \
+          "0.246185, 0.25187, 0.265988, 0.32671, 0.641507",  \
+          "0.325888, 0.331565, 0.345653, 0.406349, 0.721143",  \
+          "0.441821, 0.447576, 0.461775, 0.522496, 0.837373" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0239956, 0.0284211, 0.0428876, 0.124461, 0.578533",  \
+          "0.0238112, 0.0284285, 0.0428872, 0.124457, 0.57856",  \
+          "0.0240434, 0.0284042, 0.0428495, 0.124479, 0.578565",  \
+          "0.023723, 0.0283251, 0.042828, 0.124452, 0.578564",  \
+          "0.0241921, 0.0288637, 0.0430434, 0.124493, 0.578606" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.124227, 0.129714, 0.143162, 0.196527, 0.463575",  \
+          "0.14102, 0.146533, 0.159996, 0.213364, 0.480416",  \
+          "0.178508, 0.184006, 0.19746, 0.250852, 0.517938",  \
+          "0.237628, 0.243202, 0.256765, 0.310316, 0.577461",  \
+          "0.329547, 0.33553, 0.349835, 0.404375, 0.671588" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0222159, 0.0263478, 0.0383215, 0.102191, 0.463223",  \
+          "0.0222832, 0.0263427, 0.0384363, 0.102199, 0.463221",  \
+          "0.0223591, 0.0263632, 0.0384602, 0.102192, 0.463245",  \
+          "0.0230167, 0.0270265, 0.038998, 0.102317, 0.463275",  \
+          "0.0261108, 0.029755, 0.0412438, 0.103406, 0.463034" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.0118529, 0.0118814, 0.0119498, 0.0120594, 0.0121579",  \
+          "0.0119437, 0.0119861, 0.0120541, 0.0121896, 0.0122703",  \
+          "0.0121874, 0.0122153, 0.0122882, 0.0124351, 0.0125048",  \
+          "0.0125952, 0.0126265, 0.0126976, 0.012841, 0.0129302",  \
+          "0.0134564, 0.0134842, 0.0135477, 0.0136889, 0.0137957" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.002, 0.005, 0.02, 0.1");
+          values ( \
+          "0.00880839, 0.00889126, 0.00894335, 0.00903403, 0.00913693",  \
+          "0.00861157, 0.00865241, 0.00874308, 0.00887308, 0.00893687",  \
+          "0.00848173, 0.00851997, 0.00861313, 0.00873906, 0.00880534",  \
+          "0.00869175, 0.00872211, 0.00879582, 0.00893377, 0.00902958",  \
+          "0.00965888, 0.00967417, 0.00972981, 0.00986282, 0.00997577" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.0136473;
+      rise_capacitance : 0.0137378;
+      fall_capacitance : 0.0135568;
+      clock : true;
+      min_pulse_width_high : 0.428614;
+      min_pulse_width_low : 0.392682;
+      internal_power () {
+        rise_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.000119984, -0.000450432, -0.000770216, -0.000497968, 0.0011232");
+        }
+        fall_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.0203613, 0.0198368, 0.0196396, 0.0200181, 0.0215875");
+        }
+      }
+    }
+    pin (D0) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00196064;
+      rise_capacitance : 0.00197343;
+      fall_capacitance : 0.00194786;
+      internal_power () {
+        rise_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00718057, 0.00707312, 0.00696781, 0.00701776, 0.00761881");
+        }
+        fall_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00857093, 0.00853173, 0.00847525, 0.00854947, 0.00919885");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.078125, 0.0334636, -0.0429704",  \
+          "0.126562, 0.0859375, -0.00156245",  \
+          "0.322263, 0.254687, 0.121096" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.14974, 0.184766, 0.395185",  \
+          "0.196615, 0.230469, 0.43047",  \
+          "0.366539, 0.38672, 0.558595" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.00520834, 0.0250001, 0.0917969",  \
+          "-0.0477865, -0.015625, 0.053125",  \
+          "-0.123047, -0.096875, -0.01562" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0807298, -0.140756, -0.330076",  \
+          "-0.127214, -0.179688, -0.360938",  \
+          "-0.2513, -0.292188, -0.46094" \
+          );
+        }
+      }
+    }
+    pin (D1) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00195957;
+      rise_capacitance : 0.00197127;
+      fall_capacitance : 0.00194787;
+      internal_power () {
+        rise_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00692521, 0.0068824, 0.00680806, 0.00685185, 0.00744294");
+        }
+        fall_power (pin_energy_5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          values ("0.00857287, 0.00853371, 0.00847549, 0.00855313, 0.00920106");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.078125, 0.0334636, -0.0429704",  \
+          "0.126562, 0.0859375, -0.00156245",  \
+          "0.322263, 0.254687, 0.121096" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.14974, 0.184766, 0.395185",  \
+          "0.196615, 0.230469, 0.43047",  \
+          "0.366539, 0.38672, 0.558595" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.00520834, 0.0250001, 0.0917969",  \
+          "-0.0477865, -0.015625, 0.053125",  \
+          "-0.123047, -0.096875, -0.01562" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0807298, -0.140756, -0.330076",  \
+          "-0.127214, -0.179688, -0.360938",  \
+          "-0.2513, -0.292188, -0.46094" \
+          );
+        }
+      }
     }
   }
   cell (ibd_tap_1) {

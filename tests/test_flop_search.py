@@ -32,7 +32,9 @@ def spec_of(name):
 
 
 def run_tight(run, folder):
-    return runner.execute(Run(run.name, TIGHT + run.body, run.netlists, run.measures, run.corner), folder)
+    # the probes' print step also bounds ngspice's time step, which these decks tighten as well
+    body = TIGHT + run.body.replace(f"tran {flop.PROBE_STEP_PS}p ", "tran 2p ")
+    return runner.execute(Run(run.name, body, run.netlists, run.measures, run.corner), folder)
 
 
 def setup_search(kind, brackets, folder, name="ibd_fcase_2", netlist=STAND_IN, tight=True):
@@ -84,7 +86,7 @@ def test_each_bit_ends_within_one_step_of_its_own_setup(kind, tmp_path):
     for index, tau in enumerate(MASTER_NS["ibd_fcase_2"]):
         spread = 2 * tau / ramp * math.sinh(ramp / (2 * tau))
         limit = tau * math.log(spread / (1 - LEAST_STORED))
-        assert steps[index] == pytest.approx(1.0 / 2 ** constraints.STEPS, rel=1e-6)
+        assert steps[index] == pytest.approx(1.0 / 2 ** flop.STEPS, rel=1e-6)
         assert limit - 0.0005 <= found[index] <= limit + steps[index] + 0.0005, (index, found, limit)
     assert found[0] > found[1] + 0.1
 
@@ -93,7 +95,7 @@ def test_each_bit_ends_within_one_step_of_its_own_setup(kind, tmp_path):
 def test_the_pulse_widths_are_those_of_the_slower_bit(name, tmp_path):
     """Every bit must pass the one clock. A high pulse must charge a slave node to 90 % (tau ln 10), and a low
     pulse a master node to LEAST_STORED; either order of the bits gives the slower bit's width."""
-    step = 1.0 / 2 ** constraints.STEPS
+    step = 1.0 / 2 ** flop.STEPS
     high = max(SLAVE_NS[name]) * math.log(10)
     low = -max(MASTER_NS[name]) * math.log(1 - LEAST_STORED)
     assert high - 0.0005 <= pulse_search(name, "high", tmp_path / "high") <= high + step + 0.0005

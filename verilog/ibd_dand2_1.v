@@ -24,7 +24,7 @@ module ibd_dand2_1 (Y, A, B, CLK);
     $setuphold(posedge CLK, negedge B, -0.157, 0.171);
     $setuphold(negedge CLK, posedge B, 0.187, -0.148);
     $width(posedge CLK, 0.469);
-    $width(negedge CLK, 0.641);
+    $width(negedge CLK, 0.640);
   endspecify
 endmodule
 `endcelldefine

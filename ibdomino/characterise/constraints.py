@@ -12,6 +12,7 @@ GRID = (0, 2, 4)
 MIDDLE = 1
 
 STEPS = 10
+PROBE_STEP_PS = 10
 FIRST_BRACKET_NS = {"data": (-0.5, 0.5), "pulse": (0.0, 1.0)}
 
 # A neighbour's bracket is the middle point's result widened by half the change in both ramps and this margin
@@ -81,9 +82,10 @@ def data_pins(spec, inputs):
 def _search(lines, measure, outcome, low, high, guard=()):
     """The control block of a bracketed bisection over the parameter offset, in s. Both ends are tried
     first, and a search whose low end passes or whose high end fails stops the run."""
-    # decision lives in the constant plot, which destroy all keeps. The probes step by 2 ps, because at 1 ps
-    # ngspice-45 often failed the last step of a tran with a timestep too small.
-    probe = ["let decision = -1", "tran 2p $&stop", f"meas tran probe {measure}", *guard,
+    # decision lives in the constant plot, which destroy all keeps. The probes print every 10 ps, which bounds
+    # ngspice's step. At 2 ps the tables of ibd_dand2_1 at tt moved by 1.8 ps at most, within two halvings,
+    # for 2.5 times the run time, and at 1 ps ngspice-45 often failed the last step of a tran.
+    probe = ["let decision = -1", f"tran {PROBE_STEP_PS}p $&stop", f"meas tran probe {measure}", *guard,
              "let decision = " + condition(outcome), "destroy all",
              "if decision lt 0", '  echo "error: a probe was not decided"', "  quit 1", "end"]
     return lines + [

@@ -7,7 +7,7 @@ from ibdomino.characterise.cells import (SETTLED, SLEW_HIGH, SLEW_LOW, START_NS,
                                          ArcData, CellData, Curve, Table, _instance, _key, _result, ports, ramp_ns,
                                          window_ns)
 from ibdomino.characterise.constraints import (BRACKET_MARGIN_NS, FIRST_BRACKET_NS, GRID, HIGH_LEVEL, LOW_LEVEL, MIDDLE,
-                                               STEPS, ConstraintData, constraint_slews, greatest)
+                                               ConstraintData, constraint_slews, greatest)
 from ibdomino.characterise.domino import CLOCK_RAMP_NS, HELD_AVERAGE_NS, HELD_NS, HELD_STEP_NS
 from ibdomino.characterise.runner import CharacteriseError, Run
 
@@ -15,8 +15,13 @@ CONDITION_NS = 0.5                   # clock high while the first edge stores th
 PREPARE_NS = 0.1                     # from the end of that pulse to a data pin's preparing edge
 # A preparing edge ends this long before the measured clock edge, well past any setup time of the grid.
 DATA_LEAD_NS = 1.5
-STEP_PS = 2                          # clock-to-Q runs
-PROBE_STEP_PS = 5
+STEP_PS = 5                          # clock-to-Q runs
+# At 5 ps the constraint tables of ibd_dff2_1 at tt moved by 3.9 ps at most, one halving, and the pulse
+# widths not at all, for 1.6 times the run time.
+PROBE_STEP_PS = 10
+# Eight halvings resolve about 4 ps at the middle grid point, which is near ngspice's own scatter at the
+# default reltol; each more halving costs one transient of every search.
+STEPS = 8
 
 # A probe passes when each of its outputs stands beyond 90 % of its expected level (above 90 % of VDD, or
 # below 10 %) at its deadline and stays there to the end of the run. The deadline lies PUSH_OUT past the

@@ -178,6 +178,8 @@ def flop(name, rules, template, sites, bits, sizes):
     # CLOCK TRACKS: clkn below and above CLK, so that no clocked finger crosses its partner's pad
     def track_run(net, y, reach):
         cell.rect("Metal1", at(-1, reach), y - strip / 2, at(1, reach), y + strip / 2, net=net)
+        if net == CLOCK:
+            cell.rect("Metal1", at(-1, reach), y - strip / 2, at(1, reach), y + strip / 2, purpose="pin", net=net)
 
     # The clock inverter's NMOS drain feeds the lower clkn track and its PMOS drain the upper one.
     # The two are joined beyond the end of the CLK track on each side, where no CLK metal lies between.

@@ -20,7 +20,7 @@ module ibd_block_tb;
       a = cycle % 2;
     end
     @(posedge clk);
-    #2 $finish;
+    #3 $finish(0);
   end
 
   // SAMPLES: the pair taken at each rising edge, and the outputs 2 ns later

@@ -1,0 +1,78 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tools import tool
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block"
+TESTBENCH = CASES / "ibd_block_tb.v"
+NETLIST = ROOT / "block" / "ibd_block.v"
+MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dff2_1")]
+LINE = re.compile(r"^edge d0=(\S) d1=(\S) y_and=(\S) y_nand=(\S) y_chain=(\S) a=(\S) y_fo=(\S{4})$")
+EDGES = 11
+TIMEOUT = 60  # s for one tool run
+
+
+class BlockError(Exception):
+    pass
+
+
+def samples(models, folder):
+    """(d0, d1, y_and, y_nand, y_chain, a, y_fo) at each rising clk, as the cell models give them."""
+    compiled = folder / "block.vvp"
+    build = subprocess.run([tool("iverilog"), "-o", str(compiled), str(TESTBENCH), str(NETLIST), *map(str, models)],
+                           capture_output=True, text=True, timeout=TIMEOUT)
+    if build.returncode != 0:
+        raise BlockError(f"iverilog refuses the block: {build.stdout}{build.stderr}".strip())
+    run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True, timeout=TIMEOUT)
+    if run.returncode != 0:
+        raise BlockError(f"vvp exit {run.returncode}: {run.stderr.strip()}")
+    found = []
+    for line in run.stdout.splitlines():
+        match = LINE.match(line.strip())
+        if match is None:
+            raise BlockError(f"unparsed line '{line.strip()}'")
+        found.append(match.groups())
+    if len(found) != EDGES:
+        raise BlockError(f"{len(found)} rising edges printed, not {EDGES}")
+    return found
+
+
+def misses(found):
+    """Edges at which an output differs from what the path should give. A pair taken at one rising edge
+    reaches y_and and y_nand at the next."""
+    wrong = []
+    for index, (d0, d1, y_and, y_nand, y_chain, a, y_fo) in enumerate(found):
+        if y_chain != a or y_fo != "1111":
+            wrong.append(f"edge {index}: y_chain={y_chain} with a={a}, y_fo={y_fo}")
+        if index == 0:
+            continue
+        before = found[index - 1]
+        expected = int(before[0] == "1" and before[1] == "1")
+        if (y_and, y_nand) != (str(expected), str(1 - expected)):
+            wrong.append(f"edge {index}: y_and={y_and} y_nand={y_nand} after d0={before[0]} d1={before[1]}")
+    return wrong
+
+
+def test_launch_and_capture_flops_carry_the_and_of_each_pair(tmp_path):
+    found = samples(MODELS, tmp_path)
+    assert {(d0, d1) for d0, d1, *_ in found} == {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")}
+    assert misses(found) == []
+
+
+def test_a_flop_model_on_the_falling_edge_is_caught(tmp_path):
+    models = MODELS[:2] + [CASES / "ibd_dff2_1_falling.v"]
+    assert misses(samples(models, tmp_path))
+
+
+def test_a_missing_model_fails(tmp_path):
+    with pytest.raises(BlockError, match="iverilog refuses the block"):
+        samples(MODELS[:2], tmp_path)
+
+
+def test_too_few_edges_fail(tmp_path):
+    with pytest.raises(BlockError, match="rising edges printed"):
+        samples(MODELS[:2] + [CASES / "ibd_dff2_1_stops.v"], tmp_path)
