@@ -164,10 +164,22 @@ def precharge_ps(gate, low_level_v, **options):
 
 
 # CLOCK OF A SHARED-CLOCK FLIP-FLOP
+# Metal1 coefficients of the kit's Magic extraction rules (ihp-sg13g2, style ngspice), in aF/um2 and aF/um:
+# area and perimeter to substrate, and sidewall coupling to a parallel wire s um away of
+# SIDEWALL / (s + SIDEWALL_OFFSET) per um of shared length.
+METAL1_AREA_AF_PER_UM2 = 35.015
+METAL1_PERIMETER_AF_PER_UM = 39.585
+METAL1_SIDEWALL_AF = 28.735
+METAL1_SIDEWALL_OFFSET_UM = -0.057
+
+# A wire that runs beside one swinging the other way takes its coupling twice.
+OPPOSITE_FACTOR = 2
+
+
 @dataclass(frozen=True)
 class SharedClock:
     """Widths in um, summed over fingers and bits, of the gates on a flop's clock pin and on the output of
-    its local clock inverter."""
+    its local clock inverter, and the Metal1 tracks of both nets, which a schematic has none of."""
     inverter_nmos_width: float
     inverter_pmos_width: float
     clock_nmos_width: float          # clocked gates of the bits, beside the inverter's own
@@ -176,6 +188,19 @@ class SharedClock:
     inverse_pmos_width: float
     length: float
     bits: int
+    clock_track_um: float = 0.0      # Metal1 length of the CLK track
+    inverse_track_um: float = 0.0    # of the inverter's output tracks together
+    coupled_um: float = 0.0          # length over which the two nets' tracks run side by side, both sides summed
+    track_width: float = 0.0
+    track_space: float = 1.0         # edge to edge, between a CLK track and its neighbour
+
+
+def track_ff(length, width):
+    return (METAL1_AREA_AF_PER_UM2 * length * width + METAL1_PERIMETER_AF_PER_UM * 2 * length) / 1e3
+
+
+def coupling_ff(flop):
+    return METAL1_SIDEWALL_AF / (flop.track_space + METAL1_SIDEWALL_OFFSET_UM) * flop.coupled_um / 1e3
 
 
 def clock_terms_ff(flop, vdd=SPEC_SUPPLY_V, diffusion_um=None):
@@ -192,10 +217,12 @@ def clock_terms_ff(flop, vdd=SPEC_SUPPLY_V, diffusion_um=None):
                                                        vdd, drain_factor=1) * 1e3,
         "inverter_junctions": (NMOS_JUNCTION_FF_PER_UM2 * nmos + PMOS_JUNCTION_FF_PER_UM2 * pmos) * diffusion_um,
         "inverter_overlaps": DRAIN_FACTOR * (NMOS_MILLER_FF_PER_UM * nmos + PMOS_MILLER_FF_PER_UM * pmos),
+        "clock_wiring": track_ff(flop.clock_track_um, flop.track_width) + OPPOSITE_FACTOR * coupling_ff(flop),
+        "inverse_wiring": track_ff(flop.inverse_track_um, flop.track_width) + OPPOSITE_FACTOR * coupling_ff(flop),
     }
 
 
-CLOCK_PIN_TERMS = ("inverter_input", "clock_gates")
+CLOCK_PIN_TERMS = ("inverter_input", "clock_gates", "clock_wiring")
 
 
 def clock_pin_ff(flop, vdd=SPEC_SUPPLY_V, **options):

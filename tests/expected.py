@@ -1,5 +1,6 @@
 """Expectations of the row cells that the tests hold apart from the generators."""
 
+import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -26,3 +27,8 @@ DAND2 = hand.Domino(precharge_width=0.4, keeper_width=0.3, keeper_length=0.18, s
 DFF2 = hand.SharedClock(inverter_nmos_width=2 * 0.4, inverter_pmos_width=2 * 0.6, clock_nmos_width=2 * 0.8,
                         clock_pmos_width=2 * 1.2, inverse_nmos_width=2 * 0.8, inverse_pmos_width=2 * 1.2,
                         length=0.13, bits=2)
+
+# IBD_DFF2_1 AS DRAWN: the CLK track is 7.79 um long, the two clkn tracks 8.55 um each, all 0.16 um wide, and the
+# CLK track runs 0.32 um from a clkn track on both sides over its whole length
+DFF2_DRAWN = dataclasses.replace(DFF2, clock_track_um=7.79, inverse_track_um=2 * 8.55, coupled_um=2 * 7.79,
+                                 track_width=0.16, track_space=0.32)

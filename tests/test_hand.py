@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from expected import DAND2, DFF2
-from ibdomino import hand
+from expected import DAND2, DFF2, DFF2_DRAWN
+from ibdomino import hand, layout, rules, template
 from ibdomino.characterise import cells, flop, runner
 from ibdomino.characterise.cells import TYPICAL_POINT
 from ibdomino.liberty_reader import read
@@ -145,10 +145,25 @@ def test_clocked_gates_in_the_bits_count_their_drain_overlap_once():
     assert terms["clock_gates"] == pytest.approx(channel + overlap)
 
 
-# The estimate counts devices only, while the extracted cell adds 4.9 fF of wiring on CLK (2.5 fF of it to clkn, which
-# swings against it) and 6.9 fF on clkn
-WIRING_MISS = ("listed miss: the estimate counts devices only, and the clock wiring of the extracted ibd_dff2_1 puts "
-               "the Liberty figure at 1.5 to 1.8 times it")
+# The drawn tracks add, in fF: on CLK 35.015 x 7.79 x 0.16 + 39.585 x 2 x 7.79 aF, and on clkn the same of 17.1 um,
+# and on each net twice the coupling 28.735 / (0.32 - 0.057) x 2 x 7.79 aF, since the two swing against each other
+CLOCK_WIRING_BY_HAND_FF = 4.07
+INVERSE_WIRING_BY_HAND_FF = 4.85
+
+
+def test_wiring_estimate_matches_the_hand_figure():
+    terms = hand.clock_terms_ff(DFF2_DRAWN, VDD)
+    assert terms["clock_wiring"] == pytest.approx(CLOCK_WIRING_BY_HAND_FF, rel=2e-3)
+    assert terms["inverse_wiring"] == pytest.approx(INVERSE_WIRING_BY_HAND_FF, rel=2e-3)
+    assert hand.clock_terms_ff(DFF2, VDD)["clock_wiring"] == 0
+
+
+def test_drawn_track_lengths_are_those_of_the_generator():
+    table = rules.load()
+    cell = layout.build("ibd_dff2_1", table, template.load(rules=table))
+    tracks = {net: sorted(round(r.width, 6) for r in cell.net_metal(net) if r.width > cell.width / 2)
+              for net in ("CLK", "clkn")}
+    assert tracks == {"CLK": [DFF2_DRAWN.clock_track_um], "clkn": [DFF2_DRAWN.inverse_track_um / 2] * 2}
 
 
 def dff2_clock():
@@ -177,32 +192,34 @@ def schematic_clock(tmp_path_factory):
     return capacitance, -(values["qdd_idle_rise"] + values["qdd_idle_fall"]) * corner.vdd * 1e15
 
 
-def inverse_energy_per_bit_fj():
-    terms = hand.clock_terms_ff(DFF2, VDD)
-    return sum(value for name, value in terms.items() if name not in hand.CLOCK_PIN_TERMS) * VDD ** 2 / DFF2.bits
+def inverse_energy_per_bit_fj(flop=DFF2):
+    terms = hand.clock_terms_ff(flop, VDD)
+    return sum(value for name, value in terms.items() if name not in hand.CLOCK_PIN_TERMS) * VDD ** 2 / flop.bits
 
 
-def check_clock_pin(capacitance, source):
-    ratio = capacitance / hand.clock_pin_ff(DFF2, VDD)
+def check_clock_pin(capacitance, source, flop=DFF2):
+    ratio = capacitance / hand.clock_pin_ff(flop, VDD)
     assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
         f"CLK of ibd_dff2_1 is {capacitance:.4g} fF in {source}, {ratio:.2f} of the estimate")
 
 
-def check_clock_energy(capacitance, internal, source):
+def check_clock_energy(capacitance, internal, source, flop=DFF2):
     """The clock energy of a cycle, per bit: the clock driver charges the CLK pin once to VDD, and the cell's
     supply gives the CLK internal energy, rise plus fall, with the data unchanged."""
-    simulated = (capacitance * VDD ** 2 + internal) / DFF2.bits
-    ratio = simulated / hand.clock_energy_per_bit_fj(DFF2, VDD)
+    simulated = (capacitance * VDD ** 2 + internal) / flop.bits
+    estimate = hand.clock_energy_per_bit_fj(flop, VDD)
+    ratio = simulated / estimate
     assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
-        f"{simulated:.4g} fJ a bit in {source}, {ratio:.2f} of the estimate {hand.clock_energy_per_bit_fj(DFF2, VDD):.4g} fJ")
+        f"{simulated:.4g} fJ a bit in {source}, {ratio:.2f} of the estimate {estimate:.4g} fJ")
 
 
-def check_internal_energy(internal, source):
+def check_internal_energy(internal, source, flop=DFF2):
     """The CLK internal energy alone comes from the cell's supply, which charges the inverter's output but not
     the CLK pin."""
-    ratio = internal / DFF2.bits / inverse_energy_per_bit_fj()
+    estimate = inverse_energy_per_bit_fj(flop)
+    ratio = internal / flop.bits / estimate
     assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
-        f"{internal / DFF2.bits:.4g} fJ a bit in {source}, {ratio:.2f} of {inverse_energy_per_bit_fj():.4g} fJ")
+        f"{internal / flop.bits:.4g} fJ a bit in {source}, {ratio:.2f} of {estimate:.4g} fJ")
 
 
 def test_schematic_clock_pin_capacitance_is_near_the_estimate(schematic_clock):
@@ -217,16 +234,13 @@ def test_schematic_clock_internal_energy_per_bit_is_near_the_inverter_output_est
     check_internal_energy(schematic_clock[1], "the schematic")
 
 
-@pytest.mark.xfail(strict=True, reason=WIRING_MISS)
 def test_dff2_clock_pin_capacitance_is_near_the_estimate():
-    check_clock_pin(dff2_clock()[0], LIBERTY.name)
+    check_clock_pin(dff2_clock()[0], LIBERTY.name, DFF2_DRAWN)
 
 
-@pytest.mark.xfail(strict=True, reason=WIRING_MISS)
 def test_dff2_clock_energy_per_bit_is_near_the_estimate():
-    check_clock_energy(*dff2_clock(), LIBERTY.name)
+    check_clock_energy(*dff2_clock(), LIBERTY.name, DFF2_DRAWN)
 
 
-@pytest.mark.xfail(strict=True, reason=WIRING_MISS)
 def test_dff2_clock_internal_energy_per_bit_is_near_the_inverter_output_estimate():
-    check_internal_energy(dff2_clock()[1], LIBERTY.name)
+    check_internal_energy(dff2_clock()[1], LIBERTY.name, DFF2_DRAWN)
