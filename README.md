@@ -64,6 +64,27 @@ on each side carry every node from its drains to pads on the gate it drives, so 
 drains meet through that gate's poly. The D pins land on the first Metal2 track beyond their finger, CLK
 lands on the centre track and each Q on the track nearest its drains.
 
+The figures below are read from the committed Liberty, which `make library` wrote at commit 0583a39 and the
+`rebuilt` check of the `.ci/run` of a clean clone of that commit matched. Clock to Q is at 0.06 ns and 5 fF,
+setup and hold at 0.16 ns on both pins. The clock energy is one cycle with the data unchanged, the CLK pin
+charged once plus the CLK internal energy, per bit. The kit's figures are those of its Liberty at tt.
+
+| figure | tt | ss | sg13g2_dfrbpq_1 |
+|---|---|---|---|
+| clock to Q, rise / fall | 221 / 160 ps | 347 / 248 ps | |
+| setup, D rising / falling | 86 / 230 ps | 133 / 320 ps | |
+| hold, D rising / falling | -16 / -180 ps | -12 / -230 ps | |
+| least CLK pulse, high / low | 429 / 393 ps | 619 / 566 ps | |
+| CLK capacitance per bit | 6.82 fF | 6.70 fF | 2.77 fF |
+| clock energy per bit | 19.5 fJ | 15.9 fJ | |
+| area per bit | 32.66 um2 | | 48.99 um2, with reset |
+
+The CLK pin drives four clocked gates in each bit directly, as well as the local inverter, so its
+capacitance per bit is 2.5 times the kit flop's, whose pin sees only its own clock buffer. The Metal1 clock
+tracks add about 4 fF of it, half of which is the coupling to the `clkn` tracks that swing the other way.
+`ibdomino.hand` estimates 12.9 fF on CLK and 18.1 fJ per bit from the gates, the inverter and those tracks
+(with the Metal1 coefficients of the kit's extraction rules), 0.94 and 0.93 times the simulated figures.
+
 | view | path |
 |---|---|
 | layout | `build/gds/CELL.gds` (built, never committed) |
@@ -98,7 +119,7 @@ Each ngspice run has its own folder under `build/char/`, runs one thread, and a 
 as the cores the process may use runs them side by side. A failed measure, an unreadable value or a
 missing netlist stops the run with its name. The `specify` delay of each arc is the table entry at the
 second slew and the third load. A rise-only arc is written as an edge-sensitive path, such as
-`(posedge A => (Y +: A)) = 0.140;`, and a flop's clock to Q as `(posedge CLK => (Q0 : D0)) = (0.181, 0.145);`,
+`(posedge A => (Y +: A)) = 0.140;`, and a flop's clock to Q as `(posedge CLK => (Q0 : D0)) = (0.221, 0.160);`,
 whose data source is the `next_state` of the bit's `ff` group.
 
 Each constraint is a bisection inside one ngspice run, with the output at the third load and the other data
@@ -135,15 +156,26 @@ clock to Q has grown by 10 %.
 | `min_pulse_width_low` | CLK low, after D has moved while CLK was high | the new level of D |
 
 A pulse width must serve every bit at once, and the bits store opposite levels. It is run again with the levels
-swapped, and the Liberty figure is the greatest over both runs and the three clock slews. The probes step by 5 ps.
+swapped, and the Liberty figure is the greatest over both runs and the three clock slews. A flop's search halves
+its range eight times, which resolves about 4 ps at the middle point, near ngspice's own scatter at the default
+`reltol`. Every search probe, domino or flop, prints every 10 ps, which also bounds ngspice's time step. At a
+finer step the tables moved by at most one halving (1.8 ps for `ibd_dand2_1` against 2 ps, 3.9 ps for
+`ibd_dff2_1` against 5 ps, at tt), for 1.6 to 2.5 times the run time.
+
+signoff's `arcs` check does not simulate `min_pulse_width`, so `tests/test_pulse_widths.py` sweeps plain
+transients of its own at tt from 0.6 to 1.2 times each Liberty width, at each clock slew of the grid, and
+requires the greatest of the least working widths to lie between 0.8 and 1.1 times the Liberty figure.
 
 ## Routed block
 
-`block/ibd_block.v` is a small structural netlist of `ibd_inv_4` (a four-stage chain and a node at fanout
-four) and `ibd_dand2_1` on a clock inverted by `ibd_inv_4`, that `block/flow.tcl` places and routes in OpenROAD on `ibd_site`, with `ibd_tap_1` at the row ends
-and `ibd_fill_1` in every gap. `block/stream.py` merges the DEF with the cell GDS, and signoff's `routed`
+`block/ibd_block.v` is a small structural netlist that uses every row cell. An `ibd_dff2_1` launches two
+bits into `ibd_dand2_1`, which evaluates on a clock inverted by `ibd_inv_4`, and a second `ibd_dff2_1`
+captures the result. A four-stage chain and a node at fanout four of `ibd_inv_4` sit beside them.
+`block/flow.tcl` places and routes it in OpenROAD on `ibd_site`, with `ibd_tap_1` at the row ends and
+`ibd_fill_1` in every gap. `block/stream.py` merges the DEF with the cell GDS, and signoff's `routed`
 check runs the kit's DRC and LVS on the result. `ibdomino.pin_tracks` checks that every pin landing of
-every placed instance lies on a Metal2 track of the ODB. `doc/block.md` describes the block.
+every placed instance lies on a Metal2 track of the ODB, and `tests/test_block_models.py` runs the netlist
+on the cell models in Icarus Verilog. `doc/block.md` describes the block.
 
 ## Use
 
