@@ -145,11 +145,20 @@ stands for its test. CI prints that row on each run until the test exists and pa
        shared-clock flop in one transient. Bracketed bisections with a fixed step
        count. Faults that change layout only are built with ``make gds``. No waveforms
        kept, and each stage's time logged.
-     - The layout fault now in the signoff configuration is built with ``make gds``.
-       Delay, slew and energy tables are 5 x 5 (``lib/cells.toml``), and ``make
-       benchmark`` at c8657c1 characterised both corners in 58 ngspice runs, 6.9 s on
-       eight cores and 17.0 s on two. The run pinned to two cores (``taskset -c 0,1``), logging each stage and ending
-       under 50 min at release 2 counts, is pending as ``plan:budget:two_cores``.
+     - Both layout faults of the signoff configuration are built with ``make gds``.
+       Delay, slew and energy tables are 5 x 5 and constraint tables 3 x 3
+       (``lib/cells.toml``), both bits of ``ibd_dff2_1`` share every transient, and each
+       search runs a fixed count of halvings (ten for domino cells, eight for flops).
+       The ``.ci/run`` of a clean clone of 0583a39 pinned to two cores
+       (``taskset -c 0,1``) passed in 1717 s: install 5 s, setup 14, build 847 (534
+       ngspice runs, of which ``ibd_dff2_1`` took 536 s, ``ibd_dand2_1`` 272 s and
+       ``ibd_inv_4`` 20 s), block 11, unit 370, signoff 266 and keeper 204. At release 2
+       counts we estimate about 100 min. That takes each new cell at the cost of its
+       nearest release 1 cell (the OR2 as the AND2, the XOR2 as two AND2s, the DFF4 as
+       two DFF2s, each latch as a DFF2, the clock buffer as the inverter), the unit
+       stage half as long again, signoff in proportion to its characterised cells
+       (three now, ten then) and the keeper stage to its cells (one now, three then).
+       The release 2 budget therefore stays pending as ``plan:budget:two_cores``.
    * - R7
      - The planted generator fault could not bring an overlap below t_hold.
      - high

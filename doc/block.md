@@ -7,7 +7,7 @@ matters once domino gates join it, because a resizer can break their monotonic p
 ![Routed block](ibd_block.png)
 
 The picture is drawn by `make picture` (`klayout -b -r block/picture.py`) from `build/block/ibd_block.gds`
-with the kit's layer properties, at commit 4c284ff. nSD, pSD and prBoundary are hidden, and NWell is drawn
+with the kit's layer properties, at commit 0583a39. nSD, pSD and prBoundary are hidden, and NWell is drawn
 in outline.
 
 ## Netlist
@@ -64,23 +64,26 @@ each of them to lie on a vertical Metal2 track of the ODB. A pin with no such la
 instance, an ODB with no Metal2 tracks and a missing or unreadable ODB all fail.
 
 The planted fault `tests/faults/block_metal2_tracks_on_site_edges.patch` moves the Metal2 tracks to the
-kit's offset of 0. The test routes the patched copy, and the check reports all 28 landings 0.24 um off
+kit's offset of 0. The test routes the patched copy, and the check reports all 38 landings 0.24 um off
 their nearest track.
 
 ## Results
 
-Figures of the `.ci/run` of a clean clone of commit 4c284ff (its `block` and `signoff` stages) and of
-`build/block/flow.log` from that run.
+Figures of the `.ci/run` of a clean clone of commit 0583a39, pinned to two cores (its `block` and `signoff`
+stages), and of `build/block/flow.log` from that run.
 
 | item | value |
 |---|---|
-| instances | 73 (11 `ibd_inv_4`, 1 `ibd_dand2_1`, 8 `ibd_tap_1`, 53 `ibd_fill_1`) |
-| core utilisation by the logic cells | 0.42 |
-| signal wire | 158 um (42 um Metal2, 116 um Metal3), 45 vias |
+| instances | 137 (11 `ibd_inv_4`, 1 `ibd_dand2_1`, 2 `ibd_dff2_1`, 12 `ibd_tap_1`, 111 `ibd_fill_1`) |
+| effective utilisation (OpenROAD's figure) | 0.44 |
+| signal wire | 208 um (140 um Metal2, 67 um Metal3), 51 vias |
 | detailed-routing violations | 0 |
-| pin landings on Metal2 tracks | 26 of 26 pins, 28 landings (the AND2's output bar offers three) |
-| signoff `routed` | 6 of 6 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 51 devices matched |
-| run time | the whole `make block` stage 8 s (cell GDS, flow, stream-out, pin check), signoff `routed` 31 s |
+| pin landings on Metal2 tracks | 36 of 36 pins, 38 landings (the AND2's output bar offers three) |
+| signoff `routed` | 7 of 7 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 139 devices matched |
+| run time on two cores | the whole `make block` stage 11 s (cell GDS, flow, stream-out, pin check), signoff `routed` 101 s |
+
+The picture was drawn from a block routed on eight cores from the same sources, whose DEF equals that of the
+two-core run but for its header.
 
 signoff's `routed` does not check the block's timing, antennas or metal density, and neither does the
 flow.
