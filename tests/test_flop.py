@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ibdomino import verilog
-from ibdomino.characterise import cells, flop, liberty
+from ibdomino.characterise import cells, constraints, flop, liberty
 from ibdomino.characterise.constraints import GRID, MIDDLE
 from ibdomino.characterise.runner import CharacteriseError, Corner
 from ibdomino.liberty_reader import read
@@ -164,7 +164,7 @@ def test_each_bit_is_bracketed_from_its_own_middle_result():
     assert len(second) == len(flop.KINDS) * 8 + 2 * len(flop.PULSES) * 2
     corner = next(run for run in second if run.name.endswith("setup_rise/CLK/d2_c2"))
     grid = flop.constraint_slews(SLEWS)
-    shift = cells.ramp_ns(grid[2]) - cells.ramp_ns(grid[MIDDLE]) + flop.BRACKET_MARGIN_NS
+    shift = cells.ramp_ns(grid[2]) - cells.ramp_ns(grid[MIDDLE]) + constraints.BRACKET_MARGIN_NS
     for index, centre in enumerate((0.1, 0.3)):
         assert f"let low_{index} = {centre - shift:.6g}e-9" in corner.body
         assert f"let high_{index} = {centre + shift:.6g}e-9" in corner.body

@@ -198,7 +198,12 @@ def _bracket(results, middle_run, slews, data_index, clock_index, floor=None):
         return None
     if middle_run.name not in results:
         raise CharacteriseError(f"run {middle_run.name}: no result to bracket its neighbours from")
-    centre = results[middle_run.name]["constraint"] * 1e9
+    return bracket_around(results[middle_run.name]["constraint"] * 1e9, slews, data_index, clock_index, floor)
+
+
+def bracket_around(centre, slews, data_index, clock_index, floor=None):
+    """A neighbour's bracket in ns: the middle point's result widened by half the change in both ramps and
+    the margin, and kept above floor where one is given."""
     shift = (abs(ramp_ns(slews[data_index]) - ramp_ns(slews[MIDDLE])) +
              abs(ramp_ns(slews[clock_index]) - ramp_ns(slews[MIDDLE]))) / 2 + BRACKET_MARGIN_NS
     low = centre - shift if floor is None else max(floor, centre - shift)

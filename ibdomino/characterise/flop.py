@@ -6,8 +6,8 @@ from dataclasses import dataclass
 from ibdomino.characterise.cells import (SETTLED, SLEW_HIGH, SLEW_LOW, START_NS, SUPPLIES, TAIL_NS, TYPICAL_POINT,
                                          ArcData, CellData, Curve, Table, _instance, _key, _result, ports, ramp_ns,
                                          window_ns)
-from ibdomino.characterise.constraints import (BRACKET_MARGIN_NS, FIRST_BRACKET_NS, GRID, HIGH_LEVEL, LOW_LEVEL, MIDDLE,
-                                               ConstraintData, constraint_slews, greatest)
+from ibdomino.characterise.constraints import (FIRST_BRACKET_NS, GRID, HIGH_LEVEL, LOW_LEVEL, MIDDLE,
+                                               ConstraintData, bracket_around, constraint_slews, greatest)
 from ibdomino.characterise.domino import CLOCK_RAMP_NS, HELD_AVERAGE_NS, HELD_NS, HELD_STEP_NS
 from ibdomino.characterise.runner import CharacteriseError, Run
 
@@ -429,13 +429,6 @@ def _constraint(results, run, number):
     return results[run.name][f"constraint_{number}"] * 1e9
 
 
-def _bracket(centre, slews, data_index, clock_index, floor=None):
-    shift = (abs(ramp_ns(slews[data_index]) - ramp_ns(slews[MIDDLE])) +
-             abs(ramp_ns(slews[clock_index]) - ramp_ns(slews[MIDDLE]))) / 2 + BRACKET_MARGIN_NS
-    low = centre - shift if floor is None else max(floor, centre - shift)
-    return (round(low, 6), round(centre + shift, 6))
-
-
 def _data_runs(spec, order, kind, grid, corner, netlist, results, points):
     """The runs of one constraint kind at the grid points given, each bit bracketed from its own result at
     the middle point (from the fixed bracket when results is None)."""
@@ -446,7 +439,7 @@ def _data_runs(spec, order, kind, grid, corner, netlist, results, points):
         if (data_index, clock_index) == (MIDDLE, MIDDLE):
             brackets = first
         else:
-            brackets = [_bracket(_constraint(results, middle, number), grid, data_index, clock_index)
+            brackets = [bracket_around(_constraint(results, middle, number), grid, data_index, clock_index)
                         for number in range(len(spec.bits))]
         runs.append(data_run(spec, order, kind, grid, data_index, clock_index, brackets, corner, netlist))
     return runs
@@ -457,7 +450,7 @@ def _pulse_runs(spec, order, pulse, variant, grid, corner, netlist, results, ind
     middle = pulse_run(spec, order, pulse, variant, grid, MIDDLE, first, corner, netlist)
     runs = []
     for clock_index in indices:
-        bracket = first if clock_index == MIDDLE else _bracket(_constraint(results, middle, 0), grid, MIDDLE,
+        bracket = first if clock_index == MIDDLE else bracket_around(_constraint(results, middle, 0), grid, MIDDLE,
                                                                 clock_index, floor=0.0)
         runs.append(pulse_run(spec, order, pulse, variant, grid, clock_index, bracket, corner, netlist))
     return runs
