@@ -10,7 +10,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/ibd_site.lef
 stage = @start=$$(date +%s); echo "== stage $(1)"; $(2); status=$$?; \
 	echo "== stage $(1): $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
-.PHONY: all library setup gds lef extract lib verilog views block picture unit signoff test benchmark clean
+.PHONY: all library setup gds lef extract lib verilog views block picture unit signoff study test benchmark clean
 
 all: library block
 
@@ -69,12 +69,18 @@ signoff: all
 	signoff run signoff/ibdomino.toml
 	signoff run signoff/ibdomino_keeper.toml
 
+# STUDY
+# Reads the specification values of the last signoff run and fails on a stale or incomplete run
+study: setup
+	$(PY) -m ibdomino.skew study
+
 test:
 	$(call stage,setup,$(MAKE) --no-print-directory setup)
 	$(call stage,build,rm -rf build/gds build/lef build/extracted build/lib build/verilog build/char && $(MAKE) --no-print-directory library)
 	$(call stage,block,rm -rf build/block && $(MAKE) --no-print-directory block)
 	$(call stage,unit,$(MAKE) --no-print-directory unit)
 	$(call stage,signoff,signoff run signoff/ibdomino.toml)
+	$(call stage,study,$(MAKE) --no-print-directory study)
 	$(call stage,keeper,signoff run signoff/ibdomino_keeper.toml)
 
 # Characterisation on every core this machine gives, then on two

@@ -427,12 +427,13 @@ def study_lines(measured, waveform=ADDER, local=1, global_=0, t_cd=0):
     flags = check_waveform(waveform, budget)
     lines += [f"  FLAG {flag.equation} {flag.text}" for flag in flags] or ["  checks (1), (2), (7): pass"]
 
-    lines += ["", "  corner   global skew + borrow   t_p - t_prech - local skew"]
+    lines += ["", "  corner   T (ps)   global skew + borrow   t_p - t_prech - local skew"]
     for corner in measured.corners:
         total = skew_plus_borrow(waveform.period, waveform.phases, measured.values["t_hold_fo4"][corner],
                                  measured.values["t_prech_fo4"][corner], local)
         window = waveform.t_p - measured.values["t_prech_fo4"][corner] - number(local)
-        lines.append(f"  {corner:<8} {fmt(total):<22} {fmt(window)}")
+        period_ps = waveform.period * measured.values["fo4_ps"][corner]
+        lines.append(f"  {corner:<8} {fmt(period_ps, 1):<8} {fmt(total):<22} {fmt(window)}")
     return lines, flags
 
 

@@ -184,7 +184,8 @@ on the cell models in Icarus Verilog. `doc/block.md` describes the block.
 | `make` | sets up the Python environment (`.venv`), builds the GDS and LEF of every cell, extracts them, writes the Liberty and Verilog into `build/`, and builds the routed block |
 | `make block` | places and routes the block into `build/block/` (ODB, DEF, GDS), then checks its pin landings against the Metal2 tracks |
 | `make picture` | draws the routed block into `doc/ibd_block.png` |
-| `make test` | rebuilds the library and the block from source, runs the unit tests (some simulate the extracted netlists) and runs `signoff run` on `signoff/ibdomino.toml` and `signoff/ibdomino_keeper.toml` whole |
+| `make study` | runs the timing calculator `ibdomino.skew` on the specification values of the last `signoff run signoff/ibdomino.toml`, and fails on a stale, incomplete or failed run (see `doc/study.md`) |
+| `make test` | rebuilds the library and the block from source, runs the unit tests (some simulate the extracted netlists), runs `signoff run` on `signoff/ibdomino.toml`, then `make study`, then `signoff run` on `signoff/ibdomino_keeper.toml` |
 | `make views` | copies freshly built LEF, Liberty and Verilog over the committed files |
 | `make benchmark` | characterises the library on every core and then on two (`taskset -c 0,1`), printing the run count and wall time of each |
 

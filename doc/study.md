@@ -1,9 +1,60 @@
 # ibdomino study: skew-tolerant domino on SG13G2
 
-Every timing figure of the study is given in FO4 delays of our own inverter, `ibd_inv_4`, so that the
-results carry over between corners and can be set beside the figures of "Skew-Tolerant Domino Circuits".
-This release measures the FO4 unit and the precharge and hold times of the domino AND2, `ibd_dand2_1`.
-The adder waveform on SG13G2 follows with the timing calculator.
+Skew-tolerant domino ("Skew-Tolerant Domino Circuits", Harris and Horowitz) clocks a domino pipeline with
+N overlapping phases of period T. Each phase evaluates for t_e and precharges for t_p = T - t_e, and phase
+k + 1 rises T/N after phase k, so adjacent phases overlap by t_e - T/N. Because the phases overlap, no
+latch sits between them, and clock skew and time borrowing come out of the same overlap. The study
+measures the two gate figures that set this budget, t_prech and t_hold, on the extracted `ibd_dand2_1`
+at every corner, and turns them into the skew and borrowing that a four-phase pipeline of our cells
+tolerates.
+
+Every figure is given in FO4 delays of our own inverter, `ibd_inv_4`, so that it can be set beside the
+paper's. This is the release 1 report. The four-phase generator, the rings and the race chain come in
+later releases.
+
+## Timing equations
+
+`ibdomino.skew` implements four equations of the paper (sections IV to VII).
+
+| equation | meaning | form |
+|---|---|---|
+| (1) | precharge window | t_p >= t_prech + t_skew |
+| (2) | evaluation overlap | t_e >= T/N + t_skew + t_hold |
+| (6) | time borrowing window | t_borrow = (N-1)/N T - t_hold - t_prech - t_skew_local - t_skew_global |
+| (7) | race-through bound | t_skew_global < (N-1)/N T - t_e + t_cd |
+
+With local clock domains (section V), (1) takes the local skew and (2) the global skew. The calculator
+works in exact fractions of the decimal figures as written, so a waveform that meets a bound with
+equality passes. It flags:
+- a precharge window below t_prech + t_skew_local,
+- an overlap below t_hold + t_skew_global, stating the skew it used (the same check runs on a list of
+  phase overlaps, as the generator bench will print them),
+- a global skew at or past the race-through bound of (7).
+
+| command | what it does |
+|---|---|
+| `python -m ibdomino.skew paper` | the adder waveform, Fig. 7 and Fig. 10 of the paper |
+| `python -m ibdomino.skew check --phases N --tp --te --tprech --thold [--local-skew --global-skew --tcd]` | checks one waveform against (1), (2) and (7) and prints what it leaves |
+| `python -m ibdomino.skew overlaps --thold --skew OVERLAP ...` | checks each adjacent overlap against (2) |
+| `make study` (`python -m ibdomino.skew study`) | the measured figures, their worst corners and the adder waveform on SG13G2, then the paper's figures |
+
+A command exits 1 when it flags and 2 when its input cannot be used.
+
+### Measured inputs
+
+`make study` reads `build/signoff/ibdomino/spec/values.csv` and `report.json`, which
+`signoff run signoff/ibdomino.toml` writes. It takes each quantity from the specification rows whose
+figure it is (`fo4.fo4_ps`, `dand2.t_prech_fo4`, `dand2.t_hold_fo4`) and refuses the run when:
+- either file is missing or cannot be parsed, or the run left the `spec` check out,
+- a row that it reads is not met, has no value at a corner, or was measured on the schematic,
+- the report's figure for a row is not among that row's values in the table (two different runs),
+- a bench deck, cell layout or schematic that the run read has changed since (its sha256 differs from
+  the report's) or is gone.
+
+For each quantity it picks the corner with the greatest value and names it. A greater FO4 is a slower
+corner, a greater t_prech shortens every window, and a greater t_hold asks for more overlap. The worst
+t_prech and the worst t_hold may come from different corners, and the waveform below is checked with
+both, which no single corner reaches.
 
 ## FO4 unit
 
@@ -17,8 +68,8 @@ source. signoff runs it on the netlists of `signoff extract` at each corner.
 | tt, 1.20 V, 25 C | 58.24 | 64.2 | 0.91 | 70.6 |
 | ss, 1.08 V, 125 C | 90.80 | 100.8 | 0.90 | 110.9 |
 
-- Our figures are `spec.fo4_tt` and `spec.fo4_ss` of `signoff run signoff/ibdomino.toml` at commit
-  c8657c1 (the `.ci/run` of a clean clone).
+- Our figures are `spec.fo4_tt` and `spec.fo4_ss` of `signoff run signoff/ibdomino.toml`, as `make study`
+  prints them in RUN.
 - The kit's figures are those the specification gives for `sg13g2_inv_4`, extracted by `signoff extract`
   and measured on a five-stage FO4 chain. We have not run that chain here.
 - `ibd_inv_4` is 9.68 um2 against 10.89 um2 for `sg13g2_inv_4`, and its input capacitance is 9.91 fF at
@@ -53,13 +104,14 @@ The tt stage delay is the stretch row `fo4_ring_tt` of the same signoff run, and
   T = 2 ns, requires the low end to fail and the high end to pass, and halves the range ten times, to
   0.98 ps. Each clock is a single pulse, so a late second clock cannot catch a second evaluation.
 
-| corner | FO4 (ps) | t_prech (ps) | t_prech (FO4) | t_hold (ps) | t_hold (FO4) |
+| corner | FO4 (ps) | t_prech (FO4) | t_prech (ps) | t_hold (FO4) | t_hold (ps) |
 |---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 58.24 | 190.8 | 3.28 | -22.5 | -0.39 |
-| ss, 1.08 V, 125 C | 90.80 | 293.1 | 3.23 | -29.3 | -0.32 |
+| tt, 1.20 V, 25 C | 58.24 | 3.275 | 190.8 | -0.386 | -22.5 |
+| ss, 1.08 V, 125 C | 90.80 | 3.228 | 293.1 | -0.323 | -29.3 |
+| worst | ss | tt | | ss | |
 
-The locked rows `dand2_t_prech` (at most 4.2 FO4) and `dand2_t_hold` (-4.2 to 0 FO4) both pass. The
-figures are `dand2.*` of `signoff run signoff/ibdomino.toml` in the `.ci/run` of a clean clone of commit 4c284ff.
+The FO4 figures are `make study` in RUN. The times in ps are the FO4 figures times the FO4 of the same
+corner. The locked rows `dand2_t_prech` (at most 4.2 FO4) and `dand2_t_hold` (-4.2 to 0 FO4) both pass.
 
 The first sizing of the cell (stack 0.9 um, precharge 0.8 um, output inverter N 0.4 / P 0.9 um) gave
 t_hold of +0.24 FO4 at tt and +0.30 FO4 at ss (`signoff sim signoff/ibdomino.toml dand2` on the
@@ -77,6 +129,78 @@ Two further checks stand beside these figures.
   to 1.4.
 - `tests/test_dand2_bench.py` runs the probe of the search at tt at fixed overlaps one and ten search
   steps either side of the searched t_hold. The two below fail and the two above pass.
+
+## The paper's figures
+
+`python -m ibdomino.skew paper` recomputes three figures of the paper. They are a comparison only and
+gate nothing, but the unit tests hold the calculator to them.
+
+The adder self-bypass waveform of section IX has N = 4, t_p = 5.2 and t_e = 6.7 (T = 11.9), built for
+t_prech = 4.2 and a local skew of 1, with t_hold taken as 0. Equation (6) gives a global skew plus
+borrow of 3.725, which the paper prints as 3.7, and the waveform meets (1) with equality. The
+race-through bound (7) on the same waveform is 2.225 + t_cd.
+
+Fig. 7 takes one skew for (1) and (2), so that t_skew_max = ((N-1)/N T - t_hold - t_prech) / 2, with
+T = 16, t_prech = 4 and t_hold = 0. The paper's 4.66 at N = 6 is 4.667 cut to two places. The text copy
+of the paper lost the division by two in equation (3), and Fig. 7 confirms it.
+
+| N | t_skew_max | paper | t_p | paper |
+|---|---|---|---|---|
+| 2 | 2.000 | 2 | 6.000 | 6 |
+| 3 | 3.333 | 3.33 | 7.333 | 7.33 |
+| 4 | 4.000 | 4 | 8.000 | 8 |
+| 6 | 4.667 | 4.66 | 8.667 | 8.66 |
+| 8 | 5.000 | 5 | 9.000 | 9 |
+
+Fig. 10 is equation (6) with T = 16, t_prech = 4, t_hold = 0, a local skew of 1 and a global skew of 2.
+The text copy holds no values of the figure, only the remark that N = 4 borrows more than a full phase
+(5 against T/N = 4).
+
+| N | 2 | 3 | 4 | 6 | 8 |
+|---|---|---|---|---|---|
+| t_borrow | 1.000 | 3.667 | 5.000 | 6.333 | 7.000 |
+| T/N | 8.000 | 5.333 | 4.000 | 2.667 | 2.000 |
+
+## The adder waveform on SG13G2
+
+We keep the paper's waveform and local skew of 1 FO4 and put in our worst t_prech (3.275 at tt) and worst
+t_hold (-0.323 at ss).
+
+| figure (FO4) | paper | SG13G2 |
+|---|---|---|
+| t_prech | 4.2 | 3.275 |
+| t_hold | 0 | -0.323 |
+| (1) t_p - t_prech - local skew | 0 | 0.925 |
+| (2) overlap less t_hold, the global skew plus borrow that this waveform leaves | 3.725 | 4.048 |
+| (6) global skew plus borrow at this T | 3.725 | 4.972 |
+| (7) race-through bound on the global skew, at t_cd = 0 | 2.225 | 2.225 |
+
+| corner | T (ps) | (6) global skew plus borrow | (1) t_p - t_prech - local skew |
+|---|---|---|---|
+| tt | 693.1 | 5.035 | 0.925 |
+| ss | 1080.6 | 5.020 | 0.972 |
+
+All three checks pass with a global skew of 0, and `make study` exits 0. The figures are `make study`
+in RUN.
+
+- On SG13G2 the waveform has 0.93 FO4 of precharge window to spare. (6) assumes that t_p is cut to
+  t_prech + local skew, which makes the two results differ: the unchanged waveform leaves 4.05 FO4 for
+  global skew and borrowing, and one with t_p = 4.275 and t_e = 7.625 at the same T leaves 4.97.
+- The longer t_e lowers the race-through bound of (7) by the same 0.925, to 1.300 + t_cd. The spare
+  precharge window therefore buys borrowing at the cost of race margin, and the paper's waveform keeps
+  the larger race margin.
+- The race-through figures take t_cd = 0, the lowest bound. We have not measured the contamination
+  delay of a phase. The race chain of release 3 measures (7) directly.
+- At tt the waveform runs at T = 693 ps (1.44 GHz), and at ss at 1.08 ns (0.93 GHz).
+
+## Not measured yet
+
+| item | where it stands |
+|---|---|
+| four-phase generator `ibd_clkgen4` and its overlap bench | pending, release 2; the `overlaps` command is ready for its four overlaps |
+| planted generator fault | pending, comes with the generator |
+| contamination delay t_cd and the race chain for (7) | pending, release 3 |
+| comparison with the kit's cells | pending, release 2 |
 
 ## Input capacitance by hand
 
