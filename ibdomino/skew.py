@@ -34,6 +34,19 @@ def fmt(value, places=3):
     return f"{float(value):.{places}f}"
 
 
+def phase_count(phases):
+    if not isinstance(phases, int) or isinstance(phases, bool) or phases < 2:
+        raise ValueError(f"a waveform needs at least two phases, not {phases!r}")
+    return phases
+
+
+def not_negative(value, name):
+    value = number(value)
+    if value < 0:
+        raise ValueError(f"{name} cannot be negative ({fmt(value)})")
+    return value
+
+
 # EQUATIONS
 
 def precharge_needed(t_prech, t_skew):
@@ -43,16 +56,18 @@ def precharge_needed(t_prech, t_skew):
 
 def evaluation_needed(period, phases, t_skew, t_hold):
     """Equation (2): the least evaluation time t_e."""
-    return number(period) / phases + number(t_skew) + number(t_hold)
+    return number(period) / phase_count(phases) + number(t_skew) + number(t_hold)
 
 
 def skew_max(period, phases, t_hold, t_prech):
     """Equations (1) and (2) with one skew in both (Fig. 7)."""
+    phases = phase_count(phases)
     return ((phases - 1) * number(period) / phases - number(t_hold) - number(t_prech)) / 2
 
 
 def skew_plus_borrow(period, phases, t_hold, t_prech, t_skew_local):
     """Equation (6) with the global skew taken to the left side: t_skew_global + t_borrow."""
+    phases = phase_count(phases)
     return ((phases - 1) * number(period) / phases - number(t_hold) - number(t_prech)
             - number(t_skew_local))
 
@@ -64,6 +79,7 @@ def borrow(period, phases, t_hold, t_prech, t_skew_local, t_skew_global):
 
 def race_bound(period, phases, t_e, t_cd):
     """Equation (7): the global skew must stay below this."""
+    phases = phase_count(phases)
     return (phases - 1) * number(period) / phases - number(t_e) + number(t_cd)
 
 
@@ -76,6 +92,7 @@ class Flag:
 
 
 def check_precharge(t_p, t_prech, t_skew):
+    t_skew = not_negative(t_skew, "t_skew")
     needed = precharge_needed(t_prech, t_skew)
     if number(t_p) < needed:
         return Flag("(1)", f"precharge window {fmt(t_p)} is below t_prech + t_skew = {fmt(t_prech)} + "
@@ -84,6 +101,7 @@ def check_precharge(t_p, t_prech, t_skew):
 
 
 def check_overlap(overlap, t_hold, t_skew, name="overlap"):
+    t_skew = not_negative(t_skew, "t_skew")
     needed = number(t_hold) + number(t_skew)
     if number(overlap) < needed:
         return Flag("(2)", f"{name} {fmt(overlap)} is below t_hold + t_skew = {fmt(t_hold)} + "
@@ -106,6 +124,8 @@ def check_overlaps(overlaps, t_hold, t_skew):
 
 
 def check_race(t_skew_global, period, phases, t_e, t_cd):
+    t_skew_global = not_negative(t_skew_global, "t_skew_global")
+    t_cd = not_negative(t_cd, "t_cd")
     bound = race_bound(period, phases, t_e, t_cd)
     if number(t_skew_global) >= bound:
         return Flag("(7)", f"global skew {fmt(t_skew_global)} is not below the race-through bound "
@@ -120,8 +140,7 @@ class Waveform:
     t_e: Fraction
 
     def __post_init__(self):
-        if not isinstance(self.phases, int) or isinstance(self.phases, bool) or self.phases < 2:
-            raise ValueError(f"a waveform needs at least two phases, not {self.phases!r}")
+        phase_count(self.phases)
         object.__setattr__(self, "t_p", number(self.t_p))
         object.__setattr__(self, "t_e", number(self.t_e))
         if self.t_p <= 0 or self.t_e <= 0:
@@ -147,8 +166,8 @@ class Budget:
     def __post_init__(self):
         for field in ("t_prech", "t_hold", "t_skew_local", "t_skew_global", "t_cd"):
             object.__setattr__(self, field, number(getattr(self, field)))
-        if self.t_skew_local < 0 or self.t_skew_global < 0 or self.t_cd < 0:
-            raise ValueError("skews and t_cd cannot be negative")
+        for field in ("t_prech", "t_skew_local", "t_skew_global", "t_cd"):
+            not_negative(getattr(self, field), field)
 
 
 def check_waveform(waveform, budget):
@@ -174,8 +193,8 @@ def waveform_lines(waveform, budget):
         f"(1) t_p - t_prech - local skew = {fmt(waveform.t_p - precharge_needed(budget.t_prech, budget.t_skew_local))}",
         f"(2) overlap t_e - T/N = {fmt(waveform.overlap)}, "
         f"less t_hold + global skew = {fmt(waveform.overlap - budget.t_hold - budget.t_skew_global)}",
-        f"(6) global skew + borrow = {fmt(total)} (printed {fmt(total, 1)}), "
-        f"borrow = {fmt(total - budget.t_skew_global)}",
+        f"(6) global skew + borrow = {fmt(total)} (printed {fmt(total, 1)}) when t_p = t_prech + local skew, "
+        f"and this waveform's borrow = {fmt(fixed - budget.t_skew_global)}",
         f"    this waveform's overlap less t_hold = {fmt(fixed)}",
         f"(7) race-through bound on the global skew = {fmt(race_bound(period, phases, waveform.t_e, budget.t_cd))}",
     ]
@@ -466,6 +485,7 @@ def main(argv=None):
     study.add_argument("--run", default="build/signoff/ibdomino")
     study.add_argument("--local-skew", default="1")
     study.add_argument("--global-skew", default="0")
+    study.add_argument("--tcd", default="0")
 
     arguments = parser.parse_args(argv)
     try:
@@ -485,7 +505,8 @@ def main(argv=None):
             lines += [f"FLAG {flag.equation} {flag.text}" for flag in flags]
         else:
             measured = read_measured(arguments.root, arguments.config, arguments.run)
-            lines, flags = study_lines(measured, local=arguments.local_skew, global_=arguments.global_skew)
+            lines, flags = study_lines(measured, local=arguments.local_skew, global_=arguments.global_skew,
+                                       t_cd=arguments.tcd)
             lines = [f"figures from {measured.report}", ""] + lines + [""] + paper_lines()
     except (StudyInputError, ValueError) as error:
         print(f"skew: {error}", file=sys.stderr)

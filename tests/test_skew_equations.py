@@ -281,16 +281,25 @@ def test_garbled_waveform_and_budget_fail():
         skew.check_overlaps([4, "four"], 0, 0)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the overlap checks take a negative skew, which lowers "
-                   "the limit of equation (2), while Budget refuses one")
 def test_negative_skew_in_the_overlap_checks_fails():
     with pytest.raises(ValueError):
         skew.check_overlaps([4, 4, 4, "-0.5"], 0, "-1")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: check prints the borrow window of equation (6), which "
-                   "assumes t_p = t_prech + local skew, so a waveform with a longer t_p is given 5.000 where "
-                   "its guaranteed overlap past t_hold and the global skew is 2.000 (section VI)")
+def test_negative_prech_and_contamination_delay_and_too_few_phases_fail():
+    with pytest.raises(ValueError):
+        Budget(t_prech="-0.01", t_hold=0, t_skew_local=1, t_skew_global=0)
+    with pytest.raises(ValueError):
+        skew.check_race(0, 16, 4, 8, "-0.01")
+    with pytest.raises(ValueError):
+        skew.check_precharge(5, 4, "-0.01")
+    for function in (skew.skew_max, skew.race_bound):
+        with pytest.raises(ValueError):
+            function(16, 0, 0, 4)
+    with pytest.raises(ValueError):
+        skew.evaluation_needed(16, 1, 0, 0)
+
+
 def test_borrow_printed_for_a_waveform_is_its_own_window():
     waveform = Waveform(phases=4, t_p=8, t_e=8)
     budget = Budget(t_prech=4, t_hold=0, t_skew_local=1, t_skew_global=2)
