@@ -115,8 +115,9 @@ stands for its test. CI prints that row on each run until the test exists and pa
        decisive measure or with it on a wrong node, and an unmeasured FO4 chain. It
        checks the deck's FO4 against the fo4 bench within 1 %, and sweeps the overlap
        at fixed points around the searched t_hold. The locked rows ``dand2_t_prech``
-       and ``dand2_t_hold`` pass at tt and ss. The pick of the worst corner in either
-       order belongs to the calculator, ``plan:study:skew_calculator``.
+       and ``dand2_t_hold`` pass at tt and ss. ``ibdomino.skew`` reads both per corner
+       and picks the worst, and ``tests/test_skew_inputs.py`` tests the pick with
+       unequal values in either order.
    * - R5
      - The block's Metal2 tracks would sit half a pitch off the pin landings.
      - medium
@@ -173,9 +174,9 @@ stands for its test. CI prints that row on each run until the test exists and pa
        phase by an amount sized from that limit, and the patched copy is extracted and
        simulated again.
      - Pending as ``plan:cell:ibd_clkgen4``, ``plan:bench:clkgen4`` and
-       ``plan:fault:clkgen_phase_short``. The calculator's unit tests (overlaps of 4, 4,
-       4 and the limit less 0.01 are flagged, an overlap equal to the limit passes)
-       come with ``plan:study:skew_calculator``.
+       ``plan:fault:clkgen_phase_short``. The calculator's unit tests are in
+       ``tests/test_skew_equations.py``: overlaps of 4, 4, 4 and t_hold less 0.01 are
+       flagged with the fourth overlap named, and an overlap equal to t_hold passes.
    * - C1
      - A single delay chain loses the overlap from phase 4 to phase 1 at slow clocks.
      - high
@@ -258,8 +259,9 @@ stands for its test. CI prints that row on each run until the test exists and pa
        and for the generator bench, and prints the skew it used. For the generator this
        is the skew that its bench does not simulate, from distribution and mismatch
        (section VII-B). The planted generator fault is sized against the same limit.
-     - Pending as ``plan:study:skew_calculator`` and
-       ``plan:fault:clkgen_phase_short``.
+     - ``tests/test_skew_equations.py``: with t_hold = -2 and a skew of 2, overlaps of -1
+       and -0.01 are flagged with the skew in the message, and 0 passes. The generator
+       fault is pending as ``plan:fault:clkgen_phase_short``.
    * - C6
      - The domino cells' Liberty has no timing constraints, so a late falling input
        passes timing analysis.
