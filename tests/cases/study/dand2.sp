@@ -1,0 +1,2 @@
+Domino AND2 stand-in deck
+.end

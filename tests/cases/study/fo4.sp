@@ -1,0 +1,2 @@
+FO4 stand-in deck
+.end
