@@ -5,6 +5,7 @@ import csv
 import hashlib
 import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -15,6 +16,9 @@ from pathlib import Path
 # equality (the paper's adder meets (1) so) is never flagged by a rounding error.
 
 
+DECIMAL = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
 def number(value):
     if isinstance(value, Fraction):
         return value
@@ -22,12 +26,11 @@ def number(value):
         raise ValueError(f"not a number: {value!r}")
     if isinstance(value, int):
         return Fraction(value)
-    text = str(value).strip()
-    try:
-        result = Fraction(text)
-    except (ValueError, ZeroDivisionError):
-        raise ValueError(f"not a number: {value!r}") from None
-    return result
+    if isinstance(value, float):
+        value = repr(value)
+    if not isinstance(value, str) or not DECIMAL.fullmatch(value):
+        raise ValueError(f"not a number: {value!r}")
+    return Fraction(value)
 
 
 def fmt(value, places=3):
@@ -285,7 +288,7 @@ class Measured:
 
 def worst_corner(values, order):
     """The corner with the greatest value; a tie goes to the first corner in order."""
-    if not values:
+    if not values or not order:
         raise StudyInputError("no corner to pick from")
     best = None
     for corner in order:
@@ -313,18 +316,34 @@ def configuration(root, config):
     include = data.get("include")
     for name in ([include] if isinstance(include, str) else include or []):
         parts.append(load_toml(root / name))
-    corners, rows, decks = [], {}, {}
+    corners, rows, decks, cells = [], {}, {}, []
     for part in parts:
+        for table in ("corner", "spec", "bench"):
+            entries = part.get(table, [])
+            if not isinstance(entries, list) or not all(
+                    isinstance(entry, dict) and isinstance(entry.get("name"), str) for entry in entries):
+                raise StudyInputError(f"{config}: a [[{table}]] entry has no name")
+
+        # Only the specification's corners carry a process; the others add view paths to them
         for corner in part.get("corner", []):
             if "process" in corner and corner["name"] not in corners:
                 corners.append(corner["name"])
         for row in part.get("spec", []):
+            if row["name"] in rows:
+                raise StudyInputError(f"{config}: two [[spec]] rows named {row['name']}")
             rows[row["name"]] = row
         for bench in part.get("bench", []):
             decks[bench["name"]] = bench.get("deck")
+
+        # Views of every cell, which the run must have hashed
+        library = part.get("library", {})
+        for cell in library.get("cells", []):
+            for view in ("layout", "schematic"):
+                if isinstance(library.get(view), str):
+                    cells.append(library[view].replace("{cell}", cell))
     if not corners:
         raise StudyInputError(f"{config} defines no corner")
-    return corners, rows, decks
+    return corners, rows, decks, cells
 
 
 def sha256(path):
@@ -334,7 +353,7 @@ def sha256(path):
 def read_measured(root=".", config="signoff/ibdomino.toml", run="build/signoff/ibdomino"):
     """FO4, t_prech and t_hold at every corner, from the specification values of the last signoff run."""
     root = Path(root)
-    corners, rows, decks = configuration(root, config)
+    corners, rows, decks, views = configuration(root, config)
     run = root / run
     report_path = run / "report.json"
     values_path = run / "spec" / "values.csv"
@@ -351,18 +370,26 @@ def read_measured(root=".", config="signoff/ibdomino.toml", run="build/signoff/i
     spec = report["checks"].get("spec")
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
         raise StudyInputError(f"{report_path} has no spec check: the run left it out")
-    statuses = {item.get("name"): item.get("status") for item in spec["items"] if isinstance(item, dict)}
+    statuses = {}
+    for item in spec["items"]:
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+            raise StudyInputError(f"{report_path}: a spec item has no name")
+        if statuses.setdefault(item["name"], item.get("status")) != item.get("status"):
+            raise StudyInputError(f"{report_path}: the spec item {item['name']} appears twice with two statuses")
 
-    # Freshness: every bench deck, layout and schematic that the run read must be unchanged since
+    # Freshness: every bench deck, layout and schematic that the run read must be unchanged since.
+    # Stretch rows gate nothing, so the study takes no figure from them.
     wanted = {row_name: row for row_name, row in rows.items()
-              if any(row.get("figure") == figure for figure, _ in QUANTITIES.values())}
+              if not row.get("stretch") and any(row.get("figure") == figure for figure, _ in QUANTITIES.values())}
     benches = {row["figure"].split(".")[0] for row in wanted.values()}
     for bench in sorted(benches):
         deck = decks.get(bench)
         if deck is None:
             raise StudyInputError(f"{config} has no deck for the bench {bench}")
-        if deck not in report["inputs"]:
-            raise StudyInputError(f"{report_path} lists no hash of {deck}, so its age is unknown")
+        views.append(deck)
+    for name in views:
+        if name not in report["inputs"]:
+            raise StudyInputError(f"{report_path} lists no hash of {name}, so its age is unknown")
     for name, digest in sorted(report["inputs"].items()):
         if not name.startswith(STALE_PREFIXES):
             continue
@@ -377,6 +404,8 @@ def read_measured(root=".", config="signoff/ibdomino.toml", run="build/signoff/i
             table = list(csv.reader(stream))
     except FileNotFoundError:
         raise StudyInputError(f"{values_path} is missing") from None
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise StudyInputError(f"{values_path} cannot be read: {error}") from None
     if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
         raise StudyInputError(f"{values_path} does not start with the header row,where,value,unit,netlist")
 
@@ -402,14 +431,23 @@ def read_measured(root=".", config="signoff/ibdomino.toml", run="build/signoff/i
             value = number(text)
         except ValueError:
             raise StudyInputError(f"{values_path} line {line_number}: {text!r} is not a number") from None
+        if quantity == "fo4_ps" and value <= 0:
+            raise StudyInputError(f"{values_path} line {line_number}: an FO4 of {text} ps")
         if where in values[quantity] and values[quantity][where] != value:
             raise StudyInputError(f"{values_path}: two values of {quantity} at {where}")
         values[quantity][where] = value
         by_row[row_name].append(value)
 
-    # Each row must be met, and its worst value must be the report's figure, so that both files come
-    # from the same run
+    for quantity, per_corner in values.items():
+        missing = [corner for corner in corners if corner not in per_corner]
+        if missing:
+            raise StudyInputError(f"{values_path} has no {quantity} at {', '.join(missing)}")
+
+    # Each row must be met, and the report's figure must be one of its values, so that both files
+    # come from the same run
     for row_name, found in by_row.items():
+        if not found:
+            raise StudyInputError(f"{values_path} has no value of the row {row_name}")
         status = statuses.get(row_name)
         if status != "pass":
             raise StudyInputError(f"{report_path}: specification row {row_name} is {status or 'not judged'}, "
@@ -421,10 +459,6 @@ def read_measured(root=".", config="signoff/ibdomino.toml", run="build/signoff/i
             raise StudyInputError(f"{values_path} does not hold the report's figure spec.{row_name} = "
                                   f"{figure}: the two files come from different runs")
 
-    for quantity, per_corner in values.items():
-        missing = [corner for corner in corners if corner not in per_corner]
-        if missing:
-            raise StudyInputError(f"{values_path} has no {quantity} at {', '.join(missing)}")
     return Measured(corners=tuple(corners), values=values, report=report_path)
 
 

@@ -97,9 +97,33 @@ def test_corners_follow_the_configuration_not_the_csv(tmp_path):
     assert measured.values == CLEAN
 
 
+def add_views(root, names):
+    """Stand-ins for cell views that the run hashed."""
+    report = load_report(root)
+    for name in names:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(CASES / "ibd_dand2_1_layout.txt", root / name)
+        report["inputs"][name] = hashlib.sha256((root / name).read_bytes()).hexdigest()
+    write_report(root, report)
+
+
+def project_views():
+    cells = ["ibd_inv_4", "ibd_dand2_1", "ibd_dff2_1", "ibd_tap_1", "ibd_fill_1"]
+    return [f"build/gds/{cell}.gds" for cell in cells] + [f"schematic/{cell}.spice" for cell in cells]
+
+
 def test_project_configuration_maps_the_same_rows(tmp_path):
     configs = {name: ROOT / name for name in CONFIGS}
-    assert read_measured(tree(tmp_path, configs)).values == CLEAN
+    root = tree(tmp_path, configs)
+    add_views(root, project_views())
+    assert read_measured(root).values == CLEAN
+
+
+def test_cell_view_without_a_hash_fails(tmp_path):
+    configs = {name: ROOT / name for name in CONFIGS}
+    root = tree(tmp_path, configs)
+    add_views(root, [name for name in project_views() if name != "schematic/ibd_fill_1.spice"])
+    fails(root, r"lists no hash of schematic/ibd_fill_1.spice")
 
 
 def test_worst_corners_of_the_run(tmp_path):
@@ -136,9 +160,6 @@ def test_configuration_not_toml_fails(tmp_path):
     fails(root, r"ibdomino.toml cannot be read")
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="configuration() indexes row['name'] of every [[spec]] row, so a row "
-                          "without a name raises KeyError instead of StudyInputError")
 def test_spec_row_without_name_fails(tmp_path):
     root = tree(tmp_path)
     limits = root / "signoff/ibdomino.limits.toml"
@@ -197,9 +218,6 @@ def test_value_not_a_number_fails(tmp_path, text):
     fails(root, rf"line 5: '{text}' is not a number")
 
 
-@pytest.mark.xfail(strict=True, raises=UnicodeDecodeError,
-                   reason="read_measured opens values.csv as text without catching UnicodeDecodeError, "
-                          "so a garbled file escapes as UnicodeDecodeError instead of StudyInputError")
 def test_values_not_text_fails(tmp_path):
     root = tree(tmp_path)
     with open(values_path(root), "ab") as stream:
@@ -326,9 +344,6 @@ def test_worst_corner_of_nothing_fails():
         worst_corner({}, ("tt", "ss"))
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="worst_corner with an empty corner order leaves best as None and looks up "
-                          "values[None], a KeyError instead of StudyInputError")
 def test_worst_corner_without_order_fails():
     with pytest.raises(StudyInputError):
         worst_corner({"tt": Fraction(3)}, ())
@@ -349,3 +364,64 @@ def test_cli_broken_tree_exits_2(tmp_path, capsys):
     (root / RUN / "report.json").unlink()
     assert main(["study", "--root", str(root)]) == 2
     assert "report.json is missing" in capsys.readouterr().err
+
+
+# CONFIGURATION AND TABLE DETAILS
+
+def append_config(root, text):
+    path = root / "signoff/ibdomino.toml"
+    path.write_text(path.read_text() + text)
+
+
+def test_corner_without_a_process_is_not_a_corner(tmp_path):
+    root = tree(tmp_path)
+    append_config(root, '\n[[corner]]\nname = "ff"\nlib = ["lib/ff.lib"]\n')
+    assert read_measured(root).corners == ("tt", "ss")
+
+
+def test_corner_with_a_process_needs_its_values(tmp_path):
+    root = tree(tmp_path)
+    append_config(root, '\n[[corner]]\nname = "ff"\nprocess = "ff"\nvdd = 1.32\ntemp = -40\n')
+    fails(root, r"no fo4_ps at ff")
+
+
+def test_stretch_row_of_a_study_figure_is_not_read(tmp_path):
+    root = tree(tmp_path)
+    append_config(root, '\n[[spec]]\nname = "fo4_stretch"\nfigure = "fo4.fo4_ps"\nstretch = true\n')
+    with open(values_path(root), "a") as stream:
+        stream.write("fo4_stretch,tt,999,ps,layout\n")
+    assert read_measured(root).values == CLEAN
+
+
+def test_two_spec_rows_of_one_name_fail(tmp_path):
+    root = tree(tmp_path)
+    append_config(root, '\n[[spec]]\nname = "dand2_t_hold"\nfigure = "dand2.t_hold_fo4"\nmax = 0\n')
+    fails(root, r"two \[\[spec\]\] rows named dand2_t_hold")
+
+
+def test_spec_item_twice_with_two_statuses_fails(tmp_path):
+    root = tree(tmp_path)
+    edit_report(root, lambda report: report["checks"]["spec"]["items"].append(
+        {"name": "dand2_t_prech", "status": "fail", "text": ""}))
+    fails(root, r"dand2_t_prech appears twice")
+
+
+@pytest.mark.parametrize("text", ["1/3", "1_000", " 3.228", "3.228 ", "0x10", "3,2"])
+def test_value_that_signoff_never_writes_fails(tmp_path, text):
+    root = tree(tmp_path)
+    replace_line(root, "dand2_t_prech,ss,3.228,FO4,layout", f"dand2_t_prech,ss,{text},FO4,layout")
+    with pytest.raises(StudyInputError):
+        read_measured(root)
+
+
+@pytest.mark.parametrize("text", ["0", "-58.2398"])
+def test_fo4_not_above_zero_fails(tmp_path, text):
+    root = tree(tmp_path)
+    replace_line(root, "fo4_tt,tt,58.2398,ps,layout", f"fo4_tt,tt,{text},ps,layout")
+    fails(root, r"an FO4 of")
+
+
+def test_row_without_any_value_is_named(tmp_path):
+    root = tree(tmp_path)
+    replace_line(root, "fo4_tt,tt,58.2398,ps,layout", "fo4_ss,tt,58.2398,ps,layout")
+    fails(root, r"no value of the row fo4_tt")
