@@ -422,6 +422,8 @@ def read_measured(root=".", config="signoff/ibdomino.toml", run="build/signoff/i
         quantity, expected_unit = by_figure[row["figure"]]
         if where not in corners:
             raise StudyInputError(f"{values_path} line {line_number}: {where!r} is not a corner")
+        if where not in row.get("corners", corners):
+            raise StudyInputError(f"{values_path} line {line_number}: the row {row_name} is not measured at {where}")
         if unit != expected_unit:
             raise StudyInputError(f"{values_path} line {line_number}: unit {unit!r}, not {expected_unit}")
         if netlist != "layout":

@@ -423,5 +423,11 @@ def test_fo4_not_above_zero_fails(tmp_path, text):
 
 def test_row_without_any_value_is_named(tmp_path):
     root = tree(tmp_path)
+    append_config(root, '\n[[spec]]\nname = "fo4_all"\nfigure = "fo4.fo4_ps"\nmax = 200\n')
+    fails(root, r"no value of the row fo4_all")
+
+
+def test_value_outside_the_corners_of_its_row_fails(tmp_path):
+    root = tree(tmp_path)
     replace_line(root, "fo4_tt,tt,58.2398,ps,layout", "fo4_ss,tt,58.2398,ps,layout")
-    fails(root, r"no value of the row fo4_tt")
+    fails(root, r"the row fo4_ss is not measured at tt")
