@@ -44,12 +44,18 @@ A command exits 1 when it flags and 2 when its input cannot be used.
 
 `make study` reads `build/signoff/ibdomino/spec/values.csv` and `report.json`, which
 `signoff run signoff/ibdomino.toml` writes. It takes each quantity from the specification rows whose
-figure it is (`fo4.fo4_ps`, `dand2.t_prech_fo4`, `dand2.t_hold_fo4`) and refuses the run when:
-- either file is missing or cannot be parsed, or the run left the `spec` check out,
-- a row that it reads is not met, has no value at a corner, or was measured on the schematic,
+figure it is (`fo4.fo4_ps`, `dand2.t_prech_fo4`, `dand2.t_hold_fo4`), leaving out stretch rows, and
+refuses the run when:
+- either file or the configuration is missing or cannot be parsed, or the run left the `spec` check out,
+- a row that it reads is not met, lacks a value at a corner, holds a value at a corner that it does not
+  name, holds a value that is not a plain decimal, or was measured on the schematic,
 - the report's figure for a row is not among that row's values in the table (two different runs),
+- the report lists no hash for the deck of a bench it reads or for the layout or schematic of a cell,
 - a bench deck, cell layout or schematic that the run read has changed since (its sha256 differs from
   the report's) or is gone.
+
+Changes to the configuration, the limits or the kit's models after the run are not detected, because the
+report holds no hash of them.
 
 For each quantity it picks the corner with the greatest value and names it. A greater FO4 is a slower
 corner, a greater t_prech shortens every window, and a greater t_hold asks for more overlap. The worst
@@ -69,7 +75,7 @@ source. signoff runs it on the netlists of `signoff extract` at each corner.
 | ss, 1.08 V, 125 C | 90.80 | 100.8 | 0.90 | 110.9 |
 
 - Our figures are `spec.fo4_tt` and `spec.fo4_ss` of `signoff run signoff/ibdomino.toml`, as `make study`
-  prints them in RUN.
+  prints them in the `.ci/run` of a clean clone of commit bab16c5.
 - The kit's figures are those the specification gives for `sg13g2_inv_4`, extracted by `signoff extract`
   and measured on a five-stage FO4 chain. We have not run that chain here.
 - `ibd_inv_4` is 9.68 um2 against 10.89 um2 for `sg13g2_inv_4`, and its input capacitance is 9.91 fF at
@@ -110,7 +116,7 @@ The tt stage delay is the stretch row `fo4_ring_tt` of the same signoff run, and
 | ss, 1.08 V, 125 C | 90.80 | 3.228 | 293.1 | -0.323 | -29.3 |
 | worst | ss | tt | | ss | |
 
-The FO4 figures are `make study` in RUN. The times in ps are the FO4 figures times the FO4 of the same
+The FO4 figures are those that `make study` printed in the same run. The times in ps are the FO4 figures times the FO4 of the same
 corner. The locked rows `dand2_t_prech` (at most 4.2 FO4) and `dand2_t_hold` (-4.2 to 0 FO4) both pass.
 
 The first sizing of the cell (stack 0.9 um, precharge 0.8 um, output inverter N 0.4 / P 0.9 um) gave
@@ -181,14 +187,16 @@ t_hold (-0.323 at ss).
 | ss | 1080.6 | 5.020 | 0.972 |
 
 All three checks pass with a global skew of 0, and `make study` exits 0. The figures are `make study`
-in RUN.
+in the `.ci/run` of a clean clone of bab16c5.
 
 - On SG13G2 the waveform has 0.93 FO4 of precharge window to spare. (6) assumes that t_p is cut to
   t_prech + local skew, which makes the two results differ: the unchanged waveform leaves 4.05 FO4 for
   global skew and borrowing, and one with t_p = 4.275 and t_e = 7.625 at the same T leaves 4.97.
 - The longer t_e lowers the race-through bound of (7) by the same 0.925, to 1.300 + t_cd. The spare
   precharge window therefore buys borrowing at the cost of race margin, and the paper's waveform keeps
-  the larger race margin.
+  the larger race margin. The figures of the shorter t_p come from
+  `python -m ibdomino.skew check --phases 4 --tp 4.27531 --te 7.62469 --tprech 3.27531 --thold -0.322639 --local-skew 1`
+  at bab16c5, with the measured figures as the run wrote them.
 - The race-through figures take t_cd = 0, the lowest bound. We have not measured the contamination
   delay of a phase. The race chain of release 3 measures (7) directly.
 - At tt the waveform runs at T = 693 ps (1.44 GHz), and at ss at 1.08 ns (0.93 GHz).
