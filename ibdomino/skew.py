@@ -173,6 +173,11 @@ class Budget:
             not_negative(getattr(self, field), field)
 
 
+def flag_lines(flags, indent="", clean=None):
+    lines = [f"{indent}FLAG {flag.equation} {flag.text}" for flag in flags]
+    return lines or ([f"{indent}{clean}"] if clean else [])
+
+
 def check_waveform(waveform, budget):
     """The precharge window against the local skew, the overlap against the global skew, and race-through."""
     flags = [
@@ -242,7 +247,7 @@ def paper_lines():
                              ADDER_BUDGET.t_skew_local)
     lines.append(f"  paper: global skew + borrow = {fmt(ADDER_PAPER, 1)}; here {fmt(total, 1)}")
     flags = check_waveform(ADDER, ADDER_BUDGET)
-    lines += [f"  FLAG {flag.equation} {flag.text}" for flag in flags] or ["  checks (1), (2), (7): pass"]
+    lines += flag_lines(flags, "  ", "checks (1), (2), (7): pass")
     lines += ["", "FIG. 7 (T = 16, t_prech = 4, t_hold = 0), a comparison only",
               "  N   t_skew_max   paper   t_p     paper"]
     for phases, skew, t_p, paper_skew, paper_tp in fig7_rows():
@@ -480,7 +485,7 @@ def study_lines(measured, waveform=ADDER, local=1, global_=0, t_cd=0):
     lines += ["", "ADDER WAVEFORM ON SG13G2 (worst t_prech and worst t_hold)"]
     lines += ["  " + line for line in waveform_lines(waveform, budget)]
     flags = check_waveform(waveform, budget)
-    lines += [f"  FLAG {flag.equation} {flag.text}" for flag in flags] or ["  checks (1), (2), (7): pass"]
+    lines += flag_lines(flags, "  ", "checks (1), (2), (7): pass")
 
     lines += ["", "  corner   T (ps)   global skew + borrow   t_p - t_prech - local skew"]
     for corner in measured.corners:
@@ -533,12 +538,12 @@ def main(argv=None):
                             arguments.tcd)
             flags = check_waveform(waveform, budget)
             lines = waveform_lines(waveform, budget)
-            lines += [f"FLAG {flag.equation} {flag.text}" for flag in flags]
+            lines += flag_lines(flags)
         elif arguments.command == "overlaps":
             flags = check_overlaps([number(value) for value in arguments.overlap], arguments.thold,
                                    arguments.skew)
             lines = [f"{len(arguments.overlap)} overlaps against t_hold {arguments.thold} + skew {arguments.skew}"]
-            lines += [f"FLAG {flag.equation} {flag.text}" for flag in flags]
+            lines += flag_lines(flags)
         else:
             measured = read_measured(arguments.root, arguments.config, arguments.run)
             lines, flags = study_lines(measured, local=arguments.local_skew, global_=arguments.global_skew,
