@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ibdomino.skew import QUANTITIES, Measured, StudyInputError, main, read_measured, worst_corner
+from ibdomino.skew import QUANTITIES, Measured, StudyInputError, main, read_measured, study_lines, worst_corner
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "study"
@@ -431,3 +431,19 @@ def test_value_outside_the_corners_of_its_row_fails(tmp_path):
     root = tree(tmp_path)
     replace_line(root, "fo4_tt,tt,58.2398,ps,layout", "fo4_ss,tt,58.2398,ps,layout")
     fails(root, r"the row fo4_ss is not measured at tt")
+
+
+# STUDY LINES AGAINST HAND FIGURES
+
+def test_study_lines_per_corner_match_hand_figures():
+    measured = Measured(corners=("tt", "ss"), values=CLEAN, report=Path("report.json"))
+    lines, flags = study_lines(measured)
+    assert flags == []
+
+    # tt: T = 11.9 x 58.2398 ps = 693.05 ps; 3/4 x 11.9 + 0.385654 - 3.27531 - 1 = 5.035344;
+    # 5.2 - 3.27531 - 1 = 0.92469
+    assert lines[lines.index("  corner   T (ps)   global skew + borrow   t_p - t_prech - local skew") + 1].split() \
+        == ["tt", "693.1", "5.035", "0.925"]
+
+    # worst t_prech (tt) with worst t_hold (ss): 8.925 + 0.322639 - 3.27531 - 1 = 4.972329
+    assert any(line.startswith("  (6) global skew + borrow = 4.972 ") for line in lines)
