@@ -6,18 +6,34 @@
 * the overlap is the fall of clk1 less the rise of clk2.
 .param period = 2n
 .param overlap = {period/4}
-.param edge = 60p
 .param clk1_rise = 150p
 .param clk1_fall = {clk1_rise + period/2}
 .param clk2_rise = {clk1_fall - overlap}
 .param clk2_fall = {clk2_rise + period/2}
 .param stop = {clk1_fall + 3*period/4 + 50p}
 
+* CLOCK EDGES
+* slew is 20 to 80 % and the ramps are linear. The sharp edge is the least slew of the library's grid
+* (20 ps). The slow edge (100 ps) is what a drive-8 stage gives at ss into twice the phase load of the
+* plan: two ibd_inv_4 in parallel driving 32 CLK pins of ibd_dand2_1 and 20 fF of Metal2 rise in 106 ps,
+* and in 58 ps into the plan's 16 pins and 10 fF.
+.param slew = 20p
+.param edge = {slew/0.6}
+
+* INPUT HISTORY OF THE FIRST GATE
+* early = 0 holds A and B of X1 high, so its precharge also charges the stack nodes and y1 falls
+* late. early = 1 lets them fall T/4 before clk1 falls, as the outputs of gates on the phase before
+* do, so only the dynamic node charges and y1 falls soonest. Inputs that fall together with clk1
+* give a t_hold between the two.
+.param early = 0
+.param inputs_fall = {early ? clk1_fall - period/4 : stop + period}
+
 * LEVELS
-* y1 has precharged once it is 0.1 V below the lowest VTN10x013 of the SG13G2 Process Specification
-* (0.43 V, section 2.1), where the driven stack is off. The level stays in volts at every corner because
-* the threshold does not scale with the supply.
-.param low_level = 0.33
+* y1 has precharged once it is 0.1 V below the lowest short-channel VTN of the SG13G2 Process
+* Specification (VTN015x013, 0.40 V, section 2.1), where the A devices of the driven gates are off.
+* They are 0.95 um wide, between the 0.15 um and 10 um devices of that table. The level stays in
+* volts at every corner because the threshold does not scale with the supply.
+.param low_level = 0.30
 
 * y2 counts as high within 10 % of the rail
 .param high_level = {0.9*vdd}
@@ -61,11 +77,11 @@ XF5d f5 fs5d vdd vss ibd_inv_4
 * One pulse each, so the first AND2 evaluates once and a late clk2 cannot catch a second evaluation.
 VCLK1 clk1 0 PULSE(0 {vdd} {clk1_rise - edge/2} {edge} {edge} {period/2 - edge})
 VCLK2 clk2 0 PULSE(0 {vdd} {clk2_rise - edge/2} {edge} {edge} {period/2 - edge})
+VIN1 in1 0 PWL(0 {vdd} {inputs_fall - edge/2} {vdd} {inputs_fall + edge/2} 0)
 
 * AND2 PAIR
 * y1 and y2 each drive four domino inputs. The loads share clk2, so they evaluate while y1 precharges.
-* The inputs of X1 stay high, so its precharge also charges the stack nodes, which is the slower case.
-X1 vdd vdd clk1 y1 vdd vss ibd_dand2_1
+X1 in1 in1 clk1 y1 vdd vss ibd_dand2_1
 X2 y1 vdd clk2 y2 vdd vss ibd_dand2_1
 X2a y1 vdd clk2 y2a vdd vss ibd_dand2_1
 X2b y1 vdd clk2 y2b vdd vss ibd_dand2_1
@@ -77,75 +93,86 @@ X3d y2 vdd clk2 y3d vdd vss ibd_dand2_1
 
 .control
 * SEARCH STATE
-* Ten halvings of T/2 give a resolution of 0.98 ps. A decision stays at -1 unless the measure of y2
-* exists, so a probe without it stops the run instead of counting as a fail.
+* Every vector is made here, in the constant plot, which destroy all keeps. Ten halvings of T/2 give a
+* resolution of 0.98 ps. A decision stays at -1 unless the measure of y2 exists, so a probe without it
+* stops the run instead of counting as a fail.
 let half = supply / 2
 let steps = 10
-let low = -period / 4
-let high = period / 4
-let decision = -1
 let fo4_s = -1
-let prech_s_kept = -1
-
-* REFERENCE RUN AT THE HIGH END
-* The 1 ps step matches the fo4 bench, so both FO4 figures agree. The probes after it run at 10 ps,
-* which gives the same t_hold at tt as a 2 ps step.
-tran 1p $&stop
-meas tran fall_s TRIG v(f2) VAL=$&half RISE=1 TARG v(f3) VAL=$&half FALL=1
-meas tran rise_s TRIG v(f2) VAL=$&half FALL=1 TARG v(f3) VAL=$&half RISE=1
-meas tran prech_s TRIG v(clk1) VAL=$&half FALL=1 TARG v(y1) VAL=$&low_level FALL=1
-meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
-let fo4_s = (fall_s + rise_s) / 2
-let prech_s_kept = prech_s
-let decision = y2_max ge high_level
-destroy all
-
-if fo4_s le 0
-  echo "FO4 chain not measured"
-  quit 1
-end
-if prech_s_kept le 0
-  echo "t_prech not measured"
-  quit 1
-end
-let fo4_ps = fo4_s * 1e12
-let t_prech_ps = prech_s_kept * 1e12
-let t_prech_fo4 = prech_s_kept / fo4_s
-echo "fo4_ps = $&fo4_ps"
-echo "t_prech_ps = $&t_prech_ps"
-echo "t_prech_fo4 = $&t_prech_fo4"
-
-* HIGH END
-if decision lt 0
-  echo "t_hold probe at the high end undecided"
-  quit 1
-end
-if decision eq 0
-  echo "t_hold not bracketed: the high end fails"
-  quit 1
-end
-
-* LOW END
-alterparam overlap = $&low
-reset
+let prech_s = -1
+let prech_worst = -1
+let hold_worst = -1
+let low = 0
+let high = 0
+let trial = 0
 let decision = -1
-tran 10p $&stop
-meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
-let decision = y2_max ge high_level
-destroy all
-if decision lt 0
-  echo "t_hold probe at the low end undecided"
-  quit 1
-end
-if decision eq 1
-  echo "t_hold not bracketed: the low end passes"
-  quit 1
-end
+let slew_now = 0
+let early_now = 0
+let index = 0
+let t_prech_ps = 0
+let t_hold_ps = 0
+set prech_case = none
+set hold_case = none
 
-* BISECTION
-repeat $&steps
-  let trial = (low + high) / 2
-  alterparam overlap = $&trial
+* CASES
+* Input history by clock edge, in the order of the names
+compose slews values 20e-12 100e-12 20e-12 100e-12
+compose earlies values 0 0 1 1
+
+foreach case held_sharp held_slow early_sharp early_slow
+  let slew_now = slews[index]
+  let early_now = earlies[index]
+  alterparam slew = $&slew_now
+  alterparam early = $&early_now
+  let low = -period / 4
+  let high = period / 4
+
+  * REFERENCE RUN AT THE HIGH END
+  * The 1 ps step matches the fo4 bench, so both FO4 figures agree, and times the precharge. The probes
+  * after it run at 10 ps, which gives the same t_hold at tt as a 2 ps step.
+  alterparam overlap = $&high
+  reset
+  let decision = -1
+  let prech_s = -1
+  tran 1p $&stop
+  if index eq 0
+    meas tran fall_s TRIG v(f2) VAL=$&half RISE=1 TARG v(f3) VAL=$&half FALL=1
+    meas tran rise_s TRIG v(f2) VAL=$&half FALL=1 TARG v(f3) VAL=$&half RISE=1
+    let fo4_s = (fall_s + rise_s) / 2
+  end
+  meas tran prech TRIG v(clk1) VAL=$&half FALL=1 TARG v(y1) VAL=$&low_level FALL=1
+  meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+  let prech_s = prech
+  let decision = y2_max ge high_level
+  destroy all
+
+  if fo4_s le 0
+    echo "FO4 chain not measured"
+    quit 1
+  end
+  if prech_s le 0
+    echo "t_prech of case {$case} not measured"
+    quit 1
+  end
+  let t_prech_ps = prech_s * 1e12
+  echo "t_prech_{$case}_ps = $&t_prech_ps"
+  if prech_s gt prech_worst
+    let prech_worst = prech_s
+    set prech_case = $case
+  end
+
+  * HIGH END
+  if decision lt 0
+    echo "t_hold probe of case {$case} at the high end undecided"
+    quit 1
+  end
+  if decision eq 0
+    echo "t_hold of case {$case} not bracketed: the high end fails"
+    quit 1
+  end
+
+  * LOW END
+  alterparam overlap = $&low
   reset
   let decision = -1
   tran 10p $&stop
@@ -153,21 +180,62 @@ repeat $&steps
   let decision = y2_max ge high_level
   destroy all
   if decision lt 0
-    echo "t_hold probe at $&trial s undecided"
+    echo "t_hold probe of case {$case} at the low end undecided"
     quit 1
   end
   if decision eq 1
-    let high = trial
-  else
-    let low = trial
+    echo "t_hold of case {$case} not bracketed: the low end passes"
+    quit 1
   end
+
+  * BISECTION
+  repeat $&steps
+    let trial = (low + high) / 2
+    alterparam overlap = $&trial
+    reset
+    let decision = -1
+    tran 10p $&stop
+    meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+    let decision = y2_max ge high_level
+    destroy all
+    if decision lt 0
+      echo "t_hold probe of case {$case} at $&trial s undecided"
+      quit 1
+    end
+    if decision eq 1
+      let high = trial
+    else
+      let low = trial
+    end
+  end
+
+  let t_hold_ps = high * 1e12
+  echo "t_hold_{$case}_ps = $&t_hold_ps"
+  if index eq 0
+    let hold_worst = high
+    set hold_case = $case
+  end
+  if high gt hold_worst
+    let hold_worst = high
+    set hold_case = $case
+  end
+  let index = index + 1
 end
 
 * RESULT
-let t_hold_ps = high * 1e12
-let t_hold_fo4 = high / fo4_s
+* The worst case of each figure is its greatest, and the first case named keeps a tie.
+let fo4_ps = fo4_s * 1e12
+let t_prech_ps = prech_worst * 1e12
+let t_prech_fo4 = prech_worst / fo4_s
+let t_hold_ps = hold_worst * 1e12
+let t_hold_fo4 = hold_worst / fo4_s
+echo "fo4_ps = $&fo4_ps"
+echo "t_prech_ps = $&t_prech_ps"
+echo "t_prech_fo4 = $&t_prech_fo4"
+echo "t_prech worst case: $prech_case"
 echo "t_hold_ps = $&t_hold_ps"
 echo "t_hold_fo4 = $&t_hold_fo4"
+echo "t_hold worst case: $hold_case"
 quit 0
 .endc
 

@@ -79,10 +79,12 @@ DIFFUSION_RULES = ("Cnt.f", "Cnt.a", "Cnt.c")
 
 @dataclass(frozen=True)
 class Domino:
-    """Device sizes of a footed domino gate in um. The stack counts its foot."""
+    """Device sizes of a footed domino gate in um. The stack counts its foot, and the keeper has a PMOS
+    of keeper_width by keeper_length and an NMOS of keeper_nmos_width at the least length."""
     precharge_width: float
     keeper_width: float
     keeper_length: float
+    keeper_nmos_width: float
     stack_width: float
     stack_height: int
     inverter_nmos_width: float
@@ -109,13 +111,14 @@ def dynamic_node_terms_ff(gate, diffusion_um, vdd=SPEC_SUPPLY_V):
     """Capacitance that the precharge device charges to VDD/2, in fF, with every data input still high, so
     the stack nodes follow the dynamic node."""
     inputs = gate.stack_height - 1
+    nmos_drains = gate.stack_width + gate.keeper_nmos_width
     pmos_drains = gate.precharge_width + gate.keeper_width
     return {
         "inverter": switched_input_capacitance_pf(gate.inverter_nmos_width, gate.inverter_pmos_width,
                                                   gate.length, vdd) * 1e3,
-        "drain_junctions": (NMOS_JUNCTION_FF_PER_UM2 * gate.stack_width + PMOS_JUNCTION_FF_PER_UM2 * pmos_drains)
+        "drain_junctions": (NMOS_JUNCTION_FF_PER_UM2 * nmos_drains + PMOS_JUNCTION_FF_PER_UM2 * pmos_drains)
         * diffusion_um,
-        "drain_overlaps": NMOS_MILLER_FF_PER_UM * gate.stack_width + PMOS_MILLER_FF_PER_UM * pmos_drains,
+        "drain_overlaps": NMOS_MILLER_FF_PER_UM * nmos_drains + PMOS_MILLER_FF_PER_UM * pmos_drains,
         "stack_channels": inputs * oxide_ff_per_um2(NMOS_OXIDE_NM) * gate.stack_width
         * _channel_um(NMOS_OXIDE_NM, NMOS_MILLER_FF_PER_UM, gate.length),
         "stack_junctions": 2 * inputs * NMOS_JUNCTION_FF_PER_UM2 * gate.stack_width * diffusion_um,
@@ -136,6 +139,7 @@ def output_terms_ff(gate, loads, low_level_v, diffusion_um, vdd=SPEC_SUPPLY_V):
     return {
         "loads": loads * load,
         "keeper": switched_input_capacitance_pf(0, gate.keeper_width, gate.keeper_length, vdd) * 1e3,
+        "keeper_nmos": switched_input_capacitance_pf(gate.keeper_nmos_width, 0, gate.length, vdd) * 1e3,
         "drain_junctions": (NMOS_JUNCTION_FF_PER_UM2 * gate.inverter_nmos_width
                             + PMOS_JUNCTION_FF_PER_UM2 * gate.inverter_pmos_width) * diffusion_um,
         "inverter_overlaps": DRAIN_FACTOR * inverter_overlap,

@@ -153,38 +153,38 @@ library (ibdomino_ss_1p08V_125C) {
     }
   }
   cell (ibd_dand2_1) {
-    area : 16.9344;
-    cell_leakage_power : 476.669;
+    area : 19.3536;
+    cell_leakage_power : 493.75;
     leakage_power () {
-      value : 429.242;
+      value : 438.381;
       when : "!A&!B&!CLK";
     }
     leakage_power () {
-      value : 451.336;
+      value : 488.747;
       when : "!A&!B&CLK";
     }
     leakage_power () {
-      value : 448.426;
+      value : 450.798;
       when : "!A&B&!CLK";
     }
     leakage_power () {
-      value : 591.386;
+      value : 628.796;
       when : "!A&B&CLK";
     }
     leakage_power () {
-      value : 447.215;
+      value : 449.966;
       when : "A&!B&!CLK";
     }
     leakage_power () {
-      value : 567.998;
+      value : 605.409;
       when : "A&!B&CLK";
     }
     leakage_power () {
-      value : 561.24;
+      value : 562.048;
       when : "A&B&!CLK";
     }
     leakage_power () {
-      value : 316.51;
+      value : 325.859;
       when : "A&B&CLK";
     }
     pin (Y) {
@@ -199,44 +199,44 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.126058, 0.147321, 0.195607, 0.355199, 0.807076",  \
-          "0.142502, 0.163776, 0.212126, 0.371751, 0.823627",  \
-          "0.179533, 0.201006, 0.249634, 0.409434, 0.861353",  \
-          "0.25792, 0.281663, 0.332626, 0.493681, 0.946036",  \
-          "0.419494, 0.449062, 0.507403, 0.677225, 1.13611" \
+          "0.144553, 0.166087, 0.21515, 0.37537, 0.827434",  \
+          "0.161732, 0.183218, 0.232338, 0.392639, 0.844722",  \
+          "0.199442, 0.220941, 0.270254, 0.43086, 0.883071",  \
+          "0.280517, 0.303508, 0.354408, 0.515905, 0.968529",  \
+          "0.446977, 0.474769, 0.532176, 0.701643, 1.15989" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0367291, 0.0579086, 0.115149, 0.32138, 0.915459",  \
-          "0.0367362, 0.0579148, 0.11515, 0.32138, 0.915459",  \
-          "0.0369222, 0.0580279, 0.115181, 0.321381, 0.915459",  \
-          "0.041596, 0.0618908, 0.117335, 0.321537, 0.915459",  \
-          "0.0518028, 0.071586, 0.124755, 0.325891, 0.916339" \
+          "0.0453757, 0.066502, 0.123778, 0.329804, 0.923648",  \
+          "0.0453813, 0.0665099, 0.123782, 0.329804, 0.923648",  \
+          "0.0454728, 0.0665831, 0.123808, 0.329805, 0.923648",  \
+          "0.0497083, 0.0699934, 0.125528, 0.329899, 0.923648",  \
+          "0.0610087, 0.0805976, 0.13384, 0.334415, 0.924388" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.190721, 0.225482, 0.306422, 0.573553, 1.32606",  \
-          "0.207911, 0.24265, 0.323582, 0.590749, 1.34329",  \
-          "0.254021, 0.288631, 0.369405, 0.636667, 1.38939",  \
-          "0.365371, 0.399748, 0.480298, 0.747759, 1.50096",  \
-          "0.57562, 0.613226, 0.695195, 0.96235, 1.71556" \
+          "0.214665, 0.245836, 0.31797, 0.551467, 1.20406",  \
+          "0.231722, 0.262861, 0.334979, 0.568512, 1.22114",  \
+          "0.277675, 0.308683, 0.380608, 0.614214, 1.26705",  \
+          "0.389909, 0.420635, 0.492288, 0.726126, 1.37957",  \
+          "0.613131, 0.646213, 0.719025, 0.952349, 1.60583" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0613435, 0.0970602, 0.195926, 0.551901, 1.57429",  \
-          "0.0613457, 0.0970645, 0.195929, 0.551901, 1.57429",  \
-          "0.0613681, 0.0971125, 0.195957, 0.551904, 1.57429",  \
-          "0.0625374, 0.0977457, 0.196164, 0.551931, 1.5743",  \
-          "0.0789737, 0.110072, 0.20229, 0.553466, 1.57468" \
+          "0.0674422, 0.0984352, 0.183649, 0.490434, 1.3724",  \
+          "0.0674439, 0.0984419, 0.183653, 0.490434, 1.3724",  \
+          "0.0674692, 0.0985001, 0.183703, 0.490442, 1.3724",  \
+          "0.0681312, 0.0989971, 0.183921, 0.490467, 1.37241",  \
+          "0.0848258, 0.111772, 0.190699, 0.492077, 1.37282" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.109658, 0.130874, 0.179089, 0.33865, 0.790478",  \
-          "0.125048, 0.146407, 0.194914, 0.354621, 0.806481",  \
-          "0.170361, 0.191959, 0.24095, 0.401055, 0.85304",  \
-          "0.269421, 0.293398, 0.345089, 0.506736, 0.959314",  \
-          "0.468624, 0.499796, 0.559545, 0.731652, 1.19196" \
+          "0.125127, 0.146205, 0.194682, 0.354546, 0.806506",  \
+          "0.140349, 0.161551, 0.210347, 0.3704, 0.822395",  \
+          "0.185232, 0.206608, 0.255929, 0.416517, 0.868689",  \
+          "0.287604, 0.310608, 0.361854, 0.523563, 0.976223",  \
+          "0.494498, 0.523231, 0.58142, 0.75243, 1.21169" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0367268, 0.057906, 0.115151, 0.32138, 0.915459",  \
-          "0.0367809, 0.0579471, 0.115158, 0.32138, 0.915459",  \
-          "0.0371976, 0.058209, 0.115233, 0.321382, 0.915459",  \
-          "0.042584, 0.0623454, 0.117678, 0.321531, 0.915459",  \
-          "0.0538371, 0.0713639, 0.123266, 0.325812, 0.916247" \
+          "0.0453861, 0.0665364, 0.123815, 0.329807, 0.923648",  \
+          "0.0454298, 0.0665739, 0.123823, 0.329807, 0.923648",  \
+          "0.0457115, 0.0667747, 0.123888, 0.329809, 0.923648",  \
+          "0.0506916, 0.0706906, 0.125967, 0.329918, 0.923648",  \
+          "0.0626415, 0.0801123, 0.132152, 0.33411, 0.924275" \
           );
         }
       }
@@ -275,22 +275,22 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.120693, 0.141958, 0.190332, 0.350031, 0.801911",  \
-          "0.136824, 0.158121, 0.206562, 0.366301, 0.818196",  \
-          "0.177454, 0.199015, 0.247807, 0.407764, 0.859734",  \
-          "0.26787, 0.291766, 0.34308, 0.504364, 0.956816",  \
-          "0.455388, 0.48546, 0.54396, 0.714112, 1.17309" \
+          "0.136513, 0.157676, 0.206333, 0.366363, 0.818387",  \
+          "0.152554, 0.173737, 0.222475, 0.382563, 0.834606",  \
+          "0.192881, 0.214272, 0.263416, 0.423823, 0.875976",  \
+          "0.285797, 0.308816, 0.359891, 0.521377, 0.973948",  \
+          "0.479594, 0.507542, 0.564797, 0.734322, 1.19259" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0367393, 0.0579158, 0.11515, 0.321379, 0.915459",  \
-          "0.036753, 0.0579248, 0.115153, 0.32138, 0.915459",  \
-          "0.0370351, 0.0580968, 0.115199, 0.321381, 0.915459",  \
-          "0.0422009, 0.0622129, 0.117458, 0.321518, 0.915459",  \
-          "0.0528081, 0.0716213, 0.124033, 0.325666, 0.916226" \
+          "0.0453878, 0.0665362, 0.123809, 0.329806, 0.923648",  \
+          "0.0454015, 0.0665468, 0.123811, 0.329806, 0.923648",  \
+          "0.0455924, 0.0666806, 0.123854, 0.329808, 0.923648",  \
+          "0.0503263, 0.0704457, 0.125767, 0.329908, 0.923648",  \
+          "0.0614739, 0.0801088, 0.132739, 0.334058, 0.924295" \
           );
         }
       }
@@ -300,22 +300,22 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00496568, 0.00533726, 0.00600884, 0.00802699, 0.0136051",  \
-          "0.00494084, 0.00531252, 0.00599088, 0.00801292, 0.013591",  \
-          "0.00510432, 0.00549136, 0.0062, 0.00824569, 0.0138318",  \
-          "0.00591727, 0.00637154, 0.0071917, 0.00934949, 0.0149894",  \
-          "0.00844845, 0.00901235, 0.0100344, 0.0125111, 0.0184331" \
+          "0.00653295, 0.00695826, 0.00770594, 0.00977334, 0.0153666",  \
+          "0.00650387, 0.0069228, 0.00767557, 0.00975236, 0.0153482",  \
+          "0.0066269, 0.00704175, 0.00781265, 0.00992616, 0.0155403",  \
+          "0.0073953, 0.00785254, 0.00870693, 0.0109288, 0.0166072",  \
+          "0.0098726, 0.0104136, 0.0114389, 0.0139647, 0.0199353" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0081807, 0.00829626, 0.00846626, 0.00865199, 0.00878662",  \
-          "0.00809309, 0.00820666, 0.00837416, 0.00856151, 0.00869585",  \
-          "0.00803274, 0.00813515, 0.0082892, 0.00848003, 0.00862412",  \
-          "0.00805972, 0.00813584, 0.00826703, 0.00846657, 0.00863632",  \
-          "0.00838823, 0.00842963, 0.0085238, 0.00870772, 0.00889654" \
+          "0.00936277, 0.00951788, 0.00976275, 0.010045, 0.0102425",  \
+          "0.00927126, 0.00942339, 0.0096643, 0.00994734, 0.0101446",  \
+          "0.00920911, 0.00934835, 0.00956968, 0.00985249, 0.0100619",  \
+          "0.00922031, 0.00932549, 0.00951123, 0.00980064, 0.0100479",  \
+          "0.00953158, 0.00959431, 0.00972966, 0.00999257, 0.0102666" \
           );
         }
       }
@@ -325,11 +325,11 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00528342, 0.0056509, 0.00631479, 0.00832904, 0.013901",  \
-          "0.00531092, 0.00568773, 0.00638182, 0.00841379, 0.0139906",  \
-          "0.00588942, 0.00627969, 0.00702478, 0.00910977, 0.0147076",  \
-          "0.00756775, 0.00802673, 0.00887583, 0.0110964, 0.0167702",  \
-          "0.0112962, 0.0119145, 0.0129961, 0.015545, 0.0215304" \
+          "0.0068082, 0.00718309, 0.00785722, 0.0098735, 0.0154496",  \
+          "0.00681821, 0.00720066, 0.00790849, 0.00994821, 0.0155306",  \
+          "0.00733848, 0.00772968, 0.00849355, 0.0106035, 0.016213",  \
+          "0.00904281, 0.00948449, 0.0103365, 0.0125793, 0.0182702",  \
+          "0.012885, 0.0134572, 0.0145127, 0.0170642, 0.0230574" \
           );
         }
       }
@@ -339,11 +339,11 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00543513, 0.00580606, 0.00648706, 0.00851817, 0.0140976",  \
-          "0.00544604, 0.00581888, 0.00650679, 0.00854265, 0.0141245",  \
-          "0.00575867, 0.00615118, 0.00687737, 0.00894326, 0.014537",  \
-          "0.00695002, 0.00740704, 0.00824826, 0.0104406, 0.0160985",  \
-          "0.0100521, 0.010633, 0.01167, 0.0141698, 0.0201114" \
+          "0.00696384, 0.00734704, 0.00804224, 0.0100798, 0.0156646",  \
+          "0.00696773, 0.00735144, 0.00805473, 0.0100995, 0.0156872",  \
+          "0.00723789, 0.00763659, 0.0083846, 0.0104717, 0.016077",  \
+          "0.0084318, 0.008877, 0.00972901, 0.0119477, 0.0176212",  \
+          "0.0116061, 0.0121502, 0.0131697, 0.0156829, 0.0216405" \
           );
         }
       }
@@ -351,9 +351,9 @@ library (ibdomino_ss_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00158664;
-      rise_capacitance : 0.00199523;
-      fall_capacitance : 0.00117806;
+      capacitance : 0.00157757;
+      rise_capacitance : 0.00196386;
+      fall_capacitance : 0.00119128;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -361,9 +361,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0917971, -0.146973, -0.381508",  \
-          "-0.163053, -0.216797, -0.451174",  \
-          "-0.479978, -0.532424, -0.793948" \
+          "-0.102214, -0.158268, -0.398599",  \
+          "-0.17308, -0.228516, -0.467581",  \
+          "-0.498859, -0.553519, -0.814458" \
           );
         }
       }
@@ -374,9 +374,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.117839, 0.172591, 0.431314",  \
-          "0.179785, 0.234375, 0.484378",  \
-          "0.499348, 0.551566, 0.817388" \
+          "0.128581, 0.18444, 0.445802",  \
+          "0.190787, 0.24707, 0.501757",  \
+          "0.520998, 0.573632, 0.838867" \
           );
         }
       }
@@ -387,9 +387,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.207031, 0.186947, 0.400392",  \
-          "0.269043, 0.25, 0.448437",  \
-          "0.593752, 0.571875, 0.783203" \
+          "0.221354, 0.203418, 0.416015",  \
+          "0.282975, 0.265625, 0.464066",  \
+          "0.612954, 0.595316, 0.801753" \
           );
         }
       }
@@ -400,9 +400,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0768235, -0.122982, -0.367673",  \
-          "-0.13864, -0.179688, -0.412501",  \
-          "-0.435707, -0.471875, -0.74512" \
+          "-0.0820316, -0.126888, -0.375162",  \
+          "-0.143392, -0.183594, -0.419531",  \
+          "-0.446777, -0.480469, -0.754879" \
           );
         }
       }
@@ -410,9 +410,9 @@ library (ibdomino_ss_1p08V_125C) {
     pin (B) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00146086;
-      rise_capacitance : 0.00185194;
-      fall_capacitance : 0.00106979;
+      capacitance : 0.00149441;
+      rise_capacitance : 0.00185718;
+      fall_capacitance : 0.00113164;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -420,9 +420,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0859376, -0.140918, -0.371418",  \
-          "-0.150228, -0.203125, -0.429691",  \
-          "-0.448404, -0.496878, -0.753901" \
+          "-0.0957035, -0.151791, -0.388509",  \
+          "-0.159831, -0.214844, -0.447654",  \
+          "-0.465494, -0.516404, -0.77441" \
           );
         }
       }
@@ -433,9 +433,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.110677, 0.165104, 0.419594",  \
-          "0.168489, 0.222656, 0.467971",  \
-          "0.466144, 0.514846, 0.776371" \
+          "0.121094, 0.176823, 0.434895",  \
+          "0.178516, 0.234375, 0.484378",  \
+          "0.483234, 0.534378, 0.79395" \
           );
         }
       }
@@ -446,9 +446,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.217774, 0.198014, 0.425129",  \
-          "0.275879, 0.256836, 0.472464",  \
-          "0.577309, 0.556839, 0.778324" \
+          "0.233073, 0.215039, 0.439939",  \
+          "0.290788, 0.273438, 0.485939",  \
+          "0.5957, 0.579689, 0.794924" \
           );
         }
       }
@@ -459,9 +459,9 @@ library (ibdomino_ss_1p08V_125C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0875655, -0.134994, -0.396324",  \
-          "-0.145996, -0.19043, -0.44043",  \
-          "-0.421389, -0.457617, -0.741211" \
+          "-0.0934246, -0.1389, -0.403807",  \
+          "-0.151172, -0.194336, -0.447461",  \
+          "-0.430662, -0.467774, -0.748051" \
           );
         }
       }
@@ -469,11 +469,11 @@ library (ibdomino_ss_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.00242566;
-      rise_capacitance : 0.00247066;
-      fall_capacitance : 0.00238066;
-      min_pulse_width_high : 0.636339;
-      min_pulse_width_low : 0.85643;
+      capacitance : 0.00242352;
+      rise_capacitance : 0.00247368;
+      fall_capacitance : 0.00237337;
+      min_pulse_width_high : 0.663564;
+      min_pulse_width_low : 0.899833;
     }
   }
   cell (ibd_dff2_1) {

@@ -153,38 +153,38 @@ library (ibdomino_tt_1p20V_25C) {
     }
   }
   cell (ibd_dand2_1) {
-    area : 16.9344;
-    cell_leakage_power : 101.007;
+    area : 19.3536;
+    cell_leakage_power : 106.169;
     leakage_power () {
-      value : 67.7867;
+      value : 71.1598;
       when : "!A&!B&!CLK";
     }
     leakage_power () {
-      value : 96.9122;
+      value : 104.6;
       when : "!A&!B&CLK";
     }
     leakage_power () {
-      value : 73.6796;
+      value : 75.8775;
       when : "!A&B&!CLK";
     }
     leakage_power () {
-      value : 150.029;
+      value : 157.981;
       when : "!A&B&CLK";
     }
     leakage_power () {
-      value : 69.6692;
+      value : 72.1138;
       when : "A&!B&!CLK";
     }
     leakage_power () {
-      value : 114.549;
+      value : 122.501;
       when : "A&!B&CLK";
     }
     leakage_power () {
-      value : 86.9454;
+      value : 89.2755;
       when : "A&B&!CLK";
     }
     leakage_power () {
-      value : 148.488;
+      value : 155.843;
       when : "A&B&CLK";
     }
     pin (Y) {
@@ -199,44 +199,44 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0788172, 0.0925032, 0.123406, 0.225034, 0.512527",  \
-          "0.0932311, 0.106938, 0.137925, 0.239616, 0.527123",  \
-          "0.124873, 0.139193, 0.17067, 0.272625, 0.560221",  \
-          "0.184314, 0.201023, 0.235501, 0.340382, 0.629278",  \
-          "0.307058, 0.32882, 0.369974, 0.482847, 0.780504" \
+          "0.0900238, 0.103869, 0.135336, 0.237475, 0.525128",  \
+          "0.105053, 0.118855, 0.150372, 0.252619, 0.540313",  \
+          "0.137764, 0.1518, 0.183569, 0.286099, 0.573936",  \
+          "0.19963, 0.215602, 0.249869, 0.354842, 0.643732",  \
+          "0.326419, 0.346677, 0.386893, 0.499343, 0.796458" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0233065, 0.0370444, 0.0741312, 0.207633, 0.592121",  \
-          "0.0233328, 0.0370644, 0.0741366, 0.207632, 0.592122",  \
-          "0.0247654, 0.038062, 0.0744776, 0.207643, 0.592121",  \
-          "0.0296771, 0.0426133, 0.077792, 0.20896, 0.592128",  \
-          "0.0380808, 0.0510638, 0.0844647, 0.212774, 0.595013" \
+          "0.0289457, 0.0426266, 0.0797221, 0.21308, 0.597398",  \
+          "0.0289579, 0.042645, 0.079728, 0.213081, 0.597398",  \
+          "0.0299967, 0.0433, 0.0799261, 0.213088, 0.597398",  \
+          "0.0352838, 0.0481354, 0.0833851, 0.214309, 0.597402",  \
+          "0.0449848, 0.0576127, 0.090902, 0.218706, 0.600263" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.120617, 0.141546, 0.18948, 0.346159, 0.786982",  \
-          "0.137501, 0.158395, 0.206289, 0.362999, 0.80385",  \
-          "0.182202, 0.202951, 0.250708, 0.407523, 0.848546",  \
-          "0.275537, 0.297084, 0.345104, 0.501872, 0.943092",  \
-          "0.42955, 0.454526, 0.504866, 0.661742, 1.10283" \
+          "0.136025, 0.154895, 0.197906, 0.335542, 0.719346",  \
+          "0.152797, 0.171621, 0.214578, 0.352237, 0.736076",  \
+          "0.197422, 0.216092, 0.258877, 0.396633, 0.780684",  \
+          "0.295133, 0.314229, 0.357087, 0.494818, 0.879193",  \
+          "0.459827, 0.481785, 0.526945, 0.664833, 1.0489" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.037498, 0.05834, 0.116082, 0.325231, 0.92739",  \
-          "0.0375005, 0.0583502, 0.116091, 0.325232, 0.92739",  \
-          "0.0375965, 0.0584515, 0.11614, 0.325237, 0.92739",  \
-          "0.0430356, 0.0622215, 0.117767, 0.325533, 0.927458",  \
-          "0.0574986, 0.0747065, 0.125305, 0.328164, 0.9285" \
+          "0.041365, 0.0595531, 0.109558, 0.290547, 0.812339",  \
+          "0.0413708, 0.0595672, 0.109571, 0.290549, 0.812339",  \
+          "0.0414623, 0.0596888, 0.109653, 0.290562, 0.81234",  \
+          "0.0462469, 0.0630781, 0.111171, 0.290843, 0.812414",  \
+          "0.0624166, 0.0771405, 0.120346, 0.294203, 0.813596" \
           );
         }
       }
@@ -248,22 +248,22 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0682258, 0.0819072, 0.112802, 0.214425, 0.501904",  \
-          "0.0845921, 0.0983357, 0.129473, 0.231279, 0.518811",  \
-          "0.126251, 0.140739, 0.17246, 0.274666, 0.562357",  \
-          "0.205315, 0.222326, 0.257095, 0.362924, 0.652125",  \
-          "0.363707, 0.387211, 0.430234, 0.545831, 0.845973" \
+          "0.0775111, 0.0911258, 0.122255, 0.224136, 0.511717",  \
+          "0.0936518, 0.107311, 0.138702, 0.240823, 0.528472",  \
+          "0.136255, 0.15027, 0.182032, 0.284562, 0.572392",  \
+          "0.21864, 0.234639, 0.268921, 0.374438, 0.663486",  \
+          "0.383301, 0.404745, 0.446232, 0.560682, 0.859787" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0233125, 0.0370445, 0.0741339, 0.207632, 0.592122",  \
-          "0.0234023, 0.0371083, 0.0741473, 0.207633, 0.592121",  \
-          "0.0254532, 0.0385514, 0.0746363, 0.207647, 0.592121",  \
-          "0.0308911, 0.0427601, 0.0775972, 0.20915, 0.592124",  \
-          "0.0398499, 0.051063, 0.0828872, 0.211872, 0.594955" \
+          "0.0289478, 0.0426542, 0.0797461, 0.213083, 0.597398",  \
+          "0.0290265, 0.0427125, 0.0797639, 0.213082, 0.597398",  \
+          "0.0307258, 0.0438354, 0.0801056, 0.213096, 0.597398",  \
+          "0.0363731, 0.0482854, 0.0832125, 0.214467, 0.5974",  \
+          "0.046407, 0.0572621, 0.0889637, 0.217461, 0.600115" \
           );
         }
       }
@@ -275,22 +275,22 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0753228, 0.0890035, 0.11995, 0.221646, 0.50916",  \
-          "0.0905071, 0.104237, 0.13529, 0.237063, 0.524604",  \
-          "0.127093, 0.141546, 0.17317, 0.275263, 0.562926",  \
-          "0.198229, 0.215158, 0.249795, 0.355045, 0.644012",  \
-          "0.343263, 0.365844, 0.407676, 0.521205, 0.819435" \
+          "0.0848111, 0.0984504, 0.129647, 0.231619, 0.519227",  \
+          "0.0998653, 0.113536, 0.144853, 0.246934, 0.534582",  \
+          "0.137109, 0.151167, 0.182913, 0.285344, 0.573134",  \
+          "0.210967, 0.226981, 0.26125, 0.366412, 0.655296",  \
+          "0.361352, 0.382053, 0.422557, 0.535306, 0.832845" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0233134, 0.0370434, 0.0741321, 0.207633, 0.592122",  \
-          "0.0233593, 0.0370766, 0.0741394, 0.207633, 0.592121",  \
-          "0.0251846, 0.0383261, 0.0745462, 0.207645, 0.592122",  \
-          "0.0305158, 0.0429549, 0.0777913, 0.209009, 0.592125",  \
-          "0.0392334, 0.051467, 0.0839291, 0.212238, 0.594887" \
+          "0.0289531, 0.0426519, 0.0797437, 0.213082, 0.597398",  \
+          "0.0289826, 0.0426804, 0.0797518, 0.213082, 0.597398",  \
+          "0.0304765, 0.0436386, 0.0800373, 0.213093, 0.597398",  \
+          "0.0359781, 0.048365, 0.0833427, 0.214372, 0.5974",  \
+          "0.0455712, 0.0573395, 0.0897685, 0.217853, 0.600105" \
           );
         }
       }
@@ -300,22 +300,22 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00589496, 0.00639544, 0.00728545, 0.00988456, 0.0170419",  \
-          "0.00591429, 0.00641668, 0.00732481, 0.00993927, 0.0171007",  \
-          "0.00639317, 0.0069389, 0.00792443, 0.0106073, 0.0177943",  \
-          "0.00801879, 0.00864993, 0.00981882, 0.0127612, 0.0201186",  \
-          "0.0128071, 0.0135902, 0.0150325, 0.018458, 0.0263417" \
+          "0.00781775, 0.00838192, 0.00937741, 0.0120567, 0.0192427",  \
+          "0.00782039, 0.00837195, 0.00937632, 0.0120808, 0.0192775",  \
+          "0.00825356, 0.00882001, 0.00987322, 0.0126544, 0.0198919",  \
+          "0.00980659, 0.0104308, 0.0116327, 0.0146626, 0.0220842",  \
+          "0.0145914, 0.015331, 0.0167589, 0.0202328, 0.0281945" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.0102571, 0.0103892, 0.0105902, 0.0108061, 0.0109525",  \
-          "0.0101416, 0.0102687, 0.0104618, 0.0106814, 0.0108296",  \
-          "0.010121, 0.0102235, 0.0103934, 0.0106247, 0.0107959",  \
-          "0.0103856, 0.0104457, 0.0105763, 0.0108075, 0.0110121",  \
-          "0.0114572, 0.0114627, 0.0115317, 0.0117218, 0.0119413" \
+          "0.0117711, 0.0119547, 0.0122518, 0.0125874, 0.012803",  \
+          "0.0116465, 0.0118231, 0.0121091, 0.012447, 0.0126658",  \
+          "0.0116146, 0.0117616, 0.0120115, 0.0123586, 0.0126097",  \
+          "0.0118363, 0.0119305, 0.0121262, 0.0124739, 0.0127804",  \
+          "0.0128795, 0.0129096, 0.0130265, 0.0133178, 0.0136475" \
           );
         }
       }
@@ -325,11 +325,11 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00631354, 0.00681302, 0.00770087, 0.0102985, 0.0174534",  \
-          "0.00655314, 0.00705721, 0.00799798, 0.0106416, 0.0178098",  \
-          "0.00781824, 0.00835703, 0.00938167, 0.0121353, 0.0193553",  \
-          "0.010705, 0.0113513, 0.0125413, 0.0155555, 0.0229781",  \
-          "0.0170729, 0.0179413, 0.0194983, 0.0230628, 0.0310719" \
+          "0.00818656, 0.00869726, 0.00960802, 0.0122191, 0.0193854",  \
+          "0.00837689, 0.00888913, 0.00985833, 0.0125301, 0.0197153",  \
+          "0.00961675, 0.0101485, 0.0111916, 0.0139867, 0.0212333",  \
+          "0.0125781, 0.0131909, 0.0143741, 0.0174167, 0.0248657",  \
+          "0.0191441, 0.0199414, 0.0214442, 0.0249943, 0.0330123" \
           );
         }
       }
@@ -339,11 +339,11 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.06, 0.16, 0.4, 1");
           index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
           values ( \
-          "0.00650517, 0.00700407, 0.00790356, 0.0105189, 0.0176827",  \
-          "0.00661489, 0.00712047, 0.00804347, 0.0106781, 0.0178482",  \
-          "0.00740475, 0.00795456, 0.00896793, 0.0116888, 0.0188958",  \
-          "0.00963278, 0.0102702, 0.0114555, 0.014444, 0.0218358",  \
-          "0.0150661, 0.0158858, 0.0173731, 0.0208468, 0.0287728" \
+          "0.00838359, 0.00889995, 0.00982704, 0.012461, 0.0196338",  \
+          "0.00846775, 0.00898706, 0.00994091, 0.0126021, 0.0197862",  \
+          "0.00922741, 0.00977628, 0.0108172, 0.0135789, 0.0208074",  \
+          "0.011492, 0.0121033, 0.0132907, 0.0163191, 0.0237389",  \
+          "0.0170743, 0.0178328, 0.0192781, 0.0227515, 0.0307" \
           );
         }
       }
@@ -351,9 +351,9 @@ library (ibdomino_tt_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.0016307;
-      rise_capacitance : 0.00206977;
-      fall_capacitance : 0.00119163;
+      capacitance : 0.00162209;
+      rise_capacitance : 0.00203842;
+      fall_capacitance : 0.00120576;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -361,9 +361,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0605471, -0.107292, -0.286296",  \
-          "-0.125488, -0.169922, -0.351172",  \
-          "-0.379395, -0.424609, -0.653318" \
+          "-0.0667319, -0.114811, -0.298667",  \
+          "-0.132585, -0.178711, -0.363086",  \
+          "-0.393556, -0.439648, -0.665038" \
           );
         }
       }
@@ -374,9 +374,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.0761722, 0.124772, 0.323242",  \
-          "0.137468, 0.183594, 0.374219",  \
-          "0.391276, 0.436719, 0.664059" \
+          "0.0820311, 0.132161, 0.332843",  \
+          "0.14401, 0.191406, 0.386719",  \
+          "0.406248, 0.452343, 0.680668" \
           );
         }
       }
@@ -387,9 +387,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.129232, 0.125748, 0.297365",  \
-          "0.188802, 0.18457, 0.342382",  \
-          "0.451336, 0.443945, 0.641601" \
+          "0.137695, 0.134668, 0.305337",  \
+          "0.197721, 0.194336, 0.352149",  \
+          "0.46647, 0.459961, 0.654301" \
           );
         }
       }
@@ -400,9 +400,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0488281, -0.0905271, -0.275062",  \
-          "-0.106185, -0.142578, -0.320703",  \
-          "-0.343096, -0.38164, -0.623049" \
+          "-0.0514321, -0.0929033, -0.2806",  \
+          "-0.109407, -0.144531, -0.324219",  \
+          "-0.350424, -0.389844, -0.627928" \
           );
         }
       }
@@ -410,9 +410,9 @@ library (ibdomino_tt_1p20V_25C) {
     pin (B) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.0015008;
-      rise_capacitance : 0.00192868;
-      fall_capacitance : 0.00107291;
+      capacitance : 0.00153333;
+      rise_capacitance : 0.00193357;
+      fall_capacitance : 0.0011331;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -420,9 +420,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0563156, -0.102214, -0.277179",  \
-          "-0.114909, -0.157227, -0.329102",  \
-          "-0.347003, -0.388477, -0.614261" \
+          "-0.0618494, -0.109733, -0.289549",  \
+          "-0.121159, -0.166016, -0.342579",  \
+          "-0.359374, -0.401954, -0.625981" \
           );
         }
       }
@@ -433,9 +433,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.0712887, 0.119693, 0.315915",  \
-          "0.126888, 0.170898, 0.356835",  \
-          "0.357093, 0.399023, 0.625002" \
+          "0.0771486, 0.12666, 0.325522",  \
+          "0.133008, 0.178711, 0.369336",  \
+          "0.370281, 0.414649, 0.638671" \
           );
         }
       }
@@ -446,9 +446,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "0.136393, 0.133203, 0.31722",  \
-          "0.189485, 0.186523, 0.35996",  \
-          "0.428222, 0.42246, 0.625973" \
+          "0.145183, 0.141993, 0.32601",  \
+          "0.198698, 0.195313, 0.368751",  \
+          "0.442383, 0.437501, 0.637693" \
           );
         }
       }
@@ -459,9 +459,9 @@ library (ibdomino_tt_1p20V_25C) {
           index_1 ("0.02, 0.16, 1");
           index_2 ("0.02, 0.16, 1");
           values ( \
-          "-0.0559902, -0.100196, -0.298826",  \
-          "-0.107813, -0.148438, -0.340626",  \
-          "-0.32031, -0.360938, -0.605471" \
+          "-0.0582681, -0.103125, -0.303546",  \
+          "-0.111588, -0.151367, -0.345117",  \
+          "-0.328611, -0.368555, -0.611331" \
           );
         }
       }
@@ -469,11 +469,11 @@ library (ibdomino_tt_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       max_transition : 1;
-      capacitance : 0.0025296;
-      rise_capacitance : 0.00257374;
-      fall_capacitance : 0.00248546;
-      min_pulse_width_high : 0.469284;
-      min_pulse_width_low : 0.640335;
+      capacitance : 0.00252931;
+      rise_capacitance : 0.00257679;
+      fall_capacitance : 0.00248183;
+      min_pulse_width_high : 0.487469;
+      min_pulse_width_low : 0.675771;
     }
   }
   cell (ibd_dff2_1) {

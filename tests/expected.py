@@ -19,8 +19,9 @@ TAPPED = sorted(name for name, kind in CLASSES.items() if kind != "CORE SPACER")
 DEVICE_CELLS = sorted(name for name in CLASSES if schematic(ROOT / "schematic" / f"{name}.spice", name)[1])
 
 # IBD_DAND2_1 SCHEMATIC
-DAND2 = hand.Domino(precharge_width=0.4, keeper_width=0.3, keeper_length=0.18, stack_width=0.95, stack_height=3,
-                    inverter_nmos_width=0.3, inverter_pmos_width=0.95, length=0.13)
+DAND2 = hand.Domino(precharge_width=0.4, keeper_width=0.3, keeper_length=0.18, keeper_nmos_width=0.3,
+                    stack_width=0.95, stack_height=3, inverter_nmos_width=0.35, inverter_pmos_width=0.95,
+                    length=0.13)
 
 # IBD_DFF2_1 SCHEMATIC: the local inverter has two fingers of each type, and each bit has four clocked gates on
 # CLK and four on the inverter's output

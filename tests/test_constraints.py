@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -29,8 +30,7 @@ def spec_of(name):
 
 def search(kind, bracket, folder, netlist=PRODUCT, name="ibd_dproduct_1", index=1):
     spec = spec_of(name)
-    run = constraints.data_run(spec, ORDER, KINDS[kind], "A", "Y", (("B", 1),), SLEWS, index, index, bracket, TT,
-                               netlist)
+    run = constraints.data_run(spec, ORDER, kind, "A", "Y", (("B", 1),), SLEWS, index, index, bracket, TT, netlist)
     values = runner.execute(run, folder)
     return values["constraint"] * 1e9, values["step"] * 1e9
 
@@ -53,19 +53,47 @@ def test_the_pass_rule_at_its_level(outcome, level, tmp_path):
 
 
 # Y = A CLK / VDD with equal ramps r peaks where the two edges cross, at (1/2 + offset / 2r)^2 VDD for rising
-# data before a falling clock and (1/2 - offset / 2r)^2 VDD for falling data before a rising clock
+# data before a falling clock and (1/2 - offset / 2r)^2 VDD for falling data before a rising clock.
+# The holds mirror this. With u from the clock's 50 % point, a rising clock 1/2 + u/r and falling data
+# 1/2 - (u - offset)/r cross at u = offset/2, so the peak is (1/2 + offset / 2r)^2 VDD and reaches 90 % from
+# offset = 2r(sqrt(0.9) - 1/2). A falling clock and rising data peak at (1/2 - offset / 2r)^2 VDD, below 10 %
+# from offset = 2r(1/2 - sqrt(0.1)).
 RAMP = cells.ramp_ns(SLEWS[1])
+HOLD_LIMITS = {"hold_fall": 2 * RAMP * (math.sqrt(constraints.HIGH_LEVEL) - 0.5),
+               "hold_rise": 2 * RAMP * (0.5 - math.sqrt(constraints.LOW_LEVEL))}
 
 
 @pytest.mark.parametrize("kind, limit", [
     ("setup_rise", 2 * RAMP * (math.sqrt(constraints.HIGH_LEVEL) - 0.5)),
     ("setup_fall", 2 * RAMP * (0.5 - math.sqrt(constraints.LOW_LEVEL))),
+    *HOLD_LIMITS.items(),
 ])
 def test_the_search_ends_within_one_step_of_the_limit(tmp_path, kind, limit):
     """The result passes and one step below it fails, so the limit lies in between."""
-    found, step = search(kind, constraints.FIRST_BRACKET_NS["data"], tmp_path)
+    found, step = search(KINDS[kind], constraints.FIRST_BRACKET_NS["data"], tmp_path)
     assert step == pytest.approx(1.0 / 2 ** constraints.STEPS, rel=1e-6)
     assert limit - 0.0005 <= found <= limit + step + 0.0005
+
+
+@pytest.mark.parametrize("kind, clock_edge", [("hold_fall", "fall"), ("hold_rise", "rise")])
+def test_a_hold_on_the_wrong_clock_edge_misses_its_limit(tmp_path, kind, clock_edge):
+    """On the other edge the peak is the mirror image, so a larger offset fails and no bracket around the hand
+    limit holds: the high end fails."""
+    swapped = dataclasses.replace(KINDS[kind], clock_edge=clock_edge)
+    limit = HOLD_LIMITS[kind]
+    for bracket in (constraints.FIRST_BRACKET_NS["data"], (limit - 0.05, limit + 0.05)):
+        with pytest.raises(CharacteriseError, match="not bracketed, the high end fails"):
+            search(swapped, bracket, tmp_path / f"{bracket[0]:.3f}")
+
+
+# A hold with both its edge and its start swapped is the opposite setup, which the symmetric stand-in cannot
+# tell apart, so the deck's fields are held to the Liberty timing type that labels the table.
+@pytest.mark.parametrize("kind", constraints.KINDS, ids=lambda kind: kind.name)
+def test_each_search_runs_on_the_edge_and_from_the_pin_that_its_timing_type_names(kind):
+    check, edge = kind.timing_type.split("_")
+    assert kind.clock_edge == {"rising": "rise", "falling": "fall"}[edge]
+    assert kind.first == {"setup": "data", "hold": "clock"}[check]
+    assert kind.table == ("fall_constraint" if kind.clock_edge == "rise" else "rise_constraint")
 
 
 @pytest.mark.parametrize("bracket, message", [
@@ -74,7 +102,7 @@ def test_the_search_ends_within_one_step_of_the_limit(tmp_path, kind, limit):
 ])
 def test_an_unbracketed_search_fails(tmp_path, bracket, message):
     with pytest.raises(CharacteriseError, match=message):
-        search("setup_fall", bracket, tmp_path)
+        search(KINDS["setup_fall"], bracket, tmp_path)
 
 
 def test_a_run_without_its_result_fails(tmp_path):
@@ -214,7 +242,7 @@ def test_a_setup_and_hold_without_a_window_fails(tmp_path):
 def test_setup_of_falling_data_agrees_with_a_transient_of_its_own(tmp_path):
     """Setup of A falling to CLK rising at the middle point, on the schematic: in a deck of its own A falls
     5 ps earlier than the setup and Y stays low, and 5 ps later and Y does not."""
-    found, step = search("setup_fall", constraints.FIRST_BRACKET_NS["data"], tmp_path / "search", SCHEMATIC,
+    found, step = search(KINDS["setup_fall"], constraints.FIRST_BRACKET_NS["data"], tmp_path / "search", SCHEMATIC,
                          "ibd_dand2_1")
     ramp = cells.ramp_ns(SLEWS[1])
     clock_mid = 2.0

@@ -21,10 +21,10 @@ TABLES = {
 def build(name, table):
     """A cell drawn with the table.
 
-    The domino keeper and output NMOS are drawn at the kit's least contacted width, which the distinct
+    The domino keepers and output NMOS are drawn at the kit's least contacted width, which the distinct
     table's Cnt.c widens, and the distinct table's larger Metal1 spaces need 0.3 um more of the channel,
-    which the output inverter's PMOS gives up there. The flip-flop's seven channel levels grow with the
-    distinct table's spaces, and its output PMOS gives up 0.3 um.
+    which the output inverter's PMOS gives up there, and one more site. The flip-flop's seven channel
+    levels grow with the distinct table's spaces, and its output PMOS gives up 0.3 um.
     """
     generator, parameters = layout.CELLS[name]
     sizes = parameters.get("sizes")
@@ -33,9 +33,9 @@ def build(name, table):
         parameters = {**parameters, "sizes": sizes}
     elif sizes is not None and table is not TABLES["kit"]:
         least = round(table.rule("Cnt.a") + 2 * table.rule("Cnt.c"), 6)
-        sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), inverter_n=max(sizes.inverter_n, least),
-                                    inverter_p=round(sizes.inverter_p - 0.3, 6))
-        parameters = {**parameters, "sizes": sizes}
+        sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), keeper_n=max(sizes.keeper_n, least),
+                                    inverter_n=max(sizes.inverter_n, least), inverter_p=round(sizes.inverter_p - 0.3, 6))
+        parameters = {**parameters, "sizes": sizes, "sites": parameters["sites"] + 1}
     return generator(name, table, ROW, **parameters)
 
 
@@ -133,7 +133,10 @@ def test_diffusion_contacts_sit_cnt_f_from_the_gates_beside_them(drawings, kind,
 def test_activ_ends_cnt_c_beyond_the_end_contacts(drawings, kind, name):
     drawing, table = drawings[kind, name], TABLES[kind]
     enclosure = nm(table.rule("Cnt.c"))
-    bands = transistor_activ(drawing)
+    # an Activ drawn as two boxes, as under the domino's NMOS keeper, is judged as one piece
+    boxes = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in transistor_activ(drawing)]
+    bands = [tuple(round(v) for v in (*low, *high)) for low, high in
+             (piece.bounding_box() for piece in gdstk.boolean(boxes, [], "or"))]
     assert bands
     for activ in bands:
         contacts = [c for c in drawing.on(*CONT) if inside(c, activ)]

@@ -38,19 +38,29 @@ def stack_fingers(cell, inputs):
 
 
 # SERIES STACK (design review R2)
+def sites_for(inputs):
+    return PARAMETERS["sites"] + len(inputs) - 2
+
+
 @pytest.mark.parametrize("inputs", [("B", "A"), ("C", "B", "A")])
 def test_series_gates_of_different_nets_sit_at_the_split_pitch_on_tracks(inputs):
-    cell = build(sites=8, inputs=inputs)
-    centres = [nm((f.x0 + f.x1) / 2) for f in stack_fingers(cell, inputs)]
-    assert [b - a for a, b in zip(centres, centres[1:])] == [nm(devices.finger_pitch(TABLE, "split"))] * len(inputs)
-    assert set(centres) <= {nm(t) for t in ROW.metal2_tracks(cell.width)}
+    cell = build(sites=sites_for(inputs), inputs=inputs)
+    tracks = {nm(t) for t in ROW.metal2_tracks(cell.width)}
+    foot, *centres = [nm((f.x0 + f.x1) / 2) for f in stack_fingers(cell, inputs)]
+    assert [b - a for a, b in zip(centres, centres[1:])] == [nm(devices.finger_pitch(TABLE, "split"))] * (len(inputs) - 1)
+    assert set(centres) <= tracks
+
+    # the foot's drain takes a contact, and the clock pad stays on the track below the first input
+    assert centres[0] - foot == nm(devices.finger_pitch(TABLE, "contacted"))
+    clock_pad = next(p for p in pads(cell) if p.net == "CLK")
+    assert nm((clock_pad.x0 + clock_pad.x1) / 2) == centres[0] - nm(devices.finger_pitch(TABLE, "split"))
 
 
 @pytest.mark.parametrize("inputs", [("B", "A"), ("C", "B", "A")])
 def test_pads_keep_gat_b_from_poly_of_other_nets(inputs):
-    cell = build(sites=8, inputs=inputs)
+    cell = build(sites=sites_for(inputs), inputs=inputs)
     poly = cell.on("GatPoly")
-    assert len(pads(cell)) == len(inputs) + 3
+    assert len(pads(cell)) == len(inputs) + 4
     for pad, other in itertools.product(pads(cell), poly):
         if other.net != pad.net:
             assert gap(pad, other) >= nm(TABLE.rule("Gat.b")), (pad, other)
@@ -67,7 +77,7 @@ def test_pad_contacts_keep_cnt_e_from_activ():
     side = nm(TABLE.rule("Cnt.a"))
     transistors = [r for r in cell.on("Activ") if r.net is None]
     on_poly = [c for c in cell.on("Cont") if any(p.contains(c.x0, c.y0, c.x1, c.y1) for p in pads(cell))]
-    assert len(on_poly) == 5 and all(nm(c.width) == side for c in on_poly)
+    assert len(on_poly) == 6 and all(nm(c.width) == side for c in on_poly)
     for contact, activ in itertools.product(on_poly, transistors):
         assert gap(contact, activ) >= nm(TABLE.rule("Cnt.e"))
 
@@ -85,7 +95,28 @@ def test_device_list_is_the_schematic_topology():
     assert gates == sorted([
         ("sg13_lv_nmos", "CLK", "n2", "VSS"), ("sg13_lv_nmos", "B", "n1", "n2"), ("sg13_lv_nmos", "A", DYNAMIC, "n1"),
         ("sg13_lv_pmos", "CLK", DYNAMIC, "VDD"), ("sg13_lv_pmos", "Y", DYNAMIC, "VDD"),
+        ("sg13_lv_nmos", "Y", DYNAMIC, "n2"),
         ("sg13_lv_nmos", DYNAMIC, "Y", "VSS"), ("sg13_lv_pmos", DYNAMIC, "Y", "VDD")])
+
+
+# NMOS KEEPER
+def test_keeper_source_reaches_the_foot_drain_below_the_dynamic_contacts():
+    cell = build()
+    foot = [r for r in cell.on("Cont") if r.net == "n2"]
+    jumper = next(r for r in cell.on("Metal1") if r.net == "n2")
+    assert len(foot) == 2 and all(jumper.contains(c.x0, c.y0, c.x1, c.y1) for c in foot)
+    dynamic = [r for r in cell.on("Metal1") if r.net == DYNAMIC]
+    assert min(gap(jumper, strip) for strip in dynamic) >= nm(TABLE.rule("M1.b"))
+    fingers = {r.net: r for r in cell.on("GatPoly") if nm(r.width) == nm(TABLE.rule("Gat.a")) and r.y0 < foot[0].y0}
+    assert foot[0].x1 < fingers["B"].x0 and fingers["A"].x1 < fingers["Y"].x0 < foot[1].x0
+
+
+def test_keeper_activ_is_its_own_width():
+    cell = build(keeper_n=0.4)
+    finger = next(r for r in cell.on("GatPoly") if r.net == "Y" and r.y0 < ROW.nmos_bottom)
+    under = [a for a in cell.on("Activ") if a.x0 < finger.x0 and finger.x1 < a.x1 and ROW.nmos_bottom <= a.y0 and a.y1 <= ROW.nmos_top]
+    assert [nm(a.height) for a in under] == [nm(0.4)]
+    assert any(d.gate == "Y" and d.model == "sg13_lv_nmos" and nm(d.w) == nm(0.4) for d in cell.devices)
 
 
 # LIMITS
@@ -111,9 +142,9 @@ def test_tallest_inverter_pmos_that_leaves_the_channel():
 
 def test_too_few_sites_fail():
     with pytest.raises(LayoutError, match="sites"):
-        build(sites=6)
+        build(sites=PARAMETERS["sites"] - 1)
     with pytest.raises(LayoutError, match="sites"):
-        build(sites=7, inputs=("C", "B", "A"))
+        build(sites=PARAMETERS["sites"], inputs=("C", "B", "A"))
 
 
 def test_no_input_fails():

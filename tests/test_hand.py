@@ -84,11 +84,11 @@ def test_liberty_pin_capacitance_is_near_the_switched_estimate():
 
 
 # IBD_DAND2_1 PRECHARGE
-# Worked by hand: 7.69 fF x 0.6 V / (86 uA x (1 + 0.13 / 0.73) / 2) for the dynamic node, then
-# 7.62 fF x 0.87 V / (144 uA x (1 + 0.10 / 0.70) / 2) for the output.
-DYNAMIC_BY_HAND_PS = 91.1
-OUTPUT_BY_HAND_PS = 80.5
-LOW_LEVEL_V = 0.33
+# Worked by hand: 7.98 fF x 0.6 V / (86 uA x (1 + 0.13 / 0.73) / 2) for the dynamic node, then
+# 8.06 fF x 0.90 V / (168 uA x (1 + 0.10 / 0.70) / 2) for the output.
+DYNAMIC_BY_HAND_PS = 94.5
+OUTPUT_BY_HAND_PS = 75.6
+LOW_LEVEL_V = 0.30
 
 
 def test_diffusion_length_comes_from_the_contact_rules():

@@ -16,15 +16,15 @@ module ibd_dand2_1 (Y, A, B, CLK);
   buf (Y, evaluated);
 
   specify
-    (CLK => Y) = (0.138, 0.206);
-    (posedge A => (Y +: A)) = 0.129;
-    (posedge B => (Y +: B)) = 0.135;
-    $setuphold(posedge CLK, negedge A, -0.170, 0.184);
-    $setuphold(negedge CLK, posedge A, 0.185, -0.143);
-    $setuphold(posedge CLK, negedge B, -0.157, 0.171);
-    $setuphold(negedge CLK, posedge B, 0.187, -0.148);
-    $width(posedge CLK, 0.469);
-    $width(negedge CLK, 0.640);
+    (CLK => Y) = (0.150, 0.215);
+    (posedge A => (Y +: A)) = 0.139;
+    (posedge B => (Y +: B)) = 0.145;
+    $setuphold(posedge CLK, negedge A, -0.179, 0.191);
+    $setuphold(negedge CLK, posedge A, 0.194, -0.145);
+    $setuphold(posedge CLK, negedge B, -0.166, 0.179);
+    $setuphold(negedge CLK, posedge B, 0.195, -0.151);
+    $width(posedge CLK, 0.487);
+    $width(negedge CLK, 0.676);
   endspecify
 endmodule
 `endcelldefine

@@ -10,9 +10,9 @@ from ibdomino.layout.tap import tap
 # Each row cell of the library, with its generator and the parameters that set its size
 CELLS = {
     "ibd_inv_4": (inverter, {"sites": 4, "fingers": 2, "wn": 1.30, "wp": 1.94}),
-    "ibd_dand2_1": (domino, {"sites": 7, "inputs": ("B", "A"),
+    "ibd_dand2_1": (domino, {"sites": 8, "inputs": ("B", "A"),
                              "sizes": Sizes(stack=0.95, precharge=0.4, keeper=0.3, keeper_length=0.18,
-                                            inverter_n=0.3, inverter_p=0.95)}),
+                                            keeper_n=0.3, inverter_n=0.35, inverter_p=0.95)}),
     "ibd_dff2_1": (flop, {"sites": 27, "bits": (("D0", "Q0"), ("D1", "Q1")),
                           "sizes": FlopSizes(n=0.4, p=0.6, output_n=0.5, output_p=0.78)}),
     "ibd_tap_1": (tap, {"sites": 2}),

@@ -17,6 +17,7 @@ class Sizes:
     precharge: float
     keeper: float
     keeper_length: float
+    keeper_n: float          # NMOS half of the keeper, from the dynamic node to the foot's drain
     inverter_n: float
     inverter_p: float
 
@@ -39,7 +40,9 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
     NMOS Activ sits at the bottom of its band and PMOS Activ at the top, so that the space between
     them holds the gate pads in two rows and the Metal1 that joins the halves. The pads of the clock
     and of the lower inputs are the lower row, the top input's pad is the upper row, because the
-    dynamic node's strip rises beside it.
+    dynamic node's strip rises beside it. The NMOS keeper continues the stack's Activ past the
+    dynamic node's contact, and a Metal1 jumper along the bottom of the band joins its source to the
+    foot's drain.
     """
     if not inputs:
         raise LayoutError(f"{name}: a domino gate needs at least one input")
@@ -67,22 +70,38 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
             raise LayoutError(f"{name}: PMOS of {width} um does not fit its band")
         return round(template.pmos_top - width, 6), template.pmos_top
 
-    stack, inverter_n = nmos(sizes.stack), nmos(sizes.inverter_n)
+    stack, inverter_n, keeper_n = nmos(sizes.stack), nmos(sizes.inverter_n), nmos(sizes.keeper_n)
     precharge, keeper, inverter_p = pmos(sizes.precharge), pmos(sizes.keeper), pmos(sizes.inverter_p)
 
-    # COLUMNS: stack fingers on Metal2 tracks at the split pitch, from the clock at the foot
+    # COLUMNS: input fingers on Metal2 tracks at the split pitch. The foot sits a contacted pitch below
+    # the first input, so that its drain takes a contact for the NMOS keeper, and its pad stays on the
+    # track a split pitch below.
     beside = devices.contact_to_gate(rules)
     end = devices.end_extension(rules)
     split = devices.finger_pitch(rules, "split")
-    starts = [t for t in tracks if t - end >= template.device_inset]
+    contacted = devices.finger_pitch(rules, "contacted")
+    if contacted - split > (pad - gate) / 2:
+        raise LayoutError(f"{name}: the clock pad cannot reach its track from the foot")
+    starts = [t for t in tracks if t - contacted - end >= template.device_inset]
     if not starts:
         raise LayoutError(f"{name}: {sites} sites hold no stack")
-    clock_x = starts[0]
-    stack_x = [round(clock_x + k * split, 6) for k in range(len(inputs) + 1)]
+    first_x = starts[0]
+    clock_x = round(first_x - contacted, 6)
+    stack_x = [clock_x] + [round(first_x + k * split, 6) for k in range(len(inputs))]
+    pad_x = [round(first_x - split, 6)] + stack_x[1:]
     rail_x = round(clock_x - beside, 6)
+    foot_x = round(clock_x + beside, 6)
     top_x = round(stack_x[-1] + beside, 6)
     left = round(clock_x - end, 6)
-    stack_right = round(stack_x[-1] + end, 6)
+    full_right = round(top_x + contact / 2 + rules.rule("Cnt.c"), 6)
+
+    # the NMOS keeper's pad keeps the pin space from the dynamic strip, and its finger the Activ space
+    # from the stack's full-height Activ
+    keeper_n_pad_x = round(top_x + strip / 2 + pin_space + contact / 2 + endcap, 6)
+    keeper_n_x = round(max(top_x + beside, full_right + rules.rule("Gat.d") + gate / 2,
+                           keeper_n_pad_x - (pad - gate) / 2), 6)
+    keeper_n_source = round(keeper_n_x + beside, 6)
+    stack_right = round(keeper_n_source + contact / 2 + rules.rule("Cnt.c"), 6)
 
     # precharge on the clock finger; the keeper has Activ of its own, since it is narrower
     precharge_x = round(clock_x + beside, 6)
@@ -104,7 +123,8 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
         raise LayoutError(f"{name}: the gate needs more than {sites} sites")
 
     # ACTIV
-    cell.rect("Activ", left, stack[0], stack_right, stack[1])
+    cell.rect("Activ", left, stack[0], full_right, stack[1])
+    cell.rect("Activ", top_x, keeper_n[0], stack_right, keeper_n[1])
     cell.rect("Activ", left, precharge[0], precharge_right, precharge[1])
     cell.rect("Activ", keeper_left, keeper[0], keeper_right, keeper[1])
     cell.rect("Activ", inverter_left, inverter_n[0], right, inverter_n[1])
@@ -124,7 +144,18 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
     to_vdd(rail_x, precharge)
     to_vdd(keeper_source, keeper)
     supply_p = to_vdd(supply_x, inverter_p)
-    stack_drain = devices.contact_column(cell, rules, top_x, *stack, net=DYNAMIC)
+    # FOOT JUMPER: one contact row at the bottom of the band, from the foot's drain to the keeper's source
+    foot = f"n{len(inputs)}"
+    jumper_bottom = round(stack[0] + rules.rule("Cnt.c"), 6)
+    jumper_top = round(jumper_bottom + contact, 6)
+    for x in (foot_x, keeper_n_source):
+        cell.rect("Cont", x - contact / 2, jumper_bottom, x + contact / 2, jumper_top, net=foot)
+    cell.rect("Metal1", foot_x - contact / 2 - endcap, jumper_bottom, keeper_n_source + contact / 2 + endcap,
+              jumper_top, net=foot)
+
+    # the dynamic node's contacts start above the jumper
+    above_jumper = round(jumper_top + rules.rule("M1.b") + endcap - rules.rule("Cnt.c"), 6)
+    stack_drain = devices.contact_column(cell, rules, top_x, above_jumper, stack[1], net=DYNAMIC)
     precharge_drain = devices.contact_column(cell, rules, precharge_x, *precharge, net=DYNAMIC)
     keeper_drain_metal = devices.contact_column(cell, rules, keeper_drain, *keeper, net=DYNAMIC)
     output_n = devices.contact_column(cell, rules, output_x, *inverter_n, net=output)
@@ -132,7 +163,7 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
 
     # CHANNEL LEVELS, upwards from the stack: lower pads, dynamic bar, upper pad, output bar
     half_landing = round(across / 2, 6)
-    sideways = round(clock_x - half_landing - foot_source.x1, 6)
+    sideways = round(pad_x[0] - half_landing - foot_source.x1, 6)
     lower_bottom = max(round(foot_source.y1 + _clearance(pin_space, sideways), 6),
                        round(stack[1] + rules.rule("Cnt.e") + contact / 2 - landing_height / 2, 6),
                        round(stack[1] + rules.rule("Gat.d") + pad / 2 - landing_height / 2, 6))
@@ -156,11 +187,15 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
 
     cap = rules.rule("Gat.c")
     finger(clock_x, stack[0] - cap, precharge[1] + cap, clock)
-    pad_at(clock_x, lower_y, clock)
+    pad_at(pad_x[0], lower_y, clock)
     rows = [lower_y] * (len(inputs) - 1) + [upper_y]
     for x, net, y in zip(stack_x[1:], inputs, rows):
         finger(x, stack[0] - cap, y + pad / 2, net)
         pad_at(x, y, net)
+
+    # NMOS keeper: its pad in the lower row, joined to the output's drains by a bar
+    finger(keeper_n_x, keeper_n[0] - cap, lower_y, output)
+    pad_at(keeper_n_pad_x, lower_y, output)
 
     # the keeper's pad moves right of its finger to keep the pin space from the dynamic strip
     keeper_pad_x = max(keeper_x, round(keeper_drain_metal[2] + pin_space + strip / 2, 6))
@@ -173,12 +208,12 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
     pad_at(inverter_pad_x, bar_y, DYNAMIC)
 
     # PINS: the stack's pads are their own landings on Metal2 tracks
-    for x, net, y in zip(stack_x, [clock, *inputs], [lower_y, *rows]):
+    for x, net, y in zip(pad_x, [clock, *inputs], [lower_y, *rows]):
         box = (x - half_landing, y - landing_height / 2, x + half_landing, y + landing_height / 2)
         cell.rect("Metal1", *box, net=net)
         cell.rect("Metal1", *box, purpose="pin", net=net)
     for net in (*sorted(inputs), clock):
-        x = stack_x[[clock, *inputs].index(net)]
+        x = pad_x[[clock, *inputs].index(net)]
         y = lower_y if net == clock else rows[inputs.index(net)]
         cell.pin(net, "INPUT", (x, y))
 
@@ -203,6 +238,8 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
     for box in shapes:
         cell.rect("Metal1", *box, net=output)
         cell.rect("Metal1", *box, purpose="pin", net=output)
+    cell.rect("Metal1", keeper_n_pad_x - contact / 2 - endcap, lower_y - contact / 2, output_n[2],
+              lower_y + contact / 2, net=output)
     cell.pin(output, "OUTPUT", (output_track, output_y))
     drain = round(right - inverter_x - gate / 2, 6)
     cell.diffusion[output] = round(drain * (sizes.inverter_n + sizes.inverter_p), 6)
@@ -217,6 +254,7 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
         below = above
     cell.device("sg13_lv_pmos", DYNAMIC, clock, "VDD", "VDD", sizes.precharge, gate)
     cell.device("sg13_lv_pmos", DYNAMIC, output, "VDD", "VDD", sizes.keeper, sizes.keeper_length)
+    cell.device("sg13_lv_nmos", DYNAMIC, output, foot, "VSS", sizes.keeper_n, gate)
     cell.device("sg13_lv_nmos", output, DYNAMIC, "VSS", "VSS", sizes.inverter_n, gate)
     cell.device("sg13_lv_pmos", output, DYNAMIC, "VDD", "VDD", sizes.inverter_p, gate)
     return cell
