@@ -234,12 +234,11 @@ def domino(name, rules, template, sites, inputs, sizes, clock="CLK", output="Y")
     if output_track is None or output_track + half_landing > cell.width - rules.half("M1.b"):
         raise LayoutError(f"{name}: no Metal2 track beside the output")
     shapes = [(output_n[0], output_n[1], output_n[2], output_p[3]),
-              (keeper_pad_x - contact / 2, output_bottom, output_track + half_landing, output_bottom + along)]
+              (keeper_pad_x - contact / 2, output_bottom, output_track + half_landing, output_bottom + along),
+              (keeper_n_pad_x - contact / 2 - endcap, lower_y - contact / 2, output_n[2], lower_y + contact / 2)]
     for box in shapes:
         cell.rect("Metal1", *box, net=output)
         cell.rect("Metal1", *box, purpose="pin", net=output)
-    cell.rect("Metal1", keeper_n_pad_x - contact / 2 - endcap, lower_y - contact / 2, output_n[2],
-              lower_y + contact / 2, net=output)
     cell.pin(output, "OUTPUT", (output_track, output_y))
     drain = round(right - inverter_x - gate / 2, 6)
     cell.diffusion[output] = round(drain * (sizes.inverter_n + sizes.inverter_p), 6)
