@@ -109,13 +109,20 @@ stands for its test. CI prints that row on each run until the test exists and pa
        in ``may_fail``.
      - ``benches/dand2.sp`` searches from -T/4 to +T/4 with T = 2 ns in ten halvings,
        decides each probe by the peak of the second output against 90 % of VDD, and
-       runs no crossing measure in a probe, so ``may_fail`` lists none.
-       ``tests/test_dand2_bench.py`` runs the search on stand-in cells and refuses a
-       range whose ends both pass, one whose ends both fail, a deck without its
-       decisive measure or with it on a wrong node, and an unmeasured FO4 chain. It
-       checks the deck's FO4 against the fo4 bench within 1 %, and sweeps the overlap
-       at fixed points around the searched t_hold. The locked rows ``dand2_t_prech``
-       and ``dand2_t_hold`` pass at tt and ss. ``ibdomino.skew`` reads both per corner
+       runs no crossing measure in a probe, so ``may_fail`` lists none. It takes both
+       figures with the first gate's inputs held high and with them precharged before
+       its clock falls, each at a 20 ps and a 100 ps clock edge, and reports the worst
+       case by name. ``benches/dand2_chain.sp`` measures t_hold again as the least
+       phase overlap that passes a token down five AND2s, one a phase, and the goal
+       ``dand2_chain_less_pair_fo4`` compares the two at tt.
+       ``tests/test_dand2_bench.py`` and ``tests/test_dand2_chain.py`` run both searches
+       on stand-in cells and refuse a range whose ends both pass, one whose ends both
+       fail, a deck without its decisive measure or with it on a wrong node, and an
+       unmeasured FO4 chain, and check that the worst case is picked in either order.
+       They check the deck's FO4 against the fo4 bench within 1 %, and sweep the
+       overlap at fixed points around the searched t_hold. ``tests/test_prech_level.py``
+       holds the t_prech level to the process specification. The locked rows
+       ``dand2_t_prech`` and ``dand2_t_hold`` pass at tt and ss. ``ibdomino.skew`` reads both per corner
        and picks the worst, and ``tests/test_skew_inputs.py`` tests the pick with
        unequal values in either order.
    * - R5

@@ -14,13 +14,13 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | cell | function | sites | size (um) | area (um2) |
 |---|---|---|---|---|
 | `ibd_inv_4` | Y = !A, two fingers, Wn 2 x 1.30 um, Wp 2 x 1.94 um | 4 | 1.92 x 5.04 | 9.68 |
-| `ibd_dand2_1` | footed domino Y = A & B, evaluated while CLK is high (see below) | 7 | 3.36 x 5.04 | 16.93 |
+| `ibd_dand2_1` | footed domino Y = A & B, evaluated while CLK is high (see below) | 8 | 3.84 x 5.04 | 19.35 |
 | `ibd_dff2_1` | Q0 and Q1 take D0 and D1 on the rising CLK, one local clock inverter (see below) | 27 | 12.96 x 5.04 | 65.32 |
 | `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
-inverter, tap and fill), 3ed893b (`ibd_dand2_1`) and 2b97f88 (`ibd_dff2_1`), the last commits that changed
+inverter, tap and fill), 739ffa4 (`ibd_dand2_1`) and 2b97f88 (`ibd_dff2_1`), the last commits that changed
 their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its sg13g2_and2_1 is 2.40 x 3.78 um
 (9.07 um2) and its sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
 
@@ -33,13 +33,24 @@ upwards and the device sizes, so that wider AND gates use the same generator.
 |---|---|---|
 | foot, B, A (series NMOS, foot at VSS) | CLK, B, A | 0.95 / 0.13 each |
 | precharge PMOS | CLK | 0.4 / 0.13 |
-| keeper PMOS | Y | 0.3 / 0.18 |
-| output inverter | dynamic node `dyn` | N 0.3 / 0.13, P 0.95 / 0.13 |
+| keeper PMOS, `dyn` to VDD | Y | 0.3 / 0.18 |
+| keeper NMOS, `dyn` to the foot's drain `n2` | Y | 0.3 / 0.13 |
+| output inverter | dynamic node `dyn` | N 0.35 / 0.13, P 0.95 / 0.13 |
+
+The keeper is a full keeper. Once Y has risen, its NMOS holds `dyn` low through the foot, so an input that
+falls while CLK is still high cannot leave `dyn` part-way down. With a PMOS keeper only, a gate whose input
+precharged during its own evaluation kept `dyn` part-way down, precharged sooner, and cut the evaluation of
+the next gate shorter still, so a chain of AND2s one gate a phase needed a positive phase overlap (see
+`doc/study.md`). The NMOS is footed, so it does not fight the precharge.
 
 NMOS Activ sits at the bottom of its band and PMOS Activ at the top, so the 2.3 um or so between them holds
-two rows of gate pads and the Metal1 that joins the halves. The CLK, B and A pads sit on Metal2
-tracks at the split pitch of 0.48 um and are their own pin landings, and the output bar offers three
-landings. The keeper has its own Activ, because it is narrower than the precharge device beside it.
+two rows of gate pads and the Metal1 that joins the halves. The B and A pads sit on Metal2 tracks at the
+split pitch of 0.48 um and are their own pin landings. The foot sits a contacted pitch (0.51 um) below B so
+that its drain takes a contact, and the CLK pad stays on the track below B's. The keeper NMOS continues the
+stack's Activ past the `dyn` contact at its own width, and a Metal1 jumper along the bottom of the NMOS band
+joins its source to the foot's drain, under the `dyn` contact. Its gate pad sits in the lower pad row and
+is joined to the output's drains. The output bar offers four landings. The keeper PMOS has its own Activ,
+because it is narrower than the precharge device beside it.
 
 ### Two-bit flip-flop
 
@@ -159,8 +170,8 @@ A pulse width must serve every bit at once, and the bits store opposite levels. 
 swapped, and the Liberty figure is the greatest over both runs and the three clock slews. A flop's search halves
 its range eight times, which resolves about 4 ps at the middle point, near ngspice's own scatter at the default
 `reltol`. Every search probe, domino or flop, prints every 10 ps, which also bounds ngspice's time step. At a
-finer step the tables moved by at most one halving (1.8 ps for `ibd_dand2_1` against 2 ps, 3.9 ps for
-`ibd_dff2_1` against 5 ps, at tt), for 1.6 to 2.5 times the run time.
+finer step the tables moved by at most one halving (1.8 ps for `ibd_dand2_1` with a PMOS keeper only against
+2 ps, 3.9 ps for `ibd_dff2_1` against 5 ps, at tt), for 1.6 to 2.5 times the run time.
 
 signoff's `arcs` check does not simulate `min_pulse_width`, so `tests/test_pulse_widths.py` sweeps plain
 transients of its own at tt from 0.6 to 1.2 times each Liberty width, at each clock slew of the grid, and
@@ -200,12 +211,17 @@ DRC, Magic and Netgen for LVS and extraction, and ngspice), `openroad`, `klayout
 `signoff/pending`, which also holds every cell, structure, study item and fault of the plan that is not
 built yet. `signoff/ibdomino.limits.toml` is the specification's locked part and is never edited here.
 
+Beside the locked rows of `ibd_dand2_1`, the configuration holds a second measurement of t_hold,
+`benches/dand2_chain.sp`, a token passed down five AND2s on four phases. The goal
+`dand2_chain_less_pair_fo4` holds the chain's least overlap within 0.1 FO4 of the bench's t_hold at tt
+(see `doc/study.md`).
+
 `signoff run signoff/ibdomino_keeper.toml` judges the keeper of `ibd_dand2_1` at the corners where it
 is weakest or leaks most: tt, ss, sf at 1.08 V at -40 C and 125 C, and fs and ff at 1.32 V and 125 C.
 
 | row | limit | bench |
 |---|---|---|
-| `dand2_keeper_margin` | stack current over keeper current, at least 1.5 | `benches/keeper.sp` |
+| `dand2_keeper_margin` | stack current over the keeper PMOS's current, at least 1.5 | `benches/keeper.sp` |
 | `dand2_keeper_droop` | droop of the held dynamic node for T/2 - d, at most 10 % of VDD | `benches/keeper.sp` |
 | `dand2_hold_data` | Y after A falls while CLK is high, at least 90 % of VDD | `benches/dand2_hold_data.sp` |
 

@@ -64,26 +64,27 @@ each of them to lie on a vertical Metal2 track of the ODB. A pin with no such la
 instance, an ODB with no Metal2 tracks and a missing or unreadable ODB all fail.
 
 The planted fault `tests/faults/block_metal2_tracks_on_site_edges.patch` moves the Metal2 tracks to the
-kit's offset of 0. The test routes the patched copy, and the check reports all 38 landings 0.24 um off
+kit's offset of 0. The test routes the patched copy, and the check reports all 39 landings 0.24 um off
 their nearest track.
 
 ## Results
 
-Figures of the `.ci/run` of a clean clone of commit 0583a39, pinned to two cores (its `block` and `signoff`
-stages), and of `build/block/flow.log` from that run.
+Figures of `make block` and `signoff run signoff/ibdomino.toml` on eight cores at commit 739ffa4, the first
+with the full keeper of `ibd_dand2_1`, and of `build/block/flow.log` from that run. The two-core run of
+commit 0583a39 took 11 s for the whole `make block` stage and 101 s for signoff `routed`, and it has not been
+repeated for this layout.
 
 | item | value |
 |---|---|
-| instances | 137 (11 `ibd_inv_4`, 1 `ibd_dand2_1`, 2 `ibd_dff2_1`, 12 `ibd_tap_1`, 111 `ibd_fill_1`) |
+| instances | 136 (11 `ibd_inv_4`, 1 `ibd_dand2_1`, 2 `ibd_dff2_1`, 12 `ibd_tap_1`, 110 `ibd_fill_1`) |
 | effective utilisation (OpenROAD's figure) | 0.44 |
-| signal wire | 208 um (140 um Metal2, 67 um Metal3), 51 vias |
+| signal wire | 223 um (150 um Metal2, 72 um Metal3), 48 vias |
 | detailed-routing violations | 0 |
-| pin landings on Metal2 tracks | 36 of 36 pins, 38 landings (the AND2's output bar offers three) |
-| signoff `routed` | 7 of 7 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 139 devices matched |
-| run time on two cores | the whole `make block` stage 11 s (cell GDS, flow, stream-out, pin check), signoff `routed` 101 s |
+| pin landings on Metal2 tracks | 36 of 36 pins, 39 landings (the AND2's output bar offers four) |
+| signoff `routed` | 7 of 7 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 140 devices matched |
+| run time on eight cores | the block flow 7 s, signoff `routed` 6 s |
 
-The picture was drawn from a block routed on eight cores from the same sources, whose DEF equals that of the
-two-core run but for its header.
+The picture was drawn by `make picture` from the block of the same commit.
 
 signoff's `routed` does not check the block's timing, antennas or metal density, and neither does the
 flow.

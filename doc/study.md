@@ -99,42 +99,104 @@ The tt stage delay is the stretch row `fo4_ring_tt` of the same signoff run, and
 ## Precharge and hold time of the domino AND2
 
 `benches/dand2.sp` measures both on the extracted `ibd_dand2_1` and carries its own FO4 chain of
-`ibd_inv_4`, built as the `fo4` bench, so that each figure is scaled by the FO4 of its own corner.
+`ibd_inv_4`, built as the `fo4` bench, so that each figure is scaled by the FO4 of its own corner. A
+first gate X1 drives a second gate X2, each output loaded by four domino inputs, and each figure is
+taken in four cases: two input histories of X1 by two clock edges.
 
-- t_prech is the time from CLK falling through 50 % to Y falling through 0.33 V, with Y loaded by four
-  domino inputs. 0.33 V is the lowest VTN10x013 of the SG13G2 Process Specification (0.43 V, section
-  2.1) less 0.1 V, where the A devices of the four driven gates are off. The first gate keeps A and B
-  high, so its precharge also charges the stack nodes, which is the slower case.
-- t_hold is the least overlap of the first gate's falling clock and the second gate's rising clock for
-  which the second gate's output peaks above 90 % of VDD. The search runs from -T/4 to +T/4 with
-  T = 2 ns, requires the low end to fail and the high end to pass, and halves the range ten times, to
-  0.98 ps. Each clock is a single pulse, so a late second clock cannot catch a second evaluation.
+| case | X1's A and B | why |
+|---|---|---|
+| held | high until after the run | X1's precharge also charges the stack nodes, so Y falls late |
+| early | fall T/4 before X1's clock falls, as outputs of the phase before do | only the dynamic node charges, so Y falls soonest |
 
-| corner | FO4 (ps) | t_prech (FO4) | t_prech (ps) | t_hold (FO4) | t_hold (ps) |
+Inputs that fall together with X1's clock give a t_hold between the two cases. The sharp edge is the
+least slew of the library's grid, 20 ps from 20 to 80 %. The slow edge is 100 ps, which is what a drive-8
+stage gives at ss into twice the plan's phase load: two `ibd_inv_4` in parallel driving 32 CLK pins of
+`ibd_dand2_1` and 20 fF of Metal2 rise in 106 ps, and in 58 ps into the plan's 16 pins and 10 fF. This
+stands for the clock cells until `ibd_clkbuf_8` and `ibd_clkgen4` exist.
+
+- t_prech is the time from X1's clock falling through 50 % to its Y falling through 0.30 V. That level is
+  0.1 V below the lowest short-channel VTN of the SG13G2 Process Specification (VTN015x013, 0.40 V,
+  section 2.1), where the A devices of the driven gates are off. They are 0.95 um wide, between the
+  0.15 um and 10 um devices of that table, so the lower of the two minima bounds them.
+- t_hold is the least overlap of X1's falling clock and X2's rising clock for which X2's output peaks
+  above 90 % of VDD. The search runs from -T/4 to +T/4 with T = 2 ns, requires the low end to fail and
+  the high end to pass, and halves the range ten times, to 0.98 ps. Each clock is a single pulse, so a
+  late second clock cannot catch a second evaluation.
+- Each reported figure is the greatest of the four cases, and the bench names the case.
+
+| corner | FO4 (ps) | t_prech (FO4) | t_prech (ps) | its case | t_hold (FO4) | t_hold (ps) | its case |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 58.24 | 4.024 | 234.4 | held, slow edge | -0.252 | -14.6 | early, sharp edge |
+| ss, 1.08 V, 125 C | 90.80 | 3.813 | 346.2 | held, slow edge | -0.226 | -20.5 | early, sharp edge |
+| worst | ss | tt | | | ss | | |
+
+| figure (ps) | held, sharp | held, slow | early, sharp | early, slow |
+|---|---|---|---|---|
+| t_prech, tt | 200.1 | 234.4 | 179.1 | 213.5 |
+| t_prech, ss | 311.2 | 346.2 | 280.0 | 315.2 |
+| t_hold, tt | -31.2 | -43.9 | -14.6 | -26.4 |
+| t_hold, ss | -44.9 | -52.7 | -20.5 | -28.3 |
+
+The slow edge lengthens t_prech by about 35 ps at both corners, as section VII of the paper expects, but
+it shortens t_hold, so the sharp edge sets t_hold. The locked rows
+`dand2_t_prech` (at most 4.2 FO4) and `dand2_t_hold` (-4.2 to 0 FO4) both pass.
+
+### Second method: a chain on four phases
+
+`benches/dand2_chain.sp` passes a token through five `ibd_dand2_1`, one gate a phase, on four ideal phases
+of period 4 ns that overlap each other by the same amount, phase 4 and phase 1 of the next cycle included.
+Each output drives four domino inputs. The least overlap at which the fifth output still rises above 90 %
+of VDD is found by the same bracketed search from -T/8 to +T/8, at both edges.
+
+| corner | chain, sharp (ps) | chain, slow (ps) | chain (FO4) | pair (FO4) | chain less pair (FO4) |
 |---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 58.24 | 3.275 | 190.8 | -0.386 | -22.5 |
-| ss, 1.08 V, 125 C | 90.80 | 3.228 | 293.1 | -0.323 | -29.3 |
-| worst | ss | tt | | ss | |
+| tt | -20.5 | -33.2 | -0.352 | -0.252 | -0.101 |
+| ss | -28.3 | -36.1 | -0.312 | -0.226 | -0.086 |
 
-The FO4 figures are those that `make study` printed in the same run. The times in ps are the FO4 figures times the FO4 of the same
-corner. The locked rows `dand2_t_prech` (at most 4.2 FO4) and `dand2_t_hold` (-4.2 to 0 FO4) both pass.
+The pair is the stricter method at both corners. Its second gate drives four gates that evaluate on the
+same clock, which slows its rise. With those loads on a low clock the pair gives -16.6 ps at tt, so the
+loads account for 2 ps of the 5.9 ps. The rest is not separated. The pair asks for 90 % of VDD after one
+stage and the chain after five. The goal `dand2_chain_less_pair_fo4` asks for agreement within
+0.1 FO4 and misses it at tt by 0.001 FO4, so it stands in `signoff/pending`.
 
-The first sizing of the cell (stack 0.9 um, precharge 0.8 um, output inverter N 0.4 / P 0.9 um) gave
-t_hold of +0.24 FO4 at tt and +0.30 FO4 at ss (`signoff sim signoff/ibdomino.toml dand2` on the
-extracted layout of commit 533a97f), because the second gate needed
-longer to evaluate to a full high than the first needed to precharge. Halving the precharge device,
-narrowing the output NMOS and widening the stack and the output PMOS made t_hold negative at the cost
-of about 1.1 FO4 of t_prech, which stays well inside its bound.
+The chain also found a weakness of the first design, which had a PMOS keeper only. In a chain at the
+pair's t_hold, an input fell while its gate was still evaluating and left the dynamic node part-way down.
+That gate then precharged sooner and cut the next gate's evaluation shorter, so the loss grew down the
+chain. The pair's early case does not show this, because its ideal inputs let the first gate discharge
+fully.
 
-Two further checks stand beside these figures.
+| layout | pair t_hold, tt | pair t_hold, ss | chain, tt | chain, ss |
+|---|---|---|---|---|
+| PMOS keeper only | -10.7 ps (-0.184 FO4) | -14.6 ps (-0.161 FO4) | +15.6 ps (+0.268 FO4) | +26.4 ps (+0.290 FO4) |
+| full keeper | -14.6 ps (-0.252 FO4) | -20.5 ps (-0.226 FO4) | -20.5 ps (-0.352 FO4) | -28.3 ps (-0.312 FO4) |
+
+A pipeline of the first design needed a positive overlap, against the locked bound of 0. The cell now has
+a full keeper. Its NMOS (0.3 um) runs from the dynamic node to the foot's drain and is gated by Y, so once
+Y has risen it holds the node low through the foot, and it is off during the precharge. The output NMOS
+went from 0.3 to 0.35 um to win back part of the precharge time. The cell grew from 7 to 8 sites
+(16.93 to 19.35 um2), and t_prech grew from 3.808 to 4.024 FO4 at tt. Sizes alone (a wider stack, a
+narrower precharge device, a weaker PMOS keeper, a narrower output NMOS) were tried on the schematic
+first, and each moved the chain too little for the t_prech that it cost.
+
+### Checks of the bench
 
 - `ibdomino/hand.py` estimates t_prech from the process specification's saturation currents and
   junction and overlap capacitances, as the precharge PMOS charging the dynamic node to VDD/2 and then
-  the output NMOS pulling Y down to 0.33 V (91.1 ps and 80.5 ps, 171.6 ps in all at 1.2 V). The
-  simulated t_prech at tt is 1.11 times the estimate, and `tests/test_hand.py` bounds the ratio to 0.7
-  to 1.4.
+  the output NMOS pulling Y down to 0.30 V (94.5 ps and 75.6 ps, 170.1 ps in all at 1.2 V). It has no
+  clock edge, so it is set beside the held case at the sharp edge, 200.1 ps at tt, 1.18 times the
+  estimate. `tests/test_hand.py` bounds the ratio to 0.7 to 1.4.
+- `tests/test_prech_level.py` reads the level from an excerpt of section 2.1 of the process
+  specification and fails on any other level or on a t_prech measure that moves to another clock, node
+  or level. On a stand-in whose Y falls with a 100 ps time constant it checks the measured t_prech
+  against 100 ps x ln(1.2 / 0.30).
 - `tests/test_dand2_bench.py` runs the probe of the search at tt at fixed overlaps one and ten search
-  steps either side of the searched t_hold. The two below fail and the two above pass.
+  steps either side of the searched t_hold, in the case that the bench named. The two below fail and the
+  two above pass. `tests/test_dand2_chain.py` runs the chain's search on stand-in cells.
+- The figures of the full-keeper layout are `signoff run signoff/ibdomino.toml` and
+  `signoff sim signoff/ibdomino.toml dand2_chain --corner ss` at 739ffa4. Those of the first layout are
+  `signoff sim signoff/ibdomino.toml dand2` and `dand2_chain` at tt and ss on the layout of 5b68a90 with
+  the benches and configuration of 739ffa4. The pair with low-clock loads is a copy of the bench with the
+  CLK pins of X3a to X3d on VSS, run at tt at 739ffa4.
 
 ## The paper's figures
 
@@ -169,34 +231,35 @@ The text copy holds no values of the figure, only the remark that N = 4 borrows 
 
 ## The adder waveform on SG13G2
 
-We keep the paper's waveform and local skew of 1 FO4 and put in our worst t_prech (3.275 at tt) and worst
-t_hold (-0.323 at ss).
+We keep the paper's waveform and local skew of 1 FO4 and put in our worst t_prech (4.024 at tt) and worst
+t_hold (-0.226 at ss).
 
 | figure (FO4) | paper | SG13G2 |
 |---|---|---|
-| t_prech | 4.2 | 3.275 |
-| t_hold | 0 | -0.323 |
-| (1) t_p - t_prech - local skew | 0 | 0.925 |
-| (2) overlap less t_hold, the global skew plus borrow that this waveform leaves | 3.725 | 4.048 |
-| (6) global skew plus borrow at this T | 3.725 | 4.972 |
+| t_prech | 4.2 | 4.024 |
+| t_hold | 0 | -0.226 |
+| (1) t_p - t_prech - local skew | 0 | 0.176 |
+| (2) overlap less t_hold, the global skew plus borrow that this waveform leaves | 3.725 | 3.951 |
+| (6) global skew plus borrow at this T | 3.725 | 4.126 |
 | (7) race-through bound on the global skew, at t_cd = 0 | 2.225 | 2.225 |
 
 | corner | T (ps) | (6) global skew plus borrow | (1) t_p - t_prech - local skew |
 |---|---|---|---|
-| tt | 693.1 | 5.035 | 0.925 |
-| ss | 1080.6 | 5.020 | 0.972 |
+| tt | 693.1 | 4.152 | 0.176 |
+| ss | 1080.6 | 4.338 | 0.387 |
 
 All three checks pass with a global skew of 0, and `make study` exits 0. The figures are `make study`
-in the `.ci/run` of a clean clone of bab16c5.
+after `signoff run signoff/ibdomino.toml` at 739ffa4.
 
-- On SG13G2 the waveform has 0.93 FO4 of precharge window to spare. (6) assumes that t_p is cut to
-  t_prech + local skew, which makes the two results differ: the unchanged waveform leaves 4.05 FO4 for
-  global skew and borrowing, and one with t_p = 4.275 and t_e = 7.625 at the same T leaves 4.97.
-- The longer t_e lowers the race-through bound of (7) by the same 0.925, to 1.300 + t_cd. The spare
+- On SG13G2 the waveform has 0.18 FO4 of precharge window to spare, because t_prech is now taken at the
+  slow clock edge. (6) assumes that t_p is cut to t_prech + local skew, which makes the two results
+  differ: the unchanged waveform leaves 3.95 FO4 for global skew and borrowing, and one with t_p = 5.024
+  and t_e = 6.876 at the same T leaves 4.13.
+- The longer t_e lowers the race-through bound of (7) by the same 0.176, to 2.049 + t_cd. The spare
   precharge window therefore buys borrowing at the cost of race margin, and the paper's waveform keeps
   the larger race margin. The figures of the shorter t_p come from
-  `python -m ibdomino.skew check --phases 4 --tp 4.27531 --te 7.62469 --tprech 3.27531 --thold -0.322639 --local-skew 1`
-  at bab16c5, with the measured figures as the run wrote them.
+  `python -m ibdomino.skew check --phases 4 --tp 5.0244 --te 6.8756 --tprech 4.0244 --thold -0.225848 --local-skew 1`
+  at 739ffa4, with the measured figures as the run wrote them.
 - The race-through figures take t_cd = 0, the lowest bound. We have not measured the contamination
   delay of a phase. The race chain of release 3 measures (7) directly.
 - At tt the waveform runs at T = 693 ps (1.44 GHz), and at ss at 1.08 ns (0.93 GHz).
