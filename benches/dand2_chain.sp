@@ -34,10 +34,10 @@ VPH3 ph3 0 PULSE(0 {vdd} {start + period/2 - edge/2} {edge} {edge} {width - edge
 VPH4 ph4 0 PULSE(0 {vdd} {start + 3*period/4 - edge/2} {edge} {edge} {width - edge} {period})
 
 * TOKEN
-* The first gate's input is high while phase 1 rises and falls 250 ps later, before phase 1 falls at
-* every overlap of the search, as an input from the phase before would. The other gates see the same
-* history from the gate before them.
-VTOKEN token 0 PWL(0 {vdd} {start + 250p - edge/2} {vdd} {start + 250p + edge/2} 0)
+* The first gate's input is high while phase 1 rises and falls halfway through it, so that the gate has
+* evaluated and its input has precharged before its clock falls, the early history of the pair bench.
+* The other gates take their input from the gate before them.
+VTOKEN token 0 PWL(0 {vdd} {start + width/2 - edge/2} {vdd} {start + width/2 + edge/2} 0)
 
 * CHAIN
 * Every output drives four domino inputs: the next gate and three copies beside it on the same phase.

@@ -1,6 +1,8 @@
 import os
 import re
 import subprocess
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -21,8 +23,12 @@ EXTRACTED = [ROOT / "build" / "extracted" / "ibd_dand2_1.spice", ROOT / "build" 
 QUARTER_PS = 500.0                   # T/4 with T = 2 ns
 STEP_PS = 2 * QUARTER_PS / 2**10     # ten halvings of T/2
 
-# The stand-in's output RC puts its t_hold 15 to 20 ps above standin_hold.
-STANDIN_OFFSET_PS = 25.0
+# STAND-IN CELLS
+# The stand-in's t_hold came out 7.4 to 13.7 ps above standin_hold on both decks, at both edges and with
+# either input history, for holds from -490 ps to 470 ps (225 ps in the chain).
+LEAST_OFFSET_PS = 5.0
+GREATEST_OFFSET_PS = 15.0
+PLAIN_KNOBS = {"standin_eval_level": 0.5, "standin_prech_level": 0.5, "standin_stack": "0"}
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SUMMARY = re.compile(r"(\w+)=([^,\s]+)")
@@ -41,10 +47,40 @@ def figures(text):
     return found
 
 
-def run_standin(folder, hold_ps, deck_text=None, include=True):
-    """Runs the deck on the stand-in cells; returns the exit code and the log."""
-    body = (deck_text or DECK.read_text()).split("\n", 1)[1]
-    head = ["* dand2 bench on stand-in cells", ".param vdd=1.2", f".param standin_hold={hold_ps}p"]
+def named_worst(text, figure):
+    """The case on the deck's line 'FIGURE worst case: NAME', or None."""
+    match = re.search(rf"^{figure} worst (?:case|edge): (\S+)\s*$", text, re.M)
+    return match[1] if match else None
+
+
+def case_table(text):
+    """{case: {parameter: value}} as the deck's loop sets them by alterparam."""
+    names = re.search(r"^\s*foreach case (.+)$", text, re.M)[1].split()
+    vectors = {name: [float(word) for word in values.split()]
+               for name, values in re.findall(r"^\s*compose (\w+) values (.+)$", text, re.M)}
+    picks = dict(re.findall(r"^\s*let (\w+) = (\w+)\[index\]", text, re.M))
+    parameters = {variable: parameter for parameter, variable in re.findall(r"^\s*alterparam (\w+) = \$&(\w+)", text, re.M)
+                  if variable in picks}
+    assert parameters, "the deck sets no parameter from its table of cases"
+    for vector in map(picks.get, parameters):
+        assert len(vectors[vector]) == len(names), f"{vector} has {len(vectors[vector])} values for {len(names)} cases"
+    return {name: {parameter: vectors[picks[variable]][index] for variable, parameter in parameters.items()}
+            for index, name in enumerate(names)}
+
+
+def decisive_measure(text):
+    """Name and node of the measure that decides each probe of the bisection."""
+    bisection = text.split("* BISECTION", 1)[1]
+    match = re.search(r"^\s*meas tran (\w+) MAX v\((\w+)\)", bisection, re.M)
+    assert match, "the bisection has no 'meas tran NAME MAX v(NODE)'"
+    return match[1], match[2]
+
+
+def run_standin(folder, hold_ps, deck_text=None, include=True, deck=DECK, knobs=None):
+    """Runs a deck on the stand-in cells; returns the exit code and the log."""
+    body = (deck_text or deck.read_text()).split("\n", 1)[1]
+    head = [f"* {deck.stem} bench on stand-in cells", ".param vdd=1.2", f".param standin_hold={hold_ps}p"]
+    head += [f".param {name}={value}" for name, value in {**PLAIN_KNOBS, **(knobs or {})}.items()]
     if include:
         head.append(f".include {STANDIN}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -52,8 +88,23 @@ def run_standin(folder, hold_ps, deck_text=None, include=True):
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=120)
+                          text=True, timeout=300)
     return done.returncode, done.stdout + done.stderr
+
+
+def assert_within_offset(found_ps, hold_ps, what):
+    assert hold_ps + LEAST_OFFSET_PS <= found_ps <= hold_ps + GREATEST_OFFSET_PS, (
+        f"{what} is {found_ps} ps for a stand-in hold of {hold_ps} ps")
+
+
+def assert_greatest_named(printed, text, figure, expected):
+    """The deck names the expected case, prints its figure as the worst, and the others are clearly less."""
+    per_case = {name: printed[f"{figure}_{name}_ps"] for name in case_table(DECK.read_text())}
+    assert named_worst(text, figure) == expected, f"the deck named {named_worst(text, figure)}: {per_case}"
+    assert printed[f"{figure}_ps"] == per_case[expected], per_case
+    assert printed[f"{figure}_fo4"] == pytest.approx(per_case[expected] / printed["fo4_ps"], rel=1e-5)
+    runner_up = max(value for name, value in per_case.items() if name != expected)
+    assert per_case[expected] >= runner_up + 10 * STEP_PS, f"the stand-in did not single out {expected}: {per_case}"
 
 
 def assert_no_hold(code, text, message):
@@ -61,15 +112,19 @@ def assert_no_hold(code, text, message):
     assert message in text, f"'{message}' is not in the log:\n{text[-2000:]}"
     printed = figures(text)
     assert "t_hold_ps" not in printed and "t_hold_fo4" not in printed, f"a t_hold was printed: {printed}"
+    assert named_worst(text, "t_hold") is None, "a worst case was named"
 
 
 # SEARCH ON STAND-IN CELLS
 @pytest.mark.parametrize("hold_ps", [-150.0, 100.0])
-def test_search_finds_the_standin_hold(tmp_path, hold_ps):
+def test_search_finds_the_standin_hold_in_every_case(tmp_path, hold_ps):
     code, text = run_standin(tmp_path, hold_ps)
     printed = figures(text)
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
-    assert hold_ps <= printed["t_hold_ps"] <= hold_ps + STANDIN_OFFSET_PS, printed
+    holds = {name: printed[f"t_hold_{name}_ps"] for name in case_table(DECK.read_text())}
+    for name, found in holds.items():
+        assert_within_offset(found, hold_ps, f"t_hold of case {name}")
+    assert printed["t_hold_ps"] == max(holds.values()), (printed["t_hold_ps"], holds)
     assert printed["t_hold_fo4"] == pytest.approx(printed["t_hold_ps"] / printed["fo4_ps"], rel=1e-5)
 
 
@@ -78,32 +133,38 @@ def test_hold_just_inside_each_end_is_found(tmp_path, hold_ps):
     code, text = run_standin(tmp_path, hold_ps)
     printed = figures(text)
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
-    assert -QUARTER_PS < printed["t_hold_ps"] < QUARTER_PS
-    assert hold_ps <= printed["t_hold_ps"] <= hold_ps + STANDIN_OFFSET_PS, printed
+    for name in case_table(DECK.read_text()):
+        found = printed[f"t_hold_{name}_ps"]
+        assert -QUARTER_PS < found < QUARTER_PS
+        assert_within_offset(found, hold_ps, f"t_hold of case {name}")
 
 
 def test_range_whose_ends_both_pass_fails(tmp_path):
+    first = next(iter(case_table(DECK.read_text())))
     code, text = run_standin(tmp_path, -540.0)
-    assert_no_hold(code, text, "not bracketed: the low end passes")
+    assert_no_hold(code, text, f"t_hold of case {first} not bracketed: the low end passes")
 
 
 def test_range_whose_ends_both_fail_fails(tmp_path):
+    first = next(iter(case_table(DECK.read_text())))
     code, text = run_standin(tmp_path, 500.0)
-    assert_no_hold(code, text, "not bracketed: the high end fails")
+    assert_no_hold(code, text, f"t_hold of case {first} not bracketed: the high end fails")
 
 
 def test_deck_without_its_decisive_measure_fails(tmp_path):
+    name, _ = decisive_measure(DECK.read_text())
     lines = DECK.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.strip().startswith("meas tran y2_max")]
-    assert len(lines) - len(kept) == 3, "the deck should measure y2_max in the reference run, at the low end and per step"
+    kept = [line for line in lines if not line.strip().startswith(f"meas tran {name} ")]
+    assert len(lines) - len(kept) == 3, f"the deck should measure {name} in the reference run, at the low end and per step"
     code, text = run_standin(tmp_path, -150.0, "".join(kept))
     assert_no_hold(code, text, "undecided")
 
 
 def test_garbled_decisive_measure_fails(tmp_path):
     deck = DECK.read_text()
-    assert "MAX v(y2)" in deck
-    code, text = run_standin(tmp_path, -150.0, deck.replace("MAX v(y2)", "MAX v(y9)"))
+    _, node = decisive_measure(deck)
+    assert "nowhere" not in deck
+    code, text = run_standin(tmp_path, -150.0, deck.replace(f"MAX v({node})", "MAX v(nowhere)"))
     assert_no_hold(code, text, "undecided")
 
 
@@ -122,11 +183,50 @@ def test_missing_cells_fail(tmp_path):
     assert not figures(text), f"figures were printed without cells: {figures(text)}"
 
 
+# WORST CASE ON STAND-IN CELLS
+# A late evaluation level or an early precharge level costs hold time on the slow edge, a late precharge
+# level saves it there and lengthens t_prech. A stack delay lengthens t_prech and saves hold time in the
+# input history that it applies to.
+CASE_KNOBS = [
+    pytest.param(({"standin_eval_level": 0.8, "standin_prech_level": 0.8, "standin_stack": "60p"},
+                  "early_slow", "held_sharp"), id="late_evaluation_and_held_stack"),
+    pytest.param(({"standin_eval_level": 0.5, "standin_prech_level": 0.2, "standin_stack": "-60p"},
+                  "held_sharp", "early_slow"), id="late_precharge_and_early_stack"),
+    pytest.param(({"standin_eval_level": 0.8, "standin_prech_level": 0.6, "standin_stack": "-60p"},
+                  "held_slow", "early_sharp"), id="late_evaluation_and_early_stack"),
+]
+
+
+@pytest.fixture(scope="module", params=CASE_KNOBS)
+def case_dependent(request, tmp_path_factory):
+    knobs, hold_case, prech_case = request.param
+    code, text = run_standin(tmp_path_factory.mktemp("case_dependent"), -150.0, knobs=knobs)
+    assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
+    return text, hold_case, prech_case
+
+
+def test_t_hold_is_the_greatest_over_the_cases(case_dependent):
+    text, hold_case, _ = case_dependent
+    assert_greatest_named(figures(text), text, "t_hold", hold_case)
+
+
+def test_t_prech_is_the_greatest_over_the_cases(case_dependent):
+    text, _, prech_case = case_dependent
+    assert_greatest_named(figures(text), text, "t_prech", prech_case)
+
+
 # REAL CELLS AT TT
+@dataclass
+class Simulated:
+    figures: dict
+    log: str
+
+
 def simulate(bench):
-    """Figures that 'signoff sim' prints for one bench at tt; signoff exits 1 when a row is missed."""
+    """Figures that 'signoff sim' prints for one bench at tt, and the deck's own log; signoff exits 1 when a row is missed."""
+    started = time.time()
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, timeout=900)
     text = done.stdout + done.stderr
     line = next((line for line in text.splitlines() if line.startswith(f"{bench} tt:")), None)
     assert line is not None, f"signoff sim printed no figures for {bench}:\n{text[-2000:]}"
@@ -137,7 +237,14 @@ def simulate(bench):
         except ValueError:
             pass
     assert found, f"signoff sim gave no figure for {bench} (are the netlists extracted?):\n{text[-2000:]}"
-    return found
+
+    # Each run of the deck leaves its log in the folder that signoff names last.
+    folder = re.search(r"runs in (\S+)\s*$", text, re.M)
+    assert folder, f"signoff sim named no folder for its runs:\n{text[-2000:]}"
+    log = ROOT / folder[1] / bench / "tt" / "run.log"
+    assert log.is_file(), f"there is no log {log}"
+    assert log.stat().st_mtime >= started - 1, f"{log} is older than this run"
+    return Simulated(found, log.read_text())
 
 
 @pytest.fixture(scope="module")
@@ -146,45 +253,54 @@ def dand2_tt():
 
 
 def test_fo4_agrees_with_the_fo4_bench(dand2_tt):
-    fo4 = simulate("fo4")
-    assert dand2_tt["fo4_ps"] == pytest.approx(fo4["fo4_ps"], rel=0.01), (dand2_tt["fo4_ps"], fo4["fo4_ps"])
+    fo4 = simulate("fo4").figures
+    assert dand2_tt.figures["fo4_ps"] == pytest.approx(fo4["fo4_ps"], rel=0.01), (dand2_tt.figures["fo4_ps"], fo4["fo4_ps"])
 
 
-def sweep_body(overlaps_ps):
-    """The deck's circuit with the bisection's own probe lines run at fixed overlaps."""
+def sweep_body(overlaps_ps, settings):
+    """The deck's circuit in one of its cases, with the bisection's own probe lines run at fixed overlaps."""
     circuit, control = DECK.read_text().split("\n", 1)[1].split(".control", 1)
     bisection = control.split("* BISECTION", 1)[1]
+    name, _ = decisive_measure(control)
     tran = next(line.strip() for line in bisection.splitlines() if line.strip().startswith("tran "))
-    measure = next(line.strip() for line in bisection.splitlines() if line.strip().startswith("meas tran y2_max"))
+    measure = next(line.strip() for line in bisection.splitlines() if line.strip().startswith(f"meas tran {name} "))
     lines = [".control", 'echo "high_level = $&high_level"']
+    lines += [f"alterparam {parameter} = {value:.6e}" for parameter, value in settings.items()]
     for index, overlap in enumerate(overlaps_ps):
         lines += [f"alterparam overlap = {overlap * 1e-12:.6e}", "reset", tran, measure,
-                  f'echo "peak_{index} = $&y2_max"', "destroy all"]
+                  f'echo "peak_{index} = $&{name}"', "destroy all"]
     return circuit + "\n".join(lines + ["quit 0", ".endc"]) + "\n"
 
 
 def test_hold_decision_changes_within_one_step_of_the_search(dand2_tt, tmp_path):
-    t_hold_ps = dand2_tt["t_hold_ps"]
+    case = named_worst(dand2_tt.log, "t_hold")
+    settings = case_table(DECK.read_text()).get(case)
+    assert settings is not None, f"the deck's log names '{case}' as the worst case of t_hold"
+    t_hold_ps = dand2_tt.figures[f"t_hold_{case}_ps"]
+    assert t_hold_ps == dand2_tt.figures["t_hold_ps"]
+
     offsets = [-10, -1, 1, 10]
     overlaps = [t_hold_ps + offset * STEP_PS for offset in offsets]
     corner, _ = runner.corners()["tt"]
     names = ["high_level"] + [f"peak_{index}" for index in range(len(overlaps))]
-    run = runner.Run("dand2_sweep", sweep_body(overlaps), tuple(EXTRACTED), tuple(names), corner)
+    run = runner.Run("dand2_sweep", sweep_body(overlaps, settings), tuple(EXTRACTED), tuple(names), corner)
     values = runner.execute(run, tmp_path / "sweep")
     passes = [values[f"peak_{index}"] >= values["high_level"] for index in range(len(overlaps))]
     table = ", ".join(f"{overlap:.2f} ps: {values[f'peak_{index}']:.3f} V" for index, overlap in enumerate(overlaps))
-    assert passes == [False, False, True, True], f"t_hold {t_hold_ps} ps, y2 peaks {table}"
+    assert passes == [False, False, True, True], f"t_hold {t_hold_ps} ps in case {case}, y2 peaks {table}"
 
 
 # T_PRECH BESIDE THE HAND ESTIMATE
-# Set as in test_hand.py: a factor of two either way fails.
+# Set as in test_hand.py: a factor of two either way fails. The hand estimate has no clock edge and its
+# inputs stay high, which is the case held_sharp.
 LEAST_RATIO = 0.7
 GREATEST_RATIO = 1.4
-LOW_LEVEL_V = 0.33
+LOW_LEVEL_V = float(re.search(r"^\.param low_level = (\S+)", DECK.read_text(), re.M)[1])
 
 
 def test_t_prech_is_near_the_hand_estimate(dand2_tt):
     estimate = hand.precharge_ps(DAND2, LOW_LEVEL_V)
-    ratio = dand2_tt["t_prech_ps"] / estimate
+    measured = dand2_tt.figures["t_prech_held_sharp_ps"]
+    ratio = measured / estimate
     assert LEAST_RATIO <= ratio <= GREATEST_RATIO, (
-        f"t_prech is {dand2_tt['t_prech_ps']} ps at tt, {ratio:.2f} of the estimate {estimate:.1f} ps")
+        f"t_prech of case held_sharp is {measured} ps at tt, {ratio:.2f} of the estimate {estimate:.1f} ps")
