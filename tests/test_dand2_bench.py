@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import time
@@ -7,15 +6,14 @@ from pathlib import Path
 
 import pytest
 
+import standin
 from expected import DAND2
 from ibdomino import hand
 from ibdomino.characterise import runner
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "dand2.sp"
+DECK = standin.DAND2
 CONFIG = "signoff/ibdomino.toml"
-CASES = ROOT / "tests" / "cases" / "dand2"
-STANDIN = CASES / "standin.spice"
 # The sweep reads the netlists that make library extracts, and signoff sim extracts its own.
 EXTRACTED = [ROOT / "build" / "extracted" / "ibd_dand2_1.spice", ROOT / "build" / "extracted" / "ibd_inv_4.spice"]
 
@@ -28,7 +26,6 @@ STEP_PS = 2 * QUARTER_PS / 2**10     # ten halvings of T/2
 # either input history, for holds from -490 ps to 470 ps (225 ps in the chain).
 LEAST_OFFSET_PS = 5.0
 GREATEST_OFFSET_PS = 15.0
-PLAIN_KNOBS = {"standin_eval_level": 0.5, "standin_prech_level": 0.5, "standin_stack": "0"}
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 SUMMARY = re.compile(r"(\w+)=([^,\s]+)")
@@ -76,22 +73,6 @@ def decisive_measure(text):
     return match[1], match[2]
 
 
-def run_standin(folder, hold_ps, deck_text=None, include=True, deck=DECK, knobs=None):
-    """Runs a deck on the stand-in cells; returns the exit code and the log."""
-    body = (deck_text or deck.read_text()).split("\n", 1)[1]
-    head = [f"* {deck.stem} bench on stand-in cells", ".param vdd=1.2", f".param standin_hold={hold_ps}p"]
-    head += [f".param {name}={value}" for name, value in {**PLAIN_KNOBS, **(knobs or {})}.items()]
-    if include:
-        head.append(f".include {STANDIN}")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=300)
-    return done.returncode, done.stdout + done.stderr
-
-
 def assert_within_offset(found_ps, hold_ps, what):
     assert hold_ps + LEAST_OFFSET_PS <= found_ps <= hold_ps + GREATEST_OFFSET_PS, (
         f"{what} is {found_ps} ps for a stand-in hold of {hold_ps} ps")
@@ -116,9 +97,47 @@ def assert_no_hold(code, text, message):
 
 
 # SEARCH ON STAND-IN CELLS
+# A late evaluation level or an early precharge level costs hold time on the slow edge, a late precharge
+# level saves it there and lengthens t_prech. A stack delay lengthens t_prech and saves hold time in the
+# input history that it applies to.
+CASE_KNOBS = {
+    "late_evaluation_and_held_stack": (
+        {"standin_eval_level": 0.8, "standin_prech_level": 0.8, "standin_stack": "60p"}, "early_slow", "held_sharp"),
+    "late_precharge_and_early_stack": (
+        {"standin_eval_level": 0.5, "standin_prech_level": 0.2, "standin_stack": "-60p"}, "held_sharp", "early_slow"),
+    "late_evaluation_and_early_stack": (
+        {"standin_eval_level": 0.8, "standin_prech_level": 0.6, "standin_stack": "-60p"}, "held_slow", "early_sharp"),
+}
+
+
+def without_decisive_measure(deck):
+    name, _ = decisive_measure(deck)
+    lines = deck.splitlines(keepends=True)
+    kept = [line for line in lines if not line.strip().startswith(f"meas tran {name} ")]
+    return "".join(kept), len(lines) - len(kept)
+
+
+def garbled_decisive_measure(deck):
+    _, node = decisive_measure(deck)
+    return deck.replace(f"MAX v({node})", "MAX v(nowhere)")
+
+
+@pytest.fixture(scope="module")
+def logs(tmp_path_factory):
+    """Every stand-in run of this module, run at once: {name: (exit code, log)}."""
+    deck = DECK.read_text()
+    jobs = {f"search_{hold_ps}": standin.Job(hold_ps) for hold_ps in (-150.0, 100.0, -490.0, 470.0, -540.0, 500.0)}
+    jobs["no_measure"] = standin.Job(-150.0, without_decisive_measure(deck)[0])
+    jobs["garbled"] = standin.Job(-150.0, garbled_decisive_measure(deck))
+    jobs["no_fo4"] = standin.Job(-150.0, deck.replace("TARG v(f3)", "TARG v(f9)"))
+    jobs["no_cells"] = standin.Job(-150.0, include=False)
+    jobs.update({name: standin.Job(-150.0, knobs=knobs) for name, (knobs, _, _) in CASE_KNOBS.items()})
+    return standin.run_all(tmp_path_factory.mktemp("dand2_standin"), jobs)
+
+
 @pytest.mark.parametrize("hold_ps", [-150.0, 100.0])
-def test_search_finds_the_standin_hold_in_every_case(tmp_path, hold_ps):
-    code, text = run_standin(tmp_path, hold_ps)
+def test_search_finds_the_standin_hold_in_every_case(logs, hold_ps):
+    code, text = logs[f"search_{hold_ps}"]
     printed = figures(text)
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
     holds = {name: printed[f"t_hold_{name}_ps"] for name in case_table(DECK.read_text())}
@@ -129,8 +148,8 @@ def test_search_finds_the_standin_hold_in_every_case(tmp_path, hold_ps):
 
 
 @pytest.mark.parametrize("hold_ps", [-490.0, 470.0])
-def test_hold_just_inside_each_end_is_found(tmp_path, hold_ps):
-    code, text = run_standin(tmp_path, hold_ps)
+def test_hold_just_inside_each_end_is_found(logs, hold_ps):
+    code, text = logs[f"search_{hold_ps}"]
     printed = figures(text)
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
     for name in case_table(DECK.read_text()):
@@ -139,80 +158,58 @@ def test_hold_just_inside_each_end_is_found(tmp_path, hold_ps):
         assert_within_offset(found, hold_ps, f"t_hold of case {name}")
 
 
-def test_range_whose_ends_both_pass_fails(tmp_path):
+def test_range_whose_ends_both_pass_fails(logs):
     first = next(iter(case_table(DECK.read_text())))
-    code, text = run_standin(tmp_path, -540.0)
+    code, text = logs["search_-540.0"]
     assert_no_hold(code, text, f"t_hold of case {first} not bracketed: the low end passes")
 
 
-def test_range_whose_ends_both_fail_fails(tmp_path):
+def test_range_whose_ends_both_fail_fails(logs):
     first = next(iter(case_table(DECK.read_text())))
-    code, text = run_standin(tmp_path, 500.0)
+    code, text = logs["search_500.0"]
     assert_no_hold(code, text, f"t_hold of case {first} not bracketed: the high end fails")
 
 
-def test_deck_without_its_decisive_measure_fails(tmp_path):
-    name, _ = decisive_measure(DECK.read_text())
-    lines = DECK.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.strip().startswith(f"meas tran {name} ")]
-    assert len(lines) - len(kept) == 3, f"the deck should measure {name} in the reference run, at the low end and per step"
-    code, text = run_standin(tmp_path, -150.0, "".join(kept))
+def test_deck_without_its_decisive_measure_fails(logs):
+    _, removed = without_decisive_measure(DECK.read_text())
+    assert removed == 3, "the deck should measure the bisection's peak in the reference run, at the low end and per step"
+    code, text = logs["no_measure"]
     assert_no_hold(code, text, "undecided")
 
 
-def test_garbled_decisive_measure_fails(tmp_path):
-    deck = DECK.read_text()
-    _, node = decisive_measure(deck)
-    assert "nowhere" not in deck
-    code, text = run_standin(tmp_path, -150.0, deck.replace(f"MAX v({node})", "MAX v(nowhere)"))
+def test_garbled_decisive_measure_fails(logs):
+    assert "nowhere" not in DECK.read_text()
+    code, text = logs["garbled"]
     assert_no_hold(code, text, "undecided")
 
 
-def test_unmeasured_fo4_chain_fails(tmp_path):
-    deck = DECK.read_text()
-    assert deck.count("TARG v(f3)") == 2
-    code, text = run_standin(tmp_path, -150.0, deck.replace("TARG v(f3)", "TARG v(f9)"))
+def test_unmeasured_fo4_chain_fails(logs):
+    assert DECK.read_text().count("TARG v(f3)") == 2
+    code, text = logs["no_fo4"]
     assert code != 0
     assert "FO4 chain not measured" in text
     assert not figures(text), f"figures were printed without an FO4: {figures(text)}"
 
 
-def test_missing_cells_fail(tmp_path):
-    code, text = run_standin(tmp_path, -150.0, include=False)
+def test_missing_cells_fail(logs):
+    code, text = logs["no_cells"]
     assert code != 0
     assert not figures(text), f"figures were printed without cells: {figures(text)}"
 
 
 # WORST CASE ON STAND-IN CELLS
-# A late evaluation level or an early precharge level costs hold time on the slow edge, a late precharge
-# level saves it there and lengthens t_prech. A stack delay lengthens t_prech and saves hold time in the
-# input history that it applies to.
-CASE_KNOBS = [
-    pytest.param(({"standin_eval_level": 0.8, "standin_prech_level": 0.8, "standin_stack": "60p"},
-                  "early_slow", "held_sharp"), id="late_evaluation_and_held_stack"),
-    pytest.param(({"standin_eval_level": 0.5, "standin_prech_level": 0.2, "standin_stack": "-60p"},
-                  "held_sharp", "early_slow"), id="late_precharge_and_early_stack"),
-    pytest.param(({"standin_eval_level": 0.8, "standin_prech_level": 0.6, "standin_stack": "-60p"},
-                  "held_slow", "early_sharp"), id="late_evaluation_and_early_stack"),
-]
-
-
-@pytest.fixture(scope="module", params=CASE_KNOBS)
-def case_dependent(request, tmp_path_factory):
-    knobs, hold_case, prech_case = request.param
-    code, text = run_standin(tmp_path_factory.mktemp("case_dependent"), -150.0, knobs=knobs)
+@pytest.mark.parametrize("knobs_name", list(CASE_KNOBS))
+def test_t_hold_is_the_greatest_over_the_cases(logs, knobs_name):
+    code, text = logs[knobs_name]
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
-    return text, hold_case, prech_case
+    assert_greatest_named(figures(text), text, "t_hold", CASE_KNOBS[knobs_name][1])
 
 
-def test_t_hold_is_the_greatest_over_the_cases(case_dependent):
-    text, hold_case, _ = case_dependent
-    assert_greatest_named(figures(text), text, "t_hold", hold_case)
-
-
-def test_t_prech_is_the_greatest_over_the_cases(case_dependent):
-    text, _, prech_case = case_dependent
-    assert_greatest_named(figures(text), text, "t_prech", prech_case)
+@pytest.mark.parametrize("knobs_name", list(CASE_KNOBS))
+def test_t_prech_is_the_greatest_over_the_cases(logs, knobs_name):
+    code, text = logs[knobs_name]
+    assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
+    assert_greatest_named(figures(text), text, "t_prech", CASE_KNOBS[knobs_name][2])
 
 
 # REAL CELLS AT TT

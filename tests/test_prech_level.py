@@ -1,15 +1,15 @@
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import standin
+
 ROOT = Path(__file__).resolve().parent.parent
 EXCERPT = ROOT / "tests" / "fixtures" / "process_spec" / "nmos_vtn.txt"
-STANDIN = ROOT / "tests" / "cases" / "dand2" / "standin_slow.spice"
-DAND2 = ROOT / "benches" / "dand2.sp"
+STANDIN = standin.STANDIN_SLOW
+DAND2 = standin.DAND2
 DECKS = [DAND2]
 
 # LEVEL FROM THE SPECIFICATION
@@ -31,7 +31,7 @@ MEASURE_SOURCES = (".csparam supply = {vdd}", ".csparam low_level = {low_level}"
 # STAND-IN RC
 # y1 falls as 1.2 V * exp(-t / 100 ps) from the 50 % point of clk1: 138.63 ps to 0.30 V, 69.31 ps to 0.6 V.
 # The deck's 1 ps run of held_sharp reads 0.35 ps above the first figure.
-SUPPLY_V = 1.2
+SUPPLY_V = standin.SUPPLY_V
 TAU_PS = 100.0
 STANDIN_TOLERANCE_PS = 3.0
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
@@ -150,15 +150,7 @@ def test_moved_measure_fails(old, new):
 
 # STAND-IN
 def standin_prech_ps(folder, deck_text):
-    body = deck_text.split("\n", 1)[1]
-    head = ["* dand2 bench on the slow stand-in", f".param vdd={SUPPLY_V}", f".include {STANDIN}"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    text = done.stdout + done.stderr
+    _, text = standin.run(folder, standin.Job(0.0, deck_text, standin=STANDIN))
 
     # Only the first reference run matters here, so a hold search that stops later is no failure.
     printed = dict(FIGURE.findall(text))
