@@ -6,15 +6,15 @@ file mkdir $out
 set kit_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 
 # CELLS
-set cells {ibd_inv_4 ibd_dand2_1 ibd_dff2_1 ibd_tap_1 ibd_fill_1}
+set cells {ibd_inv_4 ibd_dand2_1 ibd_dor2_1 ibd_dff2_1 ibd_tap_1 ibd_fill_1}
 set tap_cell ibd_tap_1
 set fill_cell ibd_fill_1
 
-# FLOORPLAN (um): a core of 40 sites by 6 rows, 10 sites and one row of margin to the die
+# FLOORPLAN (um): a core of 40 sites by 8 rows, 10 sites and one row of margin to the die
 set site_width 0.48
 set row_height 5.04
 set core_sites 40
-set core_rows 6
+set core_rows 8
 set margin_sites 10
 set margin_rows 1
 
@@ -27,6 +27,9 @@ set rail_width 0.48
 set strap_width 0.80
 set strap_pitch 7.20
 set strap_offset 1.20
+
+# PLACEMENT: the cells fill half of the core
+set density 0.6
 
 # ROUTING
 set signal_layers Metal2-Metal5
@@ -77,9 +80,9 @@ add_pdn_connect -grid grid -layers {Metal1 Metal4}
 pdngen
 
 # PLACEMENT: cells first without the ports, then the ports beside them, then the cells again
-global_placement -skip_io -density 0.5
+global_placement -skip_io -density $density
 place_pins -hor_layers $pin_hor_layer -ver_layers $pin_ver_layer
-global_placement -density 0.5
+global_placement -density $density
 detailed_placement
 check_placement -verbose
 

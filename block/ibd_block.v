@@ -1,4 +1,4 @@
-// Test block of the ibdomino row cells: an inverter chain, a node at fanout four and a domino AND2 between two flip-flop pairs.
+// Test block of the ibdomino row cells: an inverter chain, a node at fanout four, and a domino AND2 and OR2 between flip-flop pairs.
 module ibd_block (
     input  wire       a,
     input  wire       b,
@@ -8,9 +8,11 @@ module ibd_block (
     output wire       y_chain,
     output wire [3:0] y_fo,
     output wire       y_and,
-    output wire       y_nand
+    output wire       y_nand,
+    output wire       y_or,
+    output wire       y_nor
 );
-    wire c1, c2, c3, n_fo, clk_n, q0, q1, and_y, and_n;
+    wire c1, c2, c3, n_fo, clk_n, q0, q1, and_y, and_n, or_y, or_n;
 
     // CHAIN
     ibd_inv_4 u_chain0 (.A(a),  .Y(c1));
@@ -25,7 +27,7 @@ module ibd_block (
     ibd_inv_4 u_fo_ld2 (.A(n_fo), .Y(y_fo[2]));
     ibd_inv_4 u_fo_ld3 (.A(n_fo), .Y(y_fo[3]));
 
-    // LAUNCH, while the AND2 precharges
+    // LAUNCH, while the AND2 and OR2 precharge
     ibd_dff2_1  u_launch  (.D0(d0), .D1(d1), .CLK(clk), .Q0(q0), .Q1(q1));
 
     // DOMINO AND2, evaluating while clk is low
@@ -33,6 +35,11 @@ module ibd_block (
     ibd_dand2_1 u_and     (.A(q0), .B(q1), .CLK(clk_n), .Y(and_y));
     ibd_inv_4   u_and_inv (.A(and_y), .Y(and_n));
 
+    // DOMINO OR2 on the same inputs and clock
+    ibd_dor2_1  u_or      (.A(q0), .B(q1), .CLK(clk_n), .Y(or_y));
+    ibd_inv_4   u_or_inv  (.A(or_y), .Y(or_n));
+
     // CAPTURE at the end of evaluation, both polarities
     ibd_dff2_1  u_capture (.D0(and_y), .D1(and_n), .CLK(clk), .Q0(y_and), .Q1(y_nand));
+    ibd_dff2_1  u_capture_or (.D0(or_y), .D1(or_n), .CLK(clk), .Q0(y_or), .Q1(y_nor));
 endmodule

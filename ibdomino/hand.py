@@ -80,7 +80,8 @@ DIFFUSION_RULES = ("Cnt.f", "Cnt.a", "Cnt.c")
 @dataclass(frozen=True)
 class Domino:
     """Device sizes of a footed domino gate in um. The stack counts its foot, and the keeper has a PMOS
-    of keeper_width by keeper_length and an NMOS of keeper_nmos_width at the least length."""
+    of keeper_width by keeper_length and an NMOS of keeper_nmos_width at the least length. An OR gate has
+    more than one branch: parallel stacks of stack_height - 1 inputs each over the shared foot."""
     precharge_width: float
     keeper_width: float
     keeper_length: float
@@ -90,6 +91,7 @@ class Domino:
     inverter_nmos_width: float
     inverter_pmos_width: float
     length: float
+    branches: int = 1
 
 
 def diffusion_length_um(table=None):
@@ -110,19 +112,26 @@ def _channel_um(oxide_nm, miller_ff_per_um, length_um):
 def dynamic_node_terms_ff(gate, diffusion_um, vdd=SPEC_SUPPLY_V):
     """Capacitance that the precharge device charges to VDD/2, in fF, with every data input still high, so
     the stack nodes follow the dynamic node."""
+    if gate.branches < 1 or gate.stack_height < 2:
+        raise ValueError(f"a gate needs a branch and an input above its foot, not {gate.branches} branches "
+                         f"of height {gate.stack_height}")
     inputs = gate.stack_height - 1
-    nmos_drains = gate.stack_width + gate.keeper_nmos_width
+    nmos_drains = gate.branches * gate.stack_width + gate.keeper_nmos_width
     pmos_drains = gate.precharge_width + gate.keeper_width
+
+    # Source and drain ends on the stack nodes: two at each node inside a branch, and at the node over the
+    # foot one from each branch and the foot's drain.
+    stack_ends = gate.branches * (2 * inputs - 1) + 1
     return {
         "inverter": switched_input_capacitance_pf(gate.inverter_nmos_width, gate.inverter_pmos_width,
                                                   gate.length, vdd) * 1e3,
         "drain_junctions": (NMOS_JUNCTION_FF_PER_UM2 * nmos_drains + PMOS_JUNCTION_FF_PER_UM2 * pmos_drains)
         * diffusion_um,
         "drain_overlaps": NMOS_MILLER_FF_PER_UM * nmos_drains + PMOS_MILLER_FF_PER_UM * pmos_drains,
-        "stack_channels": inputs * oxide_ff_per_um2(NMOS_OXIDE_NM) * gate.stack_width
+        "stack_channels": gate.branches * inputs * oxide_ff_per_um2(NMOS_OXIDE_NM) * gate.stack_width
         * _channel_um(NMOS_OXIDE_NM, NMOS_MILLER_FF_PER_UM, gate.length),
-        "stack_junctions": 2 * inputs * NMOS_JUNCTION_FF_PER_UM2 * gate.stack_width * diffusion_um,
-        "stack_overlaps": 2 * inputs * NMOS_MILLER_FF_PER_UM * gate.stack_width,
+        "stack_junctions": stack_ends * NMOS_JUNCTION_FF_PER_UM2 * gate.stack_width * diffusion_um,
+        "stack_overlaps": stack_ends * NMOS_MILLER_FF_PER_UM * gate.stack_width,
     }
 
 

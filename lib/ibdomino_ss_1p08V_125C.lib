@@ -476,6 +476,330 @@ library (ibdomino_ss_1p08V_125C) {
       min_pulse_width_low : 0.899833;
     }
   }
+  cell (ibd_dor2_1) {
+    area : 19.3536;
+    cell_leakage_power : 508.559;
+    leakage_power () {
+      value : 456.445;
+      when : "!A&!B&!CLK";
+    }
+    leakage_power () {
+      value : 800.878;
+      when : "!A&!B&CLK";
+    }
+    leakage_power () {
+      value : 566.674;
+      when : "!A&B&!CLK";
+    }
+    leakage_power () {
+      value : 367.822;
+      when : "!A&B&CLK";
+    }
+    leakage_power () {
+      value : 566.674;
+      when : "A&!B&!CLK";
+    }
+    leakage_power () {
+      value : 367.822;
+      when : "A&!B&CLK";
+    }
+    leakage_power () {
+      value : 568.857;
+      when : "A&B&!CLK";
+    }
+    leakage_power () {
+      value : 373.301;
+      when : "A&B&CLK";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "(A | B) & CLK";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.115392, 0.134482, 0.179905, 0.332747, 0.766855",  \
+          "0.133076, 0.152162, 0.197693, 0.35063, 0.78476",  \
+          "0.174738, 0.193886, 0.239676, 0.392938, 0.8272",  \
+          "0.261851, 0.282614, 0.329956, 0.484061, 0.918668",  \
+          "0.432517, 0.458353, 0.511516, 0.672232, 1.11204" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0389531, 0.0599362, 0.117381, 0.322686, 0.911758",  \
+          "0.0389692, 0.0599514, 0.117386, 0.322685, 0.911758",  \
+          "0.0392074, 0.0600874, 0.117418, 0.322686, 0.911758",  \
+          "0.0447338, 0.0643099, 0.119524, 0.322828, 0.911758",  \
+          "0.0576495, 0.0757903, 0.127392, 0.327044, 0.912755" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.195304, 0.225845, 0.296932, 0.528892, 1.18025",  \
+          "0.212183, 0.242683, 0.313741, 0.545744, 1.19714",  \
+          "0.257814, 0.288127, 0.35898, 0.591115, 1.24276",  \
+          "0.367267, 0.397373, 0.468004, 0.700427, 1.35268",  \
+          "0.570022, 0.603242, 0.675832, 0.908418, 1.56054" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0633386, 0.0942845, 0.179447, 0.486281, 1.36838",  \
+          "0.063342, 0.0942953, 0.179452, 0.486281, 1.36838",  \
+          "0.0633908, 0.0943732, 0.179498, 0.486285, 1.36838",  \
+          "0.0650655, 0.0953877, 0.179872, 0.486332, 1.36839",  \
+          "0.0828064, 0.109568, 0.187915, 0.488546, 1.36874" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.103065, 0.121869, 0.16703, 0.319749, 0.753834",  \
+          "0.119787, 0.138698, 0.184102, 0.336991, 0.771125",  \
+          "0.165542, 0.184581, 0.230311, 0.383573, 0.817861",  \
+          "0.259787, 0.280576, 0.32805, 0.482357, 0.917042",  \
+          "0.441356, 0.468146, 0.52211, 0.68412, 1.12513" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0389753, 0.0599748, 0.117402, 0.322686, 0.911758",  \
+          "0.0390403, 0.0600115, 0.117408, 0.322686, 0.911758",  \
+          "0.0395553, 0.0602969, 0.117476, 0.322687, 0.911757",  \
+          "0.0458152, 0.0648548, 0.119911, 0.322907, 0.911757",  \
+          "0.0595883, 0.0761098, 0.126603, 0.327058, 0.912891" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.10228, 0.120855, 0.165753, 0.318275, 0.752284",  \
+          "0.119055, 0.137831, 0.18302, 0.335665, 0.769678",  \
+          "0.164764, 0.183758, 0.229374, 0.382402, 0.81651",  \
+          "0.258999, 0.279747, 0.327089, 0.481245, 0.915733",  \
+          "0.440558, 0.46736, 0.521297, 0.683124, 1.12388" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0389976, 0.0600063, 0.117419, 0.322686, 0.911758",  \
+          "0.0390627, 0.0600412, 0.117424, 0.322686, 0.911758",  \
+          "0.0396307, 0.0603398, 0.117492, 0.322687, 0.911758",  \
+          "0.0458287, 0.0647845, 0.119813, 0.322916, 0.911758",  \
+          "0.0596646, 0.0761464, 0.126535, 0.326782, 0.912797" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0061381, 0.00648855, 0.00712078, 0.00901233, 0.0142789",  \
+          "0.006085, 0.00643398, 0.00708079, 0.0089853, 0.0142562",  \
+          "0.0062954, 0.00665217, 0.00733764, 0.00929021, 0.0145812",  \
+          "0.00727956, 0.00768738, 0.00846767, 0.0105434, 0.0159029",  \
+          "0.0100188, 0.0105281, 0.0114787, 0.0138317, 0.0194611" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0101811, 0.0103309, 0.0105505, 0.0107793, 0.0109292",  \
+          "0.0100598, 0.0102059, 0.0104214, 0.0106526, 0.0108028",  \
+          "0.009976, 0.010105, 0.0103013, 0.0105396, 0.0107058",  \
+          "0.00998176, 0.0100776, 0.0102453, 0.0105004, 0.0107076",  \
+          "0.0103521, 0.0104089, 0.0105321, 0.0107686, 0.0110055" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.00650839, 0.00681906, 0.00741541, 0.00929142, 0.014556",  \
+          "0.00652311, 0.00684743, 0.00747822, 0.00937875, 0.014651",  \
+          "0.00706244, 0.00740569, 0.00809038, 0.0100525, 0.0153518",  \
+          "0.00862719, 0.0090315, 0.00981026, 0.0119009, 0.0172772",  \
+          "0.0121151, 0.0126557, 0.0136405, 0.016021, 0.0216787" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.006479, 0.00675729, 0.00731713, 0.00916743, 0.0144231",  \
+          "0.00649862, 0.00680369, 0.007405, 0.00927366, 0.01453",  \
+          "0.00703442, 0.00737059, 0.00803973, 0.00997103, 0.015246",  \
+          "0.00860122, 0.00900191, 0.00977246, 0.0118408, 0.0171887",  \
+          "0.0120887, 0.0126275, 0.013609, 0.0159785, 0.0216107" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00169355;
+      rise_capacitance : 0.00211734;
+      fall_capacitance : 0.00126975;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0777999, -0.13877, -0.38509",  \
+          "-0.148503, -0.206055, -0.448239",  \
+          "-0.43522, -0.490427, -0.756841" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.094401, 0.155534, 0.424805",  \
+          "0.161458, 0.220703, 0.480076",  \
+          "0.457031, 0.511326, 0.78027" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.19694, 0.178841, 0.415038",  \
+          "0.260937, 0.243164, 0.460349",  \
+          "0.558268, 0.540036, 0.758785" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0664061, -0.120768, -0.376303",  \
+          "-0.130078, -0.175781, -0.417968",  \
+          "-0.394207, -0.433593, -0.711913" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00159354;
+      rise_capacitance : 0.00193814;
+      fall_capacitance : 0.00124894;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.079427, -0.140169, -0.387859",  \
+          "-0.149479, -0.207031, -0.449218",  \
+          "-0.436199, -0.491405, -0.757811" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.0960291, 0.156934, 0.427574",  \
+          "0.162012, 0.22168, 0.481055",  \
+          "0.45801, 0.512305, 0.78418" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.195963, 0.177441, 0.412269",  \
+          "0.25996, 0.242187, 0.459376",  \
+          "0.557289, 0.539064, 0.757815" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0654301, -0.119369, -0.373534",  \
+          "-0.129102, -0.174805, -0.41543",  \
+          "-0.393228, -0.432617, -0.708013" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00266532;
+      rise_capacitance : 0.00270667;
+      fall_capacitance : 0.00262397;
+      min_pulse_width_high : 0.652332;
+      min_pulse_width_low : 0.837504;
+    }
+  }
   cell (ibd_dff2_1) {
     area : 65.3184;
     cell_leakage_power : 2423.56;

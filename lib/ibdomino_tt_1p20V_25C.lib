@@ -476,6 +476,330 @@ library (ibdomino_tt_1p20V_25C) {
       min_pulse_width_low : 0.675771;
     }
   }
+  cell (ibd_dor2_1) {
+    area : 19.3536;
+    cell_leakage_power : 115.584;
+    leakage_power () {
+      value : 75.6953;
+      when : "!A&!B&!CLK";
+    }
+    leakage_power () {
+      value : 152.008;
+      when : "!A&!B&CLK";
+    }
+    leakage_power () {
+      value : 92.9029;
+      when : "!A&B&!CLK";
+    }
+    leakage_power () {
+      value : 128.93;
+      when : "!A&B&CLK";
+    }
+    leakage_power () {
+      value : 92.9029;
+      when : "A&!B&!CLK";
+    }
+    leakage_power () {
+      value : 128.93;
+      when : "A&!B&CLK";
+    }
+    leakage_power () {
+      value : 91.9502;
+      when : "A&B&!CLK";
+    }
+    leakage_power () {
+      value : 161.352;
+      when : "A&B&CLK";
+    }
+    pin (Y) {
+      direction : "output";
+      function : "(A | B) & CLK";
+      max_capacitance : 0.12;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0729688, 0.0852829, 0.114427, 0.211982, 0.488708",  \
+          "0.0890824, 0.101388, 0.130646, 0.228342, 0.505118",  \
+          "0.125228, 0.137948, 0.16752, 0.265481, 0.54239",  \
+          "0.191085, 0.20574, 0.237513, 0.337632, 0.615512",  \
+          "0.31923, 0.338603, 0.376322, 0.482773, 0.767956" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0249778, 0.0385792, 0.0757832, 0.208677, 0.589955",  \
+          "0.0250265, 0.0386099, 0.0757883, 0.208677, 0.589955",  \
+          "0.0267396, 0.0397188, 0.0761415, 0.208682, 0.589955",  \
+          "0.0327637, 0.0448401, 0.0794345, 0.209918, 0.589961",  \
+          "0.0436105, 0.0552866, 0.0870104, 0.213677, 0.592853" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.124145, 0.142612, 0.184943, 0.321579, 0.704635",  \
+          "0.140791, 0.159197, 0.201465, 0.338139, 0.721241",  \
+          "0.184971, 0.203198, 0.245307, 0.38213, 0.765477",  \
+          "0.275864, 0.294909, 0.337517, 0.474383, 0.85798",  \
+          "0.423017, 0.445206, 0.490434, 0.627859, 1.01148" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0388234, 0.0569868, 0.10695, 0.288009, 0.80998",  \
+          "0.0388336, 0.0570077, 0.106964, 0.28801, 0.80998",  \
+          "0.0389993, 0.0571713, 0.107045, 0.288017, 0.80998",  \
+          "0.0449989, 0.0616917, 0.109355, 0.28842, 0.810047",  \
+          "0.0606882, 0.0755582, 0.118516, 0.292024, 0.811398" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0652559, 0.0774081, 0.106391, 0.203854, 0.480558",  \
+          "0.0823462, 0.0945475, 0.123737, 0.221407, 0.498185",  \
+          "0.122749, 0.13545, 0.165021, 0.262961, 0.539883",  \
+          "0.195611, 0.210371, 0.242153, 0.342668, 0.620734",  \
+          "0.334336, 0.354712, 0.393507, 0.501633, 0.78846" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0250075, 0.0386081, 0.0757964, 0.208677, 0.589955",  \
+          "0.0251056, 0.0386726, 0.0758094, 0.208677, 0.589955",  \
+          "0.02735, 0.0401684, 0.076343, 0.208685, 0.589955",  \
+          "0.0338049, 0.0451043, 0.0793284, 0.210089, 0.58996",  \
+          "0.0450444, 0.0554801, 0.0860729, 0.213061, 0.592923" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0648178, 0.0768483, 0.105664, 0.202977, 0.479616",  \
+          "0.0819068, 0.0940499, 0.123129, 0.220632, 0.497311",  \
+          "0.122255, 0.134905, 0.164436, 0.262249, 0.539043",  \
+          "0.195169, 0.209917, 0.241648, 0.341974, 0.619928",  \
+          "0.333877, 0.35426, 0.393048, 0.501101, 0.787706" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0250214, 0.0386312, 0.0758085, 0.208678, 0.589955",  \
+          "0.0251418, 0.0386965, 0.0758201, 0.208677, 0.589955",  \
+          "0.0273287, 0.0401602, 0.0763535, 0.208686, 0.589955",  \
+          "0.0338397, 0.0451028, 0.0792331, 0.209975, 0.589961",  \
+          "0.0450836, 0.0555074, 0.086055, 0.212933, 0.592752" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.00738015, 0.00785813, 0.00870914, 0.0111677, 0.0179611",  \
+          "0.00738589, 0.00786076, 0.00874357, 0.0112402, 0.0180463",  \
+          "0.00799966, 0.00850454, 0.00946524, 0.0120615, 0.0189151",  \
+          "0.00988183, 0.0104569, 0.0115642, 0.0144036, 0.0214375",  \
+          "0.0149485, 0.0156659, 0.0170235, 0.0202807, 0.0277974" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0126864, 0.0128676, 0.0131404, 0.0134195, 0.013587",  \
+          "0.0125295, 0.0127006, 0.0129608, 0.0132457, 0.0134183",  \
+          "0.0124847, 0.0126206, 0.012849, 0.0131557, 0.013367",  \
+          "0.0127664, 0.0128524, 0.0130316, 0.0133444, 0.0136096",  \
+          "0.0140126, 0.0140384, 0.0141442, 0.0144091, 0.0147005" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.0078841, 0.00831747, 0.00912671, 0.0115643, 0.0183534",  \
+          "0.00808954, 0.00853766, 0.00940775, 0.0119045, 0.0187146",  \
+          "0.00924762, 0.009732, 0.010686, 0.0132992, 0.020169",  \
+          "0.011921, 0.0124978, 0.0135994, 0.0164449, 0.0235049",  \
+          "0.0178351, 0.0185974, 0.0200186, 0.0233492, 0.0309244" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.02, 0.06, 0.16, 0.4, 1");
+          index_2 ("0.001, 0.004, 0.012, 0.04, 0.12");
+          values ( \
+          "0.00785696, 0.00825663, 0.00902135, 0.011421, 0.0181938",  \
+          "0.00806074, 0.00849302, 0.00933431, 0.0117889, 0.0185742",  \
+          "0.0092173, 0.00969432, 0.0106332, 0.0132123, 0.0200478",  \
+          "0.0118912, 0.0124651, 0.0135593, 0.0163834, 0.0234077",  \
+          "0.017803, 0.0185638, 0.0199823, 0.0233033, 0.030856" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00173547;
+      rise_capacitance : 0.00219172;
+      fall_capacitance : 0.00127922;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.052409, -0.104264, -0.28841",  \
+          "-0.115267, -0.163086, -0.347461",  \
+          "-0.33675, -0.383398, -0.611332" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.0621749, 0.11683, 0.321614",  \
+          "0.12487, 0.174805, 0.37168",  \
+          "0.35205, 0.398242, 0.628912" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.124349, 0.124512, 0.310548",  \
+          "0.182911, 0.181641, 0.353516",  \
+          "0.41618, 0.411329, 0.612304" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.043945, -0.0922521, -0.284665",  \
+          "-0.0998693, -0.139648, -0.325585",  \
+          "-0.302568, -0.342773, -0.584963" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00163628;
+      rise_capacitance : 0.00201252;
+      fall_capacitance : 0.00126005;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0530601, -0.105111, -0.291991",  \
+          "-0.11569, -0.163086, -0.349023",  \
+          "-0.33675, -0.384961, -0.614262" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.0631509, 0.117806, 0.324382",  \
+          "0.125423, 0.175781, 0.372656",  \
+          "0.351238, 0.399218, 0.629882" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "0.123372, 0.123958, 0.30957",  \
+          "0.182357, 0.180664, 0.352539",  \
+          "0.415201, 0.410351, 0.611324" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.02, 0.16, 1");
+          index_2 ("0.02, 0.16, 1");
+          values ( \
+          "-0.0432939, -0.0914057, -0.284665",  \
+          "-0.0990229, -0.139648, -0.324023",  \
+          "-0.302568, -0.342773, -0.584963" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      max_transition : 1;
+      capacitance : 0.00277211;
+      rise_capacitance : 0.00281243;
+      fall_capacitance : 0.0027318;
+      min_pulse_width_high : 0.482665;
+      min_pulse_width_low : 0.624607;
+    }
+  }
   cell (ibd_dff2_1) {
     area : 65.3184;
     cell_leakage_power : 450.367;

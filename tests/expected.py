@@ -23,6 +23,11 @@ DAND2 = hand.Domino(precharge_width=0.4, keeper_width=0.3, keeper_length=0.18, k
                     stack_width=0.95, stack_height=3, inverter_nmos_width=0.35, inverter_pmos_width=0.95,
                     length=0.13)
 
+# IBD_DOR2_1 SCHEMATIC: the A and B branches share the foot, one input high each
+DOR2 = hand.Domino(precharge_width=0.5, keeper_width=0.3, keeper_length=0.18, keeper_nmos_width=0.3,
+                   stack_width=0.95, stack_height=2, inverter_nmos_width=0.35, inverter_pmos_width=0.95,
+                   length=0.13, branches=2)
+
 # IBD_DFF2_1 SCHEMATIC: the local inverter has two fingers of each type, and each bit has four clocked gates on
 # CLK and four on the inverter's output
 DFF2 = hand.SharedClock(inverter_nmos_width=2 * 0.4, inverter_pmos_width=2 * 0.6, clock_nmos_width=2 * 0.8,

@@ -1,4 +1,4 @@
-"""Runs the AND2 benches on stand-in cells, one ngspice thread a run and one run a core."""
+"""Runs the domino benches on stand-in cells, one ngspice thread a run and one run a core."""
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +10,8 @@ DAND2 = ROOT / "benches" / "dand2.sp"
 CASES = ROOT / "tests" / "cases" / "dand2"
 STANDIN = CASES / "standin.spice"
 STANDIN_SLOW = CASES / "standin_slow.spice"
+DOR2 = ROOT / "benches" / "dor2.sp"
+DOR2_STANDIN = ROOT / "tests" / "cases" / "dor2" / "standin.spice"
 
 SUPPLY_V = 1.2
 

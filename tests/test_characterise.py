@@ -256,3 +256,26 @@ def test_a_netlist_without_the_output_fails(tmp_path):
     netlist.write_text(".subckt ibd_andor_1 A B C Z VDD VSS\n.ends\n")
     with pytest.raises(CharacteriseError, match="no port Y"):
         cells.plan(ANDOR, TT, netlist, SLEWS)
+
+
+# KIT MODEL SECTIONS
+def missing_sections(text):
+    """The '.lib FILE SECTION' lines of a models() text whose section the file does not define."""
+    missing = []
+    for path, section in (line.split()[1:3] for line in text.splitlines() if line.startswith(".lib ")):
+        defined = {line.split()[1].lower() for line in Path(path).read_text(errors="replace").splitlines()
+                   if line.upper().startswith(".LIB ") and len(line.split()) > 1}
+        if section.lower() not in defined:
+            missing.append(f"{Path(path).name} {section}")
+    return missing
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
+def test_every_model_section_exists_at_each_process(process):
+    text = runner.models(Corner(process, process, 1.2, 25))
+    assert sum(line.startswith(".lib ") for line in text.splitlines()) == 6
+    assert missing_sections(text) == []
+
+
+def test_unknown_process_names_a_missing_section():
+    assert "cornerMOSlv.lib mos_sx" in missing_sections(runner.models(Corner("sx", "sx", 1.2, 25)))

@@ -13,7 +13,7 @@ TT = Corner("tt", "tt", 1.2, 25)
 VDD = TT.vdd
 CASES = ROOT / "tests" / "cases" / "characterise"
 NETLIST = CASES / "ibd_dcase_1.spice"
-SCHEMATIC = ROOT / "schematic" / "ibd_dand2_1.spice"
+SCHEMATICS = ROOT / "schematic"
 SLEWS = (0.05, 0.5, 1.0)
 LOADS = (0.01, 0.1, 0.3)
 LEAK_PW = 100.0
@@ -65,9 +65,10 @@ def test_a_domino_entry_loads(tmp_path):
     assert (spec.kind, spec.clock, spec.outputs, spec.settle_ns_per_pf) == ("domino", "CLK", {"Y": "A & B"}, 30.0)
 
 
-def test_the_library_table_holds_the_domino_and2():
-    spec = cells.load_table().cells["ibd_dand2_1"]
-    assert (spec.kind, spec.clock, spec.outputs) == ("domino", "CLK", {"Y": "A & B"})
+@pytest.mark.parametrize("name, function", [("ibd_dand2_1", "A & B"), ("ibd_dor2_1", "A | B")])
+def test_the_library_table_holds_the_domino_cell(name, function):
+    spec = cells.load_table().cells[name]
+    assert (spec.kind, spec.clock, spec.outputs) == ("domino", "CLK", {"Y": function})
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -277,18 +278,20 @@ def test_a_grid_without_the_capacitance_point_fails():
 
 
 # LIBERTY AND VERILOG
-def test_rise_only_arc_is_written_and_read_back(tmp_path):
-    spec = spec_of("A & B", "ibd_dand2_1")
-    results = fake_results(spec, SCHEMATIC, delay_of=lambda name, tag: (
-        (11 if "/A_Y/" in name else 22 if "/B_Y/" in name else 33 if tag == "a" else 44)
-        + 0.1 * int(name[-4]) + 0.01 * int(name[-1])) * 1e-11)
-    data = domino.collect(spec, TT, SCHEMATIC, SLEWS, results, 16.9)
+@pytest.mark.parametrize("name, function", [("ibd_dand2_1", "A & B"), ("ibd_dor2_1", "A | B")])
+def test_rise_only_arc_is_written_and_read_back(tmp_path, name, function):
+    spec = spec_of(function, name)
+    schematic = SCHEMATICS / f"{name}.spice"
+    results = fake_results(spec, schematic, delay_of=lambda run_name, tag: (
+        (11 if "/A_Y/" in run_name else 22 if "/B_Y/" in run_name else 33 if tag == "a" else 44)
+        + 0.1 * int(run_name[-4]) + 0.01 * int(run_name[-1])) * 1e-11)
+    data = domino.collect(spec, TT, schematic, SLEWS, results, 16.9)
     library_spec = cells.LibrarySpec(SLEWS, 1.0, {spec.name: spec})
     path = tmp_path / "ibdomino_tt_1p20V_25C.lib"
     path.write_text(liberty.library(path.stem, TT, library_spec, [data]))
 
-    cell = read(path).cells["ibd_dand2_1"]
-    assert cell.pins["Y"].attributes["function"] == "(A & B) & CLK"
+    cell = read(path).cells[name]
+    assert cell.pins["Y"].attributes["function"] == f"({function}) & CLK"
     timing = {arc.related_pins[0]: arc for arc in cell.pins["Y"].timing}
     assert timing["CLK"].timing_type == "combinational"
     assert sorted(timing["CLK"].tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
@@ -301,7 +304,7 @@ def test_rise_only_arc_is_written_and_read_back(tmp_path):
     power = {arc.related_pins[0]: sorted(arc.tables) for arc in cell.pins["Y"].internal_power}
     assert power == {"CLK": ["fall_power", "rise_power"], "A": ["rise_power"], "B": ["rise_power"]}
 
-    (written,) = verilog.write(path, tmp_path / "verilog", ["ibd_dand2_1"])
+    (written,) = verilog.write(path, tmp_path / "verilog", [name])
     text = written.read_text()
     assert "    (CLK => Y) = (0.331, 0.441);\n" in text
     assert "    (posedge A => (Y +: A)) = 0.111;\n" in text
@@ -309,47 +312,53 @@ def test_rise_only_arc_is_written_and_read_back(tmp_path):
 
 
 # SECOND SIMULATION
-def edge_times(body, measures, folder, name):
+def edge_times(body, measures, netlist, folder, name):
     """Crossing times of a deck of its own, in ns."""
     return {key: value * 1e9 for key, value in
-            runner.execute(Run(name, body, (SCHEMATIC,), measures, TT), folder).items()}
+            runner.execute(Run(name, body, (netlist,), measures, TT), folder).items()}
 
 
-def test_clock_and_data_delays_agree_with_a_transient_of_their_own(tmp_path):
+@pytest.mark.parametrize("name, function, level_b", [("ibd_dand2_1", "A & B", 1), ("ibd_dor2_1", "A | B", 0)])
+def test_clock_and_data_delays_agree_with_a_transient_of_their_own(tmp_path, name, function, level_b):
     """At the slowest slew and the second load of the library's grid, where evaluation and precharge differ
-    by about a tenth, a pulse-driven deck with crossing times of its own gives the same delays."""
+    by about a tenth, a pulse-driven deck with crossing times of its own gives the same delays. A is high
+    and B at the level that lets A alone decide Y."""
     slews, loads, slew_index, load_index = (0.06, 1.0), (0.001, 0.004, 0.012), 1, 1
-    spec = cells.CellSpec("ibd_dand2_1", "domino", {"Y": "A & B"}, loads, "CLK")
+    spec = cells.CellSpec(name, "domino", {"Y": function}, loads, "CLK")
+    schematic = SCHEMATICS / f"{name}.spice"
     order = ["A", "B", "CLK", "Y", "VDD", "VSS"]
     clock_arc, data_arc, _ = domino.domino_arcs(spec, ["A", "B", "CLK"])
+    assert (("A", 1), ("B", level_b)) in clock_arc.side_states and data_arc.side_states == ((("B", level_b),),)
     leakage = {tuple(sorted({"A": a, "B": b, "CLK": c}.items())): 0.0 for a in (0, 1) for b in (0, 1) for c in (0, 1)}
     window = cells.window_ns(1.0, 0.004)
 
-    run = domino.clock_run(spec, order, clock_arc, (("A", 1), ("B", 1)), slew_index, load_index, TT, SCHEMATIC, slews)
+    run = domino.clock_run(spec, order, clock_arc, (("A", 1), ("B", level_b)), slew_index, load_index, TT, schematic,
+                           slews)
     edges = cells._edges(run, runner.execute(run, tmp_path / "clock"), clock_arc, VDD, 0.004, window, leakage,
-                         {"A": 1, "B": 1})
-    run = domino.data_run(spec, order, data_arc, (("B", 1),), slew_index, load_index, TT, SCHEMATIC, slews)
+                         {"A": 1, "B": level_b})
+    run = domino.data_run(spec, order, data_arc, (("B", level_b),), slew_index, load_index, TT, schematic, slews)
     evaluation = domino._evaluation(run, runner.execute(run, tmp_path / "data"), data_arc, "CLK", VDD, 0.004, window,
-                                    leakage, {"B": 1})
+                                    leakage, {"B": level_b})
 
     # a full swing of 1/0.6 ns for the 20 to 80 % slew of 1 ns; CLK high from 1 to 5 ns, A rising at 7 ns
     ramp = 1.0 / 0.6
+    other = f"VB b 0 {1.2 * level_b:g}"
     own = edge_times("\n".join([
-        "VDD vdd 0 1.2", "VSS vss 0 0", "VA a 0 1.2", "VB b 0 1.2",
-        f"VCLK clk 0 PULSE(0 1.2 1n {ramp}n {ramp}n 4n 20n)", "XDUT a b clk y vdd vss ibd_dand2_1",
+        "VDD vdd 0 1.2", "VSS vss 0 0", "VA a 0 1.2", other,
+        f"VCLK clk 0 PULSE(0 1.2 1n {ramp}n {ramp}n 4n 20n)", f"XDUT a b clk y vdd vss {name}",
         "CLOAD y 0 4f", ".tran 1p 10n",
         ".meas tran clock_up WHEN v(clk)=0.6 RISE=1", ".meas tran y_up WHEN v(y)=0.6 RISE=1",
         ".meas tran clock_down WHEN v(clk)=0.6 FALL=1", ".meas tran y_down WHEN v(y)=0.6 FALL=1"]),
-        ("clock_up", "y_up", "clock_down", "y_down"), tmp_path / "own_clock", "tt/ibd_dand2_1/own_clock")
+        ("clock_up", "y_up", "clock_down", "y_down"), schematic, tmp_path / "own_clock", f"tt/{name}/own_clock")
     evaluate, precharge = own["y_up"] - own["clock_up"], own["y_down"] - own["clock_down"]
     assert abs(evaluate / precharge - 1) > 0.05
     assert edges["rise"]["delay"] == pytest.approx(evaluate, rel=0.01)
     assert edges["fall"]["delay"] == pytest.approx(precharge, rel=0.01)
 
     own = edge_times("\n".join([
-        "VDD vdd 0 1.2", "VSS vss 0 0", "VB b 0 1.2", f"VA a 0 PULSE(0 1.2 2n {ramp}n {ramp}n 2n 20n)",
-        "VCLK clk 0 PULSE(0 1.2 0.5n 0.1n 0.1n 6n 20n)", "XDUT a b clk y vdd vss ibd_dand2_1",
+        "VDD vdd 0 1.2", "VSS vss 0 0", other, f"VA a 0 PULSE(0 1.2 2n {ramp}n {ramp}n 2n 20n)",
+        "VCLK clk 0 PULSE(0 1.2 0.5n 0.1n 0.1n 6n 20n)", f"XDUT a b clk y vdd vss {name}",
         "CLOAD y 0 4f", ".tran 1p 8n",
         ".meas tran a_up WHEN v(a)=0.6 RISE=1", ".meas tran y_up WHEN v(y)=0.6 RISE=1"]),
-        ("a_up", "y_up"), tmp_path / "own_data", "tt/ibd_dand2_1/own_data")
+        ("a_up", "y_up"), schematic, tmp_path / "own_data", f"tt/{name}/own_data")
     assert evaluation["rise"]["delay"] == pytest.approx(own["y_up"] - own["a_up"], rel=0.01)

@@ -16,21 +16,22 @@ TT = Corner("tt", "tt", 1.2, 25)
 VDD = TT.vdd
 CASES = ROOT / "tests" / "cases"
 PRODUCT = CASES / "constraints" / "ibd_dproduct_1.spice"
+SUM = CASES / "constraints" / "ibd_dsum_1.spice"
 NETLIST = CASES / "characterise" / "ibd_dcase_1.spice"
-SCHEMATIC = ROOT / "schematic" / "ibd_dand2_1.spice"
+SCHEMATICS = ROOT / "schematic"
 SLEWS = (0.06, 0.16, 0.4)
 LOADS = (0.001, 0.004, 0.012)
 ORDER = ["A", "B", "CLK", "Y", "VDD", "VSS"]
 KINDS = {kind.name: kind for kind in constraints.KINDS}
 
 
-def spec_of(name):
-    return cells.CellSpec(name, "domino", {"Y": "A & B"}, LOADS, "CLK", 30.0)
+def spec_of(name, function="A & B"):
+    return cells.CellSpec(name, "domino", {"Y": function}, LOADS, "CLK", 30.0)
 
 
-def search(kind, bracket, folder, netlist=PRODUCT, name="ibd_dproduct_1", index=1):
-    spec = spec_of(name)
-    run = constraints.data_run(spec, ORDER, kind, "A", "Y", (("B", 1),), SLEWS, index, index, bracket, TT, netlist)
+def search(kind, bracket, folder, netlist=PRODUCT, name="ibd_dproduct_1", index=1, side=(("B", 1),), function="A & B"):
+    spec = spec_of(name, function)
+    run = constraints.data_run(spec, ORDER, kind, "A", "Y", side, SLEWS, index, index, bracket, TT, netlist)
     values = runner.execute(run, folder)
     return values["constraint"] * 1e9, values["step"] * 1e9
 
@@ -145,8 +146,8 @@ def test_the_middle_point_comes_first_and_brackets_its_neighbours():
     assert "let low = 0e-9" in pulse.body
 
 
-def fake(values_of):
-    spec = spec_of("ibd_dcase_1")
+def fake(values_of, function="A & B"):
+    spec = spec_of("ibd_dcase_1", function)
     first = constraints.plan(spec, TT, NETLIST, GRID)
     results = {run.name: {"constraint": values_of(run.name) * 1e-9, "step": 1e-12} for run in first}
     for run in constraints.plan(spec, TT, NETLIST, GRID, results):
@@ -186,6 +187,70 @@ def test_a_missing_result_fails():
     del results[next(name for name in results if name.endswith("hold_rise/B_CLK/d0_c2"))]
     with pytest.raises(CharacteriseError, match="hold_rise/B_CLK/d0_c2: no result"):
         constraints.collect(spec, TT, NETLIST, GRID, results)
+
+
+# OR2 SIDE STATES
+def side_sources(run):
+    """The level of each input that the deck holds, 0 or 1."""
+    return {name.upper(): int(value == "{vdd}") for name, value in re.findall(r"^V([AB]) \w+ 0 (0|\{vdd\})$",
+                                                                             run.body, re.M)}
+
+
+def test_or2_constraints_hold_the_other_input_low():
+    spec = spec_of("ibd_dcase_1", "A | B")
+    first = constraints.plan(spec, TT, NETLIST, GRID)
+    results = {run.name: {"constraint": 0.1e-9, "step": 1e-12} for run in first}
+    data_runs = [run for run in first + constraints.plan(spec, TT, NETLIST, GRID, results) if "/pulse_" not in run.name]
+    assert len(data_runs) == 2 * len(constraints.KINDS) * 9
+    for run in data_runs:
+        pin = re.search(r"/([AB])_CLK/", run.name)[1]
+        other = "B" if pin == "A" else "A"
+        assert side_sources(run) == {other: 0}, run.name
+
+
+def test_or2_pulse_widths_are_taken_in_every_evaluating_state_and_no_other():
+    spec = spec_of("ibd_dcase_1", "A | B")
+    pulses = [run for run in constraints.plan(spec, TT, NETLIST, GRID) if "/pulse_" in run.name]
+    assert sorted((run.name.split("/")[2], tuple(sorted(side_sources(run).items()))) for run in pulses) == sorted(
+        (f"pulse_{pulse}", state) for pulse in constraints.PULSES
+        for state in ((("A", 0), ("B", 1)), (("A", 1), ("B", 0)), (("A", 1), ("B", 1))))
+
+
+@pytest.mark.parametrize("slow", ["A0_B1", "A1_B0", "A1_B1"])
+def test_the_greatest_or2_pulse_width_over_the_evaluating_states_is_kept(slow):
+    def values_of(name):
+        if "/pulse_" not in name:
+            return 0.05
+        state = name.split("/")[4]
+        base = 0.4 if state == slow else 0.2 + 0.01 * ["A0_B1", "A1_B0", "A1_B1"].index(state)
+        return base + (0.0 if "pulse_high" in name else 1.0)
+
+    spec, results = fake(values_of, "A | B")
+    _, found = constraints.collect(spec, TT, NETLIST, GRID, results)
+    assert found == {"high": pytest.approx(0.4), "low": pytest.approx(1.4)}
+
+
+def test_the_or2_search_finds_each_limit_with_the_planned_state(tmp_path):
+    """On a stand-in whose Y is the larger of A and B times CLK, the middle point of each data constraint of
+    the plan lands on the product's closed-form limit, which holds only while the other input is low."""
+    spec = spec_of("ibd_dsum_1", "A | B")
+    runs = [run for run in constraints.plan(spec, TT, SUM, GRID) if "/pulse_" not in run.name]
+    found = runner.run_all(runs, tmp_path, jobs=3)
+    limits = {"setup_rise": 2 * RAMP * (math.sqrt(constraints.HIGH_LEVEL) - 0.5),
+              "setup_fall": 2 * RAMP * (0.5 - math.sqrt(constraints.LOW_LEVEL)), **HOLD_LIMITS}
+    assert len(runs) == 2 * len(limits)
+    for run in runs:
+        value, step = (found[run.name][name] * 1e9 for name in ("constraint", "step"))
+        limit = limits[run.name.split("/")[2]]
+        assert limit - 0.0005 <= value <= limit + step + 0.0005, run.name
+
+
+def test_an_or2_search_with_the_other_input_high_is_not_bracketed(tmp_path):
+    """With B high the stand-in OR's Y follows CLK whatever A does, so every probe of the setup of falling A
+    fails and the search stops."""
+    with pytest.raises(CharacteriseError, match="not bracketed, the high end fails"):
+        search(KINDS["setup_fall"], constraints.FIRST_BRACKET_NS["data"], tmp_path, SUM, "ibd_dsum_1",
+               side=(("B", 1),), function="A | B")
 
 
 # LIBERTY AND VERILOG
@@ -239,22 +304,27 @@ def test_a_setup_and_hold_without_a_window_fails(tmp_path):
 
 
 # SECOND SIMULATION
-def test_setup_of_falling_data_agrees_with_a_transient_of_its_own(tmp_path):
-    """Setup of A falling to CLK rising at the middle point, on the schematic: in a deck of its own A falls
-    5 ps earlier than the setup and Y stays low, and 5 ps later and Y does not."""
-    found, step = search(KINDS["setup_fall"], constraints.FIRST_BRACKET_NS["data"], tmp_path / "search", SCHEMATIC,
-                         "ibd_dand2_1")
+@pytest.mark.parametrize("name, function, other", [("ibd_dand2_1", "A & B", "1.2"), ("ibd_dor2_1", "A | B", "0")])
+def test_setup_of_falling_data_agrees_with_a_transient_of_its_own(tmp_path, name, function, other):
+    """Setup of A falling to CLK rising at the middle point, on the schematic, in the side state that the
+    function gives: in a deck of its own A falls 5 ps earlier than the setup and Y stays low, and 5 ps later
+    and Y does not."""
+    netlist = SCHEMATICS / f"{name}.spice"
+    ((pin, _, side), _) = constraints.data_pins(spec_of(name, function), ["A", "B", "CLK"])
+    assert (pin, side) == ("A", (("B", int(other != "0")),))
+    found, step = search(KINDS["setup_fall"], constraints.FIRST_BRACKET_NS["data"], tmp_path / "search", netlist,
+                         name, side=side, function=function)
     ramp = cells.ramp_ns(SLEWS[1])
     clock_mid = 2.0
     peaks = {}
     for label, setup in (("early", found + 0.005), ("late", found - 0.005)):
         data_mid = clock_mid - setup
         body = "\n".join([
-            "VDD vdd 0 1.2", "VSS vss 0 0", "VB b 0 1.2",
+            "VDD vdd 0 1.2", "VSS vss 0 0", f"VB b 0 {other}",
             f"VCLK clk 0 PULSE(0 1.2 {clock_mid - ramp / 2:.6f}n {ramp:.6f}n {ramp:.6f}n 10n 30n)",
             f"VA a 0 PULSE(1.2 0 {data_mid - ramp / 2:.6f}n {ramp:.6f}n {ramp:.6f}n 10n 30n)",
-            "XDUT a b clk y vdd vss ibd_dand2_1", "CLOAD y 0 12f", ".tran 1p 4.5n",
+            f"XDUT a b clk y vdd vss {name}", "CLOAD y 0 12f", ".tran 1p 4.5n",
             ".meas tran y_peak MAX v(y) FROM=0 TO=4.5n"])
-        run = Run(f"tt/ibd_dand2_1/own_setup_{label}", body, (SCHEMATIC,), ("y_peak",), TT)
+        run = Run(f"tt/{name}/own_setup_{label}", body, (netlist,), ("y_peak",), TT)
         peaks[label] = runner.execute(run, tmp_path / label)["y_peak"]
     assert peaks["early"] <= constraints.LOW_LEVEL * VDD < peaks["late"]

@@ -78,9 +78,9 @@ def assert_within_offset(found_ps, hold_ps, what):
         f"{what} is {found_ps} ps for a stand-in hold of {hold_ps} ps")
 
 
-def assert_greatest_named(printed, text, figure, expected):
+def assert_greatest_named(printed, text, figure, expected, deck=DECK):
     """The deck names the expected case, prints its figure as the worst, and the others are clearly less."""
-    per_case = {name: printed[f"{figure}_{name}_ps"] for name in case_table(DECK.read_text())}
+    per_case = {name: printed[f"{figure}_{name}_ps"] for name in case_table(deck.read_text())}
     assert named_worst(text, figure) == expected, f"the deck named {named_worst(text, figure)}: {per_case}"
     assert printed[f"{figure}_ps"] == per_case[expected], per_case
     assert printed[f"{figure}_fo4"] == pytest.approx(per_case[expected] / printed["fo4_ps"], rel=1e-5)

@@ -16,8 +16,9 @@ GENERATOR, PARAMETERS = layout.CELLS["ibd_dand2_1"]
 SIZES = PARAMETERS["sizes"]
 
 
-def build(sites=PARAMETERS["sites"], inputs=PARAMETERS["inputs"], **sizes):
-    return domino("test_domino", TABLE, ROW, sites, inputs, dataclasses.replace(SIZES, **sizes))
+def build(sites=PARAMETERS["sites"], inputs=PARAMETERS["branches"][0], branches=None, **sizes):
+    branches = (inputs,) if branches is None else branches
+    return domino("test_domino", TABLE, ROW, sites, branches, dataclasses.replace(SIZES, **sizes))
 
 
 def gap(a, b):
@@ -119,6 +120,112 @@ def test_keeper_activ_is_its_own_width():
     assert any(d.gate == "Y" and d.model == "sg13_lv_nmos" and nm(d.w) == nm(0.4) for d in cell.devices)
 
 
+# PARALLEL BRANCHES
+OR2 = layout.CELLS["ibd_dor2_1"][1]
+WIDER = {
+    "and4": ((("D", "C", "B", "A"),), 10),
+    "or3": ((("A",), ("B",), ("C",)), 10),
+    "or4": ((("A",), ("B",), ("C",), ("D",)), 11),
+    "and_or": ((("B", "A"), ("C",)), 9),
+}
+
+
+def or2():
+    return build(sites=OR2["sites"], branches=OR2["branches"])
+
+
+def bottom_fingers(cell):
+    """Gate fingers that reach below the NMOS band, by net, left to right."""
+    found = [r for r in cell.on("GatPoly") if r.y0 < ROW.nmos_bottom and r.net != DYNAMIC]
+    return sorted(found, key=lambda r: r.x0)
+
+
+def contact_columns(cell, net):
+    return sorted({round((c.x0 + c.x1) / 2, 6) for c in cell.on("Cont") if c.net == net and c.y1 < ROW.nmos_top})
+
+
+def test_or2_branches_share_the_dynamic_contact_and_the_foot():
+    cell = or2()
+    fingers = [(r.net, round((r.x0 + r.x1) / 2, 6)) for r in bottom_fingers(cell)]
+    assert [net for net, _ in fingers] == ["CLK", "A", "B", "Y"]
+    x = dict(fingers)
+    dynamic = contact_columns(cell, DYNAMIC)
+    feet = contact_columns(cell, "n1")
+    assert [d for d in dynamic if x["A"] < d < x["B"]] and [f for f in feet if x["B"] < f < x["Y"]]
+    assert [f for f in feet if x["CLK"] < f < x["A"]] and dynamic[-1] > x["Y"]
+    gates = sorted((d.model, d.gate, d.drain, d.source) for d in cell.devices)
+    assert gates == sorted([
+        ("sg13_lv_nmos", "CLK", "n1", "VSS"), ("sg13_lv_nmos", "A", DYNAMIC, "n1"), ("sg13_lv_nmos", "B", DYNAMIC, "n1"),
+        ("sg13_lv_pmos", "CLK", DYNAMIC, "VDD"), ("sg13_lv_pmos", "Y", DYNAMIC, "VDD"),
+        ("sg13_lv_nmos", "Y", DYNAMIC, "n1"),
+        ("sg13_lv_nmos", DYNAMIC, "Y", "VSS"), ("sg13_lv_pmos", DYNAMIC, "Y", "VDD")])
+
+
+def test_or2_input_pads_sit_above_the_dynamic_bar_and_the_and2_lower_one_below():
+    for cell, above, below in ((or2(), {"A", "B"}, {"CLK"}), (build(), {"A"}, {"CLK", "B"})):
+        bar = max((r for r in cell.net_metal(DYNAMIC) if r.width > 1), key=lambda r: r.width)
+        labels = {name: pin.label[1] for name, pin in cell.pins.items() if name in above | below}
+        assert {name for name, y in labels.items() if y > bar.y1} == above
+        assert {name for name, y in labels.items() if y < bar.y0} == below
+
+
+def test_or2_keeper_pad_rises_to_the_output_bar_and_the_and2_keeper_bar_runs_below():
+    for cell, upwards in ((or2(), True), (build(), False)):
+        finger = next(r for r in bottom_fingers(cell) if r.net == "Y")
+        contact = next(c for c in cell.on("Cont") if c.net == "Y" and nm((c.y0 + c.y1) / 2) == nm(finger.y1))
+        bar = max((r for r in cell.net_metal(DYNAMIC) if r.width > 1), key=lambda r: r.width)
+        assert (contact.y0 > bar.y1) == upwards and (contact.y1 < bar.y0) != upwards
+        holding = [r for r in cell.net_metal("Y") if r.contains(contact.x0, contact.y0, contact.x1, contact.y1)]
+        output_bar = max((r for r in cell.net_metal("Y") if r.y0 > bar.y1), key=lambda r: r.width)
+        assert any(r.y1 >= output_bar.y0 for r in holding) == upwards
+
+
+def test_precharge_drain_moves_away_from_an_upper_first_pad():
+    for cell, side in ((or2(), "rail"), (build(), "foot")):
+        clock = bottom_fingers(cell)[0]
+        drains = [c for c in cell.on("Cont") if c.net == DYNAMIC and c.y0 > ROW.pmos_bottom and c.x1 < clock.x1 + 0.5]
+        assert drains
+        assert all((c.x1 < clock.x0) == (side == "rail") for c in drains), (side, drains)
+
+
+def test_dynamic_contacts_over_the_jumper_keep_m1_b_from_it():
+    cell = or2()
+    jumper = next(r for r in cell.net_metal("n1"))
+    assert len([c for c in cell.on("Cont") if c.net == "n1"]) == 2
+    for strip in cell.net_metal(DYNAMIC):
+        assert gap(jumper, strip) >= nm(TABLE.rule("M1.b"))
+
+
+@pytest.mark.parametrize("name", list(WIDER))
+def test_wider_gates_follow_from_the_branch_list(name):
+    branches, sites = WIDER[name]
+    cell = build(sites=sites, branches=branches)
+    inputs = [net for branch in branches for net in branch]
+    tracks = {nm(t) for t in ROW.metal2_tracks(cell.width)}
+    reach = nm((devices.gate_pad(TABLE) - TABLE.rule("Gat.a")) / 2)
+    fingers = {r.net: nm((r.x0 + r.x1) / 2) for r in bottom_fingers(cell)}
+    for net in inputs:
+        label = nm(cell.pins[net].label[0])
+        assert label in tracks and 0 <= fingers[net] - label <= reach, (net, label, fingers[net])
+    for pad, other in itertools.product(pads(cell), cell.on("GatPoly")):
+        if other.net != pad.net:
+            assert gap(pad, other) >= nm(TABLE.rule("Gat.b")), (pad, other)
+
+    # each branch is a series stack from the foot's drain to the dynamic node
+    foot = f"n{max(len(branch) for branch in branches)}"
+    nmos = [d for d in cell.devices if d.model == "sg13_lv_nmos"]
+    for branch in branches:
+        node = foot
+        for net in branch:
+            device = next(d for d in nmos if d.gate == net)
+            assert device.source == node
+            node = device.drain
+        assert node == DYNAMIC
+    assert any(d.gate == "Y" and d.source == foot and d.drain == DYNAMIC for d in nmos)
+    with pytest.raises(LayoutError, match="sites"):
+        build(sites=sites - 1, branches=branches)
+
+
 # LIMITS
 def test_stack_that_fills_its_band_is_drawn_and_one_step_more_fails():
     full = round(ROW.nmos_top - ROW.nmos_bottom, 6)
@@ -150,6 +257,16 @@ def test_too_few_sites_fail():
 def test_no_input_fails():
     with pytest.raises(LayoutError, match="input"):
         build(inputs=())
+    with pytest.raises(LayoutError, match="input"):
+        build(branches=(("A",), ()))
+    with pytest.raises(LayoutError, match="input"):
+        build(branches=())
+
+
+@pytest.mark.parametrize("branches", [(("A",), ("A",)), (("A", "CLK"),), (("Y",), ("B",))])
+def test_repeated_or_reserved_input_fails(branches):
+    with pytest.raises(LayoutError, match="differ"):
+        build(branches=branches)
 
 
 # GRID
@@ -167,5 +284,5 @@ def test_pin_space_holds_with_cnt_f_one_step_below_the_kit():
     lowered = dict(TABLE.rules)
     lowered["Cnt.f"] = dataclasses.replace(TABLE.rules["Cnt.f"], value=round(TABLE.rule("Cnt.f") - 0.005, 6))
     table = rules.RuleTable(TABLE.path, TABLE.layers, lowered, TABLE.spacings)
-    cell = domino("test_domino", table, ROW, PARAMETERS["sites"], PARAMETERS["inputs"], SIZES)
+    cell = domino("test_domino", table, ROW, PARAMETERS["sites"], PARAMETERS["branches"], SIZES)
     assert cell.pins

@@ -1,8 +1,9 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
 
-from expected import DAND2, DFF2, DFF2_DRAWN
+from expected import DAND2, DFF2, DFF2_DRAWN, DOR2
 from ibdomino import hand, layout, rules, template
 from ibdomino.characterise import cells, flop, runner
 from ibdomino.characterise.cells import TYPICAL_POINT
@@ -117,6 +118,43 @@ def test_precharge_estimate_grows_with_each_load():
 def test_precharge_estimate_refuses_another_supply():
     with pytest.raises(ValueError, match="1.2 V"):
         hand.precharge_ps(DAND2, LOW_LEVEL_V, vdd=1.08)
+
+
+# IBD_DOR2_1 PRECHARGE
+# Worked by hand: the dynamic node carries the drains of A and B, (0.95 x 2.20 + 0.85 x 0.80) x 0.34 fF, and the
+# node over the foot three ends of 0.95 um, 3 x 0.95 x 0.95 x 0.34 fF. The OR2 moves one 0.95 um end from the
+# stack onto the dynamic node, and its 0.5 um precharge device adds 0.1 x (0.85 x 0.34 + 0.35) fF, so the node
+# holds 8.04 fF. Then 8.04 fF x 0.6 V / (107.5 uA x (1 + 0.13 / 0.73) / 2) for the dynamic node, and the
+# output stage is the AND2's.
+DOR2_DRAIN_JUNCTIONS_BY_HAND_FF = 0.9418
+DOR2_STACK_JUNCTIONS_BY_HAND_FF = 0.9206
+DOR2_DYNAMIC_BY_HAND_PS = 76.2
+
+
+def test_or2_node_terms_match_the_hand_figures():
+    terms = hand.dynamic_node_terms_ff(DOR2, hand.diffusion_length_um())
+    assert terms["drain_junctions"] == pytest.approx(DOR2_DRAIN_JUNCTIONS_BY_HAND_FF, rel=2e-3)
+    assert terms["stack_junctions"] == pytest.approx(DOR2_STACK_JUNCTIONS_BY_HAND_FF, rel=2e-3)
+    assert terms["stack_overlaps"] == pytest.approx(3 * 0.36 * 0.95)
+
+
+def test_or2_precharge_estimate_matches_the_hand_figure():
+    terms = hand.precharge_terms_ps(DOR2, LOW_LEVEL_V)
+    assert terms["dynamic"] == pytest.approx(DOR2_DYNAMIC_BY_HAND_PS, rel=2e-3)
+    assert terms["output"] == pytest.approx(OUTPUT_BY_HAND_PS, rel=2e-3)
+
+
+def test_second_branch_adds_its_channel():
+    one = hand.dynamic_node_terms_ff(dataclasses.replace(DOR2, branches=1), hand.diffusion_length_um())
+    two = hand.dynamic_node_terms_ff(DOR2, hand.diffusion_length_um())
+    assert two["stack_channels"] == pytest.approx(2 * one["stack_channels"])
+    assert sum(two.values()) > sum(one.values())
+
+
+@pytest.mark.parametrize("change", [{"branches": 0}, {"stack_height": 1}])
+def test_gate_without_an_input_is_refused(change):
+    with pytest.raises(ValueError, match="branch"):
+        hand.precharge_ps(dataclasses.replace(DOR2, **change), LOW_LEVEL_V)
 
 
 # IBD_DFF2_1 CLOCK

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 EXCERPT = ROOT / "tests" / "fixtures" / "process_spec" / "nmos_vtn.txt"
 STANDIN = standin.STANDIN_SLOW
 DAND2 = standin.DAND2
-DECKS = [DAND2]
+DECKS = [DAND2, standin.DOR2]
 
 # LEVEL FROM THE SPECIFICATION
 ROWS = ("VTN10x013", "VTN10x10", "VTN015x013")

@@ -21,6 +21,10 @@ REFERENCE_NS = 2.0                   # width of the flop's reference pulse
 PUSH_OUT = 1.1                       # the flop's Q may be this much later than after the reference pulse
 STOP_NS = 9.0
 
+# Data states in which each domino cell evaluates, (A, B), written out here apart from the characteriser's
+# function. A width must work in all of them.
+EVALUATING = {"ibd_dand2_1": [(1, 1)], "ibd_dor2_1": [(1, 0), (0, 1), (1, 1)]}
+
 
 def pulse(width, high, ramp):
     """PWL points of a CLK pulse whose 50 % points lie width apart. A pulse shorter than its edges is a
@@ -54,17 +58,18 @@ def flop_deck(width, high, ramp, deadline=None):
     return lines, capture
 
 
-def domino_deck(width, high, ramp):
-    """A high pulse with A and B high must bring Y to 90 %; a low pulse after a full evaluation must bring it
-    below 10 %."""
+def domino_deck(cell, state, width, high, ramp):
+    """A high pulse with the data evaluating must bring Y to 90 %; a low pulse after a full evaluation must
+    bring it below 10 %."""
     if high:
         clock = f"PWL(0 0 {pulse(width, True, ramp)})"
         measure = f".meas tran out MAX v(y) FROM={EDGE_NS - ramp:.6g}n TO={STOP_NS - 0.01:.6g}n"
     else:
         clock = f"PWL(0 0 0.2n 0 0.3n {{vdd}} {pulse(width, False, ramp)})"
         measure = f".meas tran out MIN v(y) FROM={EDGE_NS - ramp:.6g}n TO={STOP_NS - 0.01:.6g}n"
-    return ["VDD vdd 0 {vdd}", "VSS vss 0 0", f"VCLK clk 0 {clock}", "VA a 0 {vdd}", "VB b 0 {vdd}",
-            "CY y 0 12f", "XDUT a b clk y vdd vss ibd_dand2_1", f".tran 5p {STOP_NS}n", measure]
+    levels = ["{vdd}" if level else "0" for level in state]
+    return ["VDD vdd 0 {vdd}", "VSS vss 0 0", f"VCLK clk 0 {clock}", f"VA a 0 {levels[0]}", f"VB b 0 {levels[1]}",
+            "CY y 0 12f", f"XDUT a b clk y vdd vss {cell}", f".tran 5p {STOP_NS}n", measure]
 
 
 def netlist(cell):
@@ -92,15 +97,18 @@ def least_working(cell, high, liberty_width, folder):
             references[slew] = max(done[run.name][name] * 1e9 - capture for name in ("cross0", "cross1"))
 
     runs, measures = {}, ("at0", "after0", "at1", "after1") if cell == "ibd_dff2_1" else ("out",)
+    states = EVALUATING.get(cell, [None])
     for slew in CLOCK_SLEWS_NS:
         for fraction in FRACTIONS:
             width = fraction * liberty_width
-            if cell == "ibd_dff2_1":
-                body = flop_deck(width, high, ramp_ns(slew), references[slew])[0]
-            else:
-                body = domino_deck(width, high, ramp_ns(slew))
-            runs[slew, fraction] = runner.Run(f"{cell}_{tag}_{slew}_{fraction}", "\n".join(body), (path,), measures,
-                                              corner)
+            for state in states:
+                if cell == "ibd_dff2_1":
+                    body = flop_deck(width, high, ramp_ns(slew), references[slew])[0]
+                else:
+                    body = domino_deck(cell, state, width, high, ramp_ns(slew))
+                label = "" if state is None else "_" + "".join(map(str, state))
+                runs[slew, fraction, state] = runner.Run(f"{cell}_{tag}_{slew}_{fraction}{label}", "\n".join(body),
+                                                         (path,), measures, corner)
     done = runner.run_all(list(runs.values()), folder)
 
     def works(values):
@@ -111,14 +119,15 @@ def least_working(cell, high, liberty_width, folder):
     least = []
     for slew in CLOCK_SLEWS_NS:
         passing = [fraction for fraction in FRACTIONS
-                   if works([done[runs[slew, fraction].name][name] for name in measures])]
+                   if all(works([done[runs[slew, fraction, state].name][name] for name in measures])
+                          for state in states)]
         if not passing:
             return None
         least.append(min(passing))
     return max(least)
 
 
-@pytest.mark.parametrize("cell", ["ibd_dff2_1", "ibd_dand2_1"])
+@pytest.mark.parametrize("cell", ["ibd_dff2_1", "ibd_dand2_1", "ibd_dor2_1"])
 @pytest.mark.parametrize("pulse_kind", ["high", "low"])
 def test_liberty_pulse_width_sits_just_above_the_least_working_width(cell, pulse_kind, tmp_path):
     width = float(read(LIBERTY).cells[cell].pins["CLK"].attributes[f"min_pulse_width_{pulse_kind}"])

@@ -64,17 +64,18 @@ def test_inverter_specify_block(written):
     assert "\n  specify\n    (A => Y) = (0.114, 0.315);\n  endspecify\nendmodule\n" in written["ibd_inv_4"]
 
 
-def test_domino_clock_path_has_both_edges_and_data_paths_only_the_rise(written):
-    timing = {arc.related_pins[0]: arc for arc in read(CELLS).cells["ibd_dand2_1"].pins["Y"].timing}
-    ((related, pin, rise, fall),) = PATH_DELAY.findall(written["ibd_dand2_1"])
+@pytest.mark.parametrize("name", ["ibd_dand2_1", "ibd_dor2_1"])
+def test_domino_clock_path_has_both_edges_and_data_paths_only_the_rise(written, name):
+    timing = {arc.related_pins[0]: arc for arc in read(CELLS).cells[name].pins["Y"].timing}
+    ((related, pin, rise, fall),) = PATH_DELAY.findall(written[name])
     assert (related, pin) == ("CLK", "Y")
     assert positions(timing["CLK"], rise) == [("cell_rise", 1, 2)]
     assert positions(timing["CLK"], fall) == [("cell_fall", 1, 2)]
-    edges = EDGE_DELAY.findall(written["ibd_dand2_1"])
+    edges = EDGE_DELAY.findall(written[name])
     assert [edge[:5] for edge in edges] == [("posedge", "A", "Y", "+", "A"), ("posedge", "B", "Y", "+", "B")]
     for edge, related, pin, sign, source, delay in edges:
         assert positions(timing[related], delay) == [("cell_rise", 1, 2)]
-    assert written["ibd_dand2_1"].count("=>") == 3
+    assert written[name].count("=>") == 3
 
 
 CLOCKED_DELAY = re.compile(r"^    \(posedge (\w+) => \((\w+) : (\w+)\)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
@@ -113,7 +114,7 @@ def test_cell_without_arcs_has_no_specify(written, name):
 def test_first_line_keeps_the_model_sentence(written, name):
     sentence = (MODELS / f"{name}.v").read_text().splitlines()[0]
     assert sentence.startswith("// ") and sentence.endswith(".")
-    added = "specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dff2_1") else "written by"
+    added = "specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dff2_1") else "written by"
     assert written[name].splitlines()[0] == f"{sentence[:-1]}; {added} ibdomino.verilog from verilog_cells.lib."
 
 

@@ -35,7 +35,8 @@ class Kind:
     outcome: str                     # high or low
 
 
-# Each constraint is the least offset that passes, with the other data inputs high:
+# Each constraint is the least offset that passes, with the other data inputs held where the data pin alone
+# decides Y (high for an AND, low for an OR), as the function's arc gives them:
 #   setup_rising, falling data: from the data to CLK rising, Y stays below 10 % of VDD while CLK is high.
 #   hold_rising, falling data: from CLK rising to the data, Y reaches 90 % of VDD. This is the cell's form of
 #     t_hold of equation (2) of "Skew-Tolerant Domino Circuits", since a gate's input falls when the gate
@@ -66,7 +67,7 @@ def constraint_slews(slews):
 
 
 def data_pins(spec, inputs):
-    """Each data pin with the side state that lets it evaluate the output."""
+    """Each data pin with the one side state of its arc, in which that pin alone decides the output."""
     found = []
     for arc in domino_arcs(spec, inputs):
         if arc.pin == spec.clock:

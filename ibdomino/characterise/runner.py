@@ -54,14 +54,19 @@ def corners(limits=ROOT / "signoff" / "ibdomino.limits.toml", config=ROOT / "sig
     return found
 
 
+DIODE_CORNERS = ("tt", "ss", "ff")
+
+
 def models(corner, pdk_root=None):
     """The kit's model sections at a corner, the same ones that signoff's decks load."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "models")
     if not root.is_dir():
         raise CharacteriseError(f"no ngspice models at {root} (is PDK_ROOT set?)")
+    # cornerDIO.lib has no skewed sections, so sf and fs take the typical diodes, as signoff's decks do
+    diode = corner.process if corner.process in DIODE_CORNERS else "tt"
     sections = [("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
                 ("cornerRES.lib", f"res_{corner.res}"), ("cornerCAP.lib", f"cap_{corner.cap}"),
-                ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{corner.process}")]
+                ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", f"dio_{diode}")]
     lines = [f".lib {root / name} {section}" for name, section in sections]
     return "\n".join(lines + [f".include {root / 'sg13g2_bondpad.lib'}"])
 

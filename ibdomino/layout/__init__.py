@@ -1,5 +1,7 @@
 """Cell generators of the ibdomino row."""
 
+from dataclasses import replace
+
 from ibdomino.layout.domino import Sizes, domino
 from ibdomino.layout.fill import fill
 from ibdomino.layout.flop import flop
@@ -7,12 +9,14 @@ from ibdomino.layout.flop import Sizes as FlopSizes
 from ibdomino.layout.inverter import inverter
 from ibdomino.layout.tap import tap
 
+DOMINO = Sizes(stack=0.95, precharge=0.4, keeper=0.3, keeper_length=0.18, keeper_n=0.3, inverter_n=0.35,
+               inverter_p=0.95)
+
 # Each row cell of the library, with its generator and the parameters that set its size
 CELLS = {
     "ibd_inv_4": (inverter, {"sites": 4, "fingers": 2, "wn": 1.30, "wp": 1.94}),
-    "ibd_dand2_1": (domino, {"sites": 8, "inputs": ("B", "A"),
-                             "sizes": Sizes(stack=0.95, precharge=0.4, keeper=0.3, keeper_length=0.18,
-                                            keeper_n=0.3, inverter_n=0.35, inverter_p=0.95)}),
+    "ibd_dand2_1": (domino, {"sites": 8, "branches": (("B", "A"),), "sizes": DOMINO}),
+    "ibd_dor2_1": (domino, {"sites": 8, "branches": (("A",), ("B",)), "sizes": replace(DOMINO, precharge=0.5)}),
     "ibd_dff2_1": (flop, {"sites": 27, "bits": (("D0", "Q0"), ("D1", "Q1")),
                           "sizes": FlopSizes(n=0.4, p=0.6, output_n=0.5, output_p=0.78)}),
     "ibd_tap_1": (tap, {"sites": 2}),

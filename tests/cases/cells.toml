@@ -12,5 +12,8 @@ class = "CORE SPACER"
 [ibd_dand2_1]
 class = "CORE"
 
+[ibd_dor2_1]
+class = "CORE"
+
 [ibd_dff2_1]
 class = "CORE"

@@ -1,0 +1,246 @@
+* Precharge and hold time of ibd_dor2_1 in FO4 of ibd_inv_4
+
+* TIMING
+* T is 2 ns, so the search from -T/4 to +T/4 spans 4.2 FO4 either way even at an FO4 of 110.9 ps, the
+* largest that ss allows (466 ps). Clock edges are placed by their 50 % points, and the overlap is the
+* fall of clk1 less the rise of clk2.
+.param period = 2n
+.param overlap = {period/4}
+.param clk1_rise = 150p
+.param clk1_fall = {clk1_rise + period/2}
+.param clk2_rise = {clk1_fall - overlap}
+.param clk2_fall = {clk2_rise + period/2}
+.param stop = {clk1_fall + 3*period/4 + 50p}
+
+* CLOCK EDGES
+* slew is 20 to 80 % on linear ramps: 20 ps, the least of the library's grid, and 100 ps, the slow edge
+* of benches/dand2.sp. The CLK pin of ibd_dor2_1 is 2.67 fF at ss against 2.42 fF for ibd_dand2_1, so the
+* plan's phase of 16 pins and 10 fF, scaled from the AND2's 58 ps, rises in about 63 ps.
+.param slew = 20p
+.param edge = {slew/0.6}
+
+* INPUT HISTORY OF THE FIRST GATE
+* A and B of X1 move together. early = 0 holds both high, so the precharge also charges n1 through both
+* branches and y1 falls late. early = 1 lets them fall T/4 before clk1 falls, as the outputs of gates on
+* the phase before do, so n1 charges only through the keeper NMOS and y1 falls soonest.
+* On the extracted cell at tt and ss, one input held with the other low gave a t_prech and a t_hold
+* between those of the two histories, and one input falling early gave the figures of both falling,
+* since X1 is then in the same state, with dyn and n1 held low through the foot. Neither is a case of
+* its own.
+.param early = 0
+.param inputs_fall = {early ? clk1_fall - period/4 : stop + period}
+
+* LEVELS
+* y1 has precharged once it is 0.1 V below the lowest short-channel VTN of the SG13G2 Process
+* Specification (VTN015x013, 0.40 V, section 2.1), where the A devices of the driven gates are off.
+* They are 0.95 um wide, between the 0.15 um and 10 um devices of that table. The level stays in
+* volts at every corner because the threshold does not scale with the supply.
+.param low_level = 0.30
+
+* y2 counts as high within 10 % of the rail
+.param high_level = {0.9*vdd}
+
+.csparam period = {period}
+.csparam supply = {vdd}
+.csparam clk2_rise = {clk2_rise}
+.csparam clk2_fall = {clk2_fall}
+.csparam stop = {stop}
+.csparam low_level = {low_level}
+.csparam high_level = {high_level}
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+
+* FO4 CHAIN
+VFO4 fin 0 PULSE(0 {vdd} 200p 60p 60p 1.2n 2.4n)
+XF1 fin f1 vdd vss ibd_inv_4
+XF2 f1 f2 vdd vss ibd_inv_4
+XF3 f2 f3 vdd vss ibd_inv_4
+XF4 f3 f4 vdd vss ibd_inv_4
+XF5 f4 f5 vdd vss ibd_inv_4
+XF1a f1 fs1a vdd vss ibd_inv_4
+XF1b f1 fs1b vdd vss ibd_inv_4
+XF1c f1 fs1c vdd vss ibd_inv_4
+XF2a f2 fs2a vdd vss ibd_inv_4
+XF2b f2 fs2b vdd vss ibd_inv_4
+XF2c f2 fs2c vdd vss ibd_inv_4
+XF3a f3 fs3a vdd vss ibd_inv_4
+XF3b f3 fs3b vdd vss ibd_inv_4
+XF3c f3 fs3c vdd vss ibd_inv_4
+XF4a f4 fs4a vdd vss ibd_inv_4
+XF4b f4 fs4b vdd vss ibd_inv_4
+XF4c f4 fs4c vdd vss ibd_inv_4
+XF5a f5 fs5a vdd vss ibd_inv_4
+XF5b f5 fs5b vdd vss ibd_inv_4
+XF5c f5 fs5c vdd vss ibd_inv_4
+XF5d f5 fs5d vdd vss ibd_inv_4
+
+* CLOCKS
+* One pulse each, so X1 evaluates once and a late clk2 cannot catch a second evaluation.
+VCLK1 clk1 0 PULSE(0 {vdd} {clk1_rise - edge/2} {edge} {edge} {period/2 - edge})
+VCLK2 clk2 0 PULSE(0 {vdd} {clk2_rise - edge/2} {edge} {edge} {period/2 - edge})
+VIN1 in1 0 PWL(0 {vdd} {inputs_fall - edge/2} {vdd} {inputs_fall + edge/2} 0)
+
+* OR2 PAIR
+* y1 and y2 each drive the A inputs of four gates, whose B inputs are tied low so that y1 and y2 alone
+* decide them. The loads share clk2, so they evaluate while y1 precharges.
+X1 in1 in1 clk1 y1 vdd vss ibd_dor2_1
+X2 y1 vss clk2 y2 vdd vss ibd_dor2_1
+X2a y1 vss clk2 y2a vdd vss ibd_dor2_1
+X2b y1 vss clk2 y2b vdd vss ibd_dor2_1
+X2c y1 vss clk2 y2c vdd vss ibd_dor2_1
+X3a y2 vss clk2 y3a vdd vss ibd_dor2_1
+X3b y2 vss clk2 y3b vdd vss ibd_dor2_1
+X3c y2 vss clk2 y3c vdd vss ibd_dor2_1
+X3d y2 vss clk2 y3d vdd vss ibd_dor2_1
+
+.control
+* SEARCH STATE
+* Every vector is made here, in the constant plot, so that destroy all leaves it. Ten halvings of T/2
+* step 0.98 ps. A decision is -1 until the measure of y2 gives it a value, so a probe that lacks the
+* measure stops the run rather than count as a fail.
+let half = supply / 2
+let steps = 10
+let fo4_s = -1
+let prech_s = -1
+let prech_worst = -1
+let hold_worst = -1
+let low = 0
+let high = 0
+let trial = 0
+let decision = -1
+let slew_now = 0
+let early_now = 0
+let index = 0
+let t_prech_ps = 0
+let t_hold_ps = 0
+set prech_case = none
+set hold_case = none
+
+* CASES
+* Clock slew and input history of each case, in the order of the names
+compose slews values 20e-12 100e-12 20e-12 100e-12
+compose earlies values 0 0 1 1
+
+foreach case held_sharp held_slow early_sharp early_slow
+  let slew_now = slews[index]
+  let early_now = earlies[index]
+  alterparam slew = $&slew_now
+  alterparam early = $&early_now
+  let low = -period / 4
+  let high = period / 4
+
+  * REFERENCE RUN AT THE HIGH END
+  * It runs at the 1 ps step of the fo4 bench, so that the two FO4 figures agree, and times the
+  * precharge. The probes run at 10 ps: at tt a 2 ps step gave the same t_hold, and no case moved by
+  * more than one step of the search.
+  alterparam overlap = $&high
+  reset
+  let decision = -1
+  let prech_s = -1
+  tran 1p $&stop
+  if index eq 0
+    meas tran fall_s TRIG v(f2) VAL=$&half RISE=1 TARG v(f3) VAL=$&half FALL=1
+    meas tran rise_s TRIG v(f2) VAL=$&half FALL=1 TARG v(f3) VAL=$&half RISE=1
+    let fo4_s = (fall_s + rise_s) / 2
+  end
+  meas tran prech TRIG v(clk1) VAL=$&half FALL=1 TARG v(y1) VAL=$&low_level FALL=1
+  meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+  let prech_s = prech
+  let decision = y2_max ge high_level
+  destroy all
+
+  if fo4_s le 0
+    echo "FO4 chain not measured"
+    quit 1
+  end
+  if prech_s le 0
+    echo "t_prech of case {$case} not measured"
+    quit 1
+  end
+  let t_prech_ps = prech_s * 1e12
+  echo "t_prech_{$case}_ps = $&t_prech_ps"
+  if prech_s gt prech_worst
+    let prech_worst = prech_s
+    set prech_case = $case
+  end
+
+  * HIGH END
+  if decision lt 0
+    echo "t_hold probe of case {$case} at the high end undecided"
+    quit 1
+  end
+  if decision eq 0
+    echo "t_hold of case {$case} not bracketed: the high end fails"
+    quit 1
+  end
+
+  * LOW END
+  alterparam overlap = $&low
+  reset
+  let decision = -1
+  tran 10p $&stop
+  meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+  let decision = y2_max ge high_level
+  destroy all
+  if decision lt 0
+    echo "t_hold probe of case {$case} at the low end undecided"
+    quit 1
+  end
+  if decision eq 1
+    echo "t_hold of case {$case} not bracketed: the low end passes"
+    quit 1
+  end
+
+  * BISECTION
+  repeat $&steps
+    let trial = (low + high) / 2
+    alterparam overlap = $&trial
+    reset
+    let decision = -1
+    tran 10p $&stop
+    meas tran y2_max MAX v(y2) FROM=$&clk2_rise TO=$&clk2_fall
+    let decision = y2_max ge high_level
+    destroy all
+    if decision lt 0
+      echo "t_hold probe of case {$case} at $&trial s undecided"
+      quit 1
+    end
+    if decision eq 1
+      let high = trial
+    else
+      let low = trial
+    end
+  end
+
+  let t_hold_ps = high * 1e12
+  echo "t_hold_{$case}_ps = $&t_hold_ps"
+  if index eq 0
+    let hold_worst = high
+    set hold_case = $case
+  end
+  if high gt hold_worst
+    let hold_worst = high
+    set hold_case = $case
+  end
+  let index = index + 1
+end
+
+* RESULT
+* Each figure's worst case is its greatest, and a tie goes to the case named first.
+let fo4_ps = fo4_s * 1e12
+let t_prech_ps = prech_worst * 1e12
+let t_prech_fo4 = prech_worst / fo4_s
+let t_hold_ps = hold_worst * 1e12
+let t_hold_fo4 = hold_worst / fo4_s
+echo "fo4_ps = $&fo4_ps"
+echo "t_prech_ps = $&t_prech_ps"
+echo "t_prech_fo4 = $&t_prech_fo4"
+echo "t_prech worst case: $prech_case"
+echo "t_hold_ps = $&t_hold_ps"
+echo "t_hold_fo4 = $&t_hold_fo4"
+echo "t_hold worst case: $hold_case"
+quit 0
+.endc
+
+.end

@@ -15,6 +15,7 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 |---|---|---|---|---|
 | `ibd_inv_4` | Y = !A, two fingers, Wn 2 x 1.30 um, Wp 2 x 1.94 um | 4 | 1.92 x 5.04 | 9.68 |
 | `ibd_dand2_1` | footed domino Y = A & B, evaluated while CLK is high (see below) | 8 | 3.84 x 5.04 | 19.35 |
+| `ibd_dor2_1` | footed domino Y = A \| B, evaluated while CLK is high (see below) | 8 | 3.84 x 5.04 | 19.35 |
 | `ibd_dff2_1` | Q0 and Q1 take D0 and D1 on the rising CLK, one local clock inverter (see below) | 27 | 12.96 x 5.04 | 65.32 |
 | `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
@@ -24,17 +25,20 @@ inverter, tap and fill), 739ffa4 (`ibd_dand2_1`) and 2b97f88 (`ibd_dff2_1`), the
 their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its sg13g2_and2_1 is 2.40 x 3.78 um
 (9.07 um2) and its sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
 
-### Domino AND2
+### Domino gates
 
-`ibd_dand2_1` is drawn by `ibdomino/layout/domino.py`, which takes the series inputs from the foot
-upwards and the device sizes, so that wider AND gates use the same generator.
+`ibd_dand2_1` and `ibd_dor2_1` are drawn by `ibdomino/layout/domino.py` from a list of branches, each a
+series stack of inputs listed from the foot upwards, and the device sizes. The AND2 is one branch (B, A)
+and the OR2 two branches (A) and (B). The OR2's precharge device is wider, because with both inputs held
+high its precharge also charges the foot's drain through two devices (see `doc/study.md`).
 
 | device | gate | W / L (um) |
 |---|---|---|
-| foot, B, A (series NMOS, foot at VSS) | CLK, B, A | 0.95 / 0.13 each |
-| precharge PMOS | CLK | 0.4 / 0.13 |
+| foot (NMOS at VSS) | CLK | 0.95 / 0.13 |
+| input NMOS: B then A in series (AND2), A and B in parallel (OR2) | A, B | 0.95 / 0.13 each |
+| precharge PMOS | CLK | 0.4 / 0.13 (AND2), 0.5 / 0.13 (OR2) |
 | keeper PMOS, `dyn` to VDD | Y | 0.3 / 0.18 |
-| keeper NMOS, `dyn` to the foot's drain `n2` | Y | 0.3 / 0.13 |
+| keeper NMOS, `dyn` to the foot's drain (`n2` in the AND2, `n1` in the OR2) | Y | 0.3 / 0.13 |
 | output inverter | dynamic node `dyn` | N 0.35 / 0.13, P 0.95 / 0.13 |
 
 The keeper is a full keeper. Once Y has risen, its NMOS holds `dyn` low through the foot, so an input that
@@ -44,13 +48,30 @@ the next gate shorter still, so a chain of AND2s one gate a phase needed a posit
 `doc/study.md`). The NMOS is footed, so it does not fight the precharge.
 
 NMOS Activ sits at the bottom of its band and PMOS Activ at the top, so the 2.3 um or so between them holds
-two rows of gate pads and the Metal1 that joins the halves. The B and A pads sit on Metal2 tracks at the
-split pitch of 0.48 um and are their own pin landings. The foot sits a contacted pitch (0.51 um) below B so
-that its drain takes a contact, and the CLK pad stays on the track below B's. The keeper NMOS continues the
-stack's Activ past the `dyn` contact at its own width, and a Metal1 jumper along the bottom of the NMOS band
-joins its source to the foot's drain, under the `dyn` contact. Its gate pad sits in the lower pad row and
-is joined to the output's drains. The output bar offers four landings. The keeper PMOS has its own Activ,
-because it is narrower than the precharge device beside it.
+two rows of gate pads and the Metal1 that joins the halves. Right of the foot the branches run alternately
+up, from the foot's drain to `dyn`, and down, so that each diffusion contact serves two branches, and the
+keeper NMOS closes the row as the last branch on Activ of its own width. Inputs in series sit at the split
+pitch of 0.48 um, and a contact between two fingers takes the contacted pitch of 0.51 um. The foot's drain
+contacts sit in one row at the bottom of the NMOS band, joined by a Metal1 jumper, and the `dyn` contacts
+start above it. Every input pad sits on a Metal2 track and is its own pin landing. An input beside a `dyn`
+contact has its pad in the upper row, above the `dyn` bar, and the other pads use the lower row.
+
+| | AND2 | OR2 |
+|---|---|---|
+| NMOS row, left to right | VSS, CLK, `n2`, B, A, `dyn`, keeper, `n2` | VSS, CLK, `n1`, A, `dyn`, B, `n1`, keeper, `dyn` |
+| lower pad row | CLK, B, keeper NMOS | CLK |
+| upper pad row | A | A, B, keeper NMOS |
+| precharge drain | over the foot's drain | over the VSS contact, clear of A's pad |
+
+In the AND2 the keeper NMOS ends on the foot's drain, so its pad sits in the lower row, joined to the
+output's drains by a bar. In the OR2 it ends on `dyn`, whose strip blocks that bar, so its pad sits in the
+upper row and rises to the output bar. The OR2's A pad would meet the precharge drain's strip, so the
+precharge device takes its drain on the VSS side of the clock finger. The output bar offers four landings.
+The keeper PMOS has its own Activ, because it is narrower than the precharge device beside it.
+
+Wider gates (AND4, OR3, OR4, or an AND-OR of the branches (B, A) and (C)) come from the same generator, and
+its tests draw them. An input whose contacted pitch would leave its pad short of a track moves on to the
+next track.
 
 ### Two-bit flip-flop
 
