@@ -252,8 +252,11 @@ stands for its test. CI prints that row on each run until the test exists and pa
        node held high with A = B = 0, and for the XOR2 its slowest stack against its
        keeper at sf 1.08 V.
      - The AND2 is in the keeper configuration in its worst holding state, one input
-       off while the other rises onto a discharged inner node. The OR2 and XOR2 are
-       pending as ``plan:cell:ibd_dor2_1``, ``plan:cell:ibd_dxor2_1`` and
+       off while the other rises onto a discharged inner node. The OR2 is in it with
+       the margin of its weaker branch at sf 1.08 V and the droop of its node held
+       with A = B = 0, both off branches leaking, after the worst of three earlier
+       cycles (``dor2_keeper_margin``, ``dor2_keeper_droop``, ``dor2_hold_data``).
+       The XOR2 is pending as ``plan:cell:ibd_dxor2_1`` and
        ``plan:config:ibdomino_keeper``.
    * - C5
      - The overlap check leaves out clock skew.
@@ -289,6 +292,8 @@ stands for its test. CI prints that row on each run until the test exists and pa
        low CLK pulse widths. The Liberty of both corners holds them, and the Verilog
        carries ``$setuphold`` and ``$width`` checks. ``tests/test_constraints.py``
        tests the search on a stand-in cell and compares the setup of a falling input
-       with a separate transient. signoff's ``arcs`` simulates none of them under
+       with a separate transient. For ``ibd_dor2_1`` every constraint deck holds the
+       other input low, as the function's arc gives it, and a test fails an OR2
+       constraint planned with the other input high. signoff's ``arcs`` simulates none of them under
        ``precharge = "!CLK"``, so ``plan:char:domino_constraints`` stays open as a
        ``tool:`` row.

@@ -15,15 +15,16 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = standin.DAND2
 CONFIG = "signoff/ibdomino.toml"
 # The sweep reads the netlists that make library extracts, and signoff sim extracts its own.
-EXTRACTED = [ROOT / "build" / "extracted" / "ibd_dand2_1.spice", ROOT / "build" / "extracted" / "ibd_inv_4.spice"]
+EXTRACTED = ROOT / "build" / "extracted"
 
 # SEARCH OF THE DECK
 QUARTER_PS = 500.0                   # T/4 with T = 2 ns
 STEP_PS = 2 * QUARTER_PS / 2**10     # ten halvings of T/2
 
 # STAND-IN CELLS
-# The stand-in's t_hold came out 7.4 to 13.7 ps above standin_hold on both decks, at both edges and with
-# either input history, for holds from -490 ps to 470 ps (225 ps in the chain).
+# The AND2 stand-in's t_hold came out 7.4 to 13.7 ps above standin_hold on the dand2 and chain decks, at both
+# edges and with either input history, for holds from -490 ps to 470 ps (225 ps in the chain), and the OR2
+# stand-in's 6.4 to 12.4 ps on the dor2 deck.
 LEAST_OFFSET_PS = 5.0
 GREATEST_OFFSET_PS = 15.0
 
@@ -122,25 +123,43 @@ def garbled_decisive_measure(deck):
     return deck.replace(f"MAX v({node})", "MAX v(nowhere)")
 
 
-@pytest.fixture(scope="module")
-def logs(tmp_path_factory):
-    """Every stand-in run of this module, run at once: {name: (exit code, log)}."""
-    deck = DECK.read_text()
-    jobs = {f"search_{hold_ps}": standin.Job(hold_ps) for hold_ps in (-150.0, 100.0, -490.0, 470.0, -540.0, 500.0)}
-    jobs["no_measure"] = standin.Job(-150.0, without_decisive_measure(deck)[0])
-    jobs["garbled"] = standin.Job(-150.0, garbled_decisive_measure(deck))
-    jobs["no_fo4"] = standin.Job(-150.0, deck.replace("TARG v(f3)", "TARG v(f9)"))
-    jobs["no_cells"] = standin.Job(-150.0, include=False)
-    jobs.update({name: standin.Job(-150.0, knobs=knobs) for name, (knobs, _, _) in CASE_KNOBS.items()})
-    return standin.run_all(tmp_path_factory.mktemp("dand2_standin"), jobs)
+@dataclass
+class Bench:
+    deck: Path
+    logs: dict               # {name: (exit code, log)}
+
+    def text(self):
+        return self.deck.read_text()
+
+
+# The OR2 bench is the AND2's with other cells, so both run every stand-in case.
+BENCHES = {"dand2": (standin.DAND2, standin.STANDIN), "dor2": (standin.DOR2, standin.DOR2_STANDIN)}
+
+
+@pytest.fixture(scope="module", params=list(BENCHES))
+def bench(request, tmp_path_factory):
+    """Every stand-in run of one bench, run at once."""
+    deck, cell = BENCHES[request.param]
+    text = deck.read_text()
+
+    def job(hold_ps, deck_text=None, **options):
+        return standin.Job(hold_ps, deck_text, deck=deck, standin=cell, **options)
+
+    jobs = {f"search_{hold_ps}": job(hold_ps) for hold_ps in (-150.0, 100.0, -490.0, 470.0, -540.0, 500.0)}
+    jobs["no_measure"] = job(-150.0, without_decisive_measure(text)[0])
+    jobs["garbled"] = job(-150.0, garbled_decisive_measure(text))
+    jobs["no_fo4"] = job(-150.0, text.replace("TARG v(f3)", "TARG v(f9)"))
+    jobs["no_cells"] = job(-150.0, include=False)
+    jobs.update({name: job(-150.0, knobs=knobs) for name, (knobs, _, _) in CASE_KNOBS.items()})
+    return Bench(deck, standin.run_all(tmp_path_factory.mktemp(f"{request.param}_standin"), jobs))
 
 
 @pytest.mark.parametrize("hold_ps", [-150.0, 100.0])
-def test_search_finds_the_standin_hold_in_every_case(logs, hold_ps):
-    code, text = logs[f"search_{hold_ps}"]
+def test_search_finds_the_standin_hold_in_every_case(bench, hold_ps):
+    code, text = bench.logs[f"search_{hold_ps}"]
     printed = figures(text)
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
-    holds = {name: printed[f"t_hold_{name}_ps"] for name in case_table(DECK.read_text())}
+    holds = {name: printed[f"t_hold_{name}_ps"] for name in case_table(bench.text())}
     for name, found in holds.items():
         assert_within_offset(found, hold_ps, f"t_hold of case {name}")
     assert printed["t_hold_ps"] == max(holds.values()), (printed["t_hold_ps"], holds)
@@ -148,68 +167,69 @@ def test_search_finds_the_standin_hold_in_every_case(logs, hold_ps):
 
 
 @pytest.mark.parametrize("hold_ps", [-490.0, 470.0])
-def test_hold_just_inside_each_end_is_found(logs, hold_ps):
-    code, text = logs[f"search_{hold_ps}"]
+def test_hold_just_inside_each_end_is_found(bench, hold_ps):
+    code, text = bench.logs[f"search_{hold_ps}"]
     printed = figures(text)
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
-    for name in case_table(DECK.read_text()):
+    for name in case_table(bench.text()):
         found = printed[f"t_hold_{name}_ps"]
         assert -QUARTER_PS < found < QUARTER_PS
         assert_within_offset(found, hold_ps, f"t_hold of case {name}")
 
 
-def test_range_whose_ends_both_pass_fails(logs):
-    first = next(iter(case_table(DECK.read_text())))
-    code, text = logs["search_-540.0"]
+def test_range_whose_ends_both_pass_fails(bench):
+    first = next(iter(case_table(bench.text())))
+    code, text = bench.logs["search_-540.0"]
     assert_no_hold(code, text, f"t_hold of case {first} not bracketed: the low end passes")
 
 
-def test_range_whose_ends_both_fail_fails(logs):
-    first = next(iter(case_table(DECK.read_text())))
-    code, text = logs["search_500.0"]
+def test_range_whose_ends_both_fail_fails(bench):
+    first = next(iter(case_table(bench.text())))
+    code, text = bench.logs["search_500.0"]
     assert_no_hold(code, text, f"t_hold of case {first} not bracketed: the high end fails")
 
 
-def test_deck_without_its_decisive_measure_fails(logs):
-    _, removed = without_decisive_measure(DECK.read_text())
+def test_deck_without_its_decisive_measure_fails(bench):
+    _, removed = without_decisive_measure(bench.text())
     assert removed == 3, "the deck should measure the bisection's peak in the reference run, at the low end and per step"
-    code, text = logs["no_measure"]
+    code, text = bench.logs["no_measure"]
     assert_no_hold(code, text, "undecided")
 
 
-def test_garbled_decisive_measure_fails(logs):
-    assert "nowhere" not in DECK.read_text()
-    code, text = logs["garbled"]
+def test_garbled_decisive_measure_fails(bench):
+    assert decisive_measure(bench.text())[1] == "y2"
+    assert "nowhere" not in bench.text()
+    code, text = bench.logs["garbled"]
     assert_no_hold(code, text, "undecided")
 
 
-def test_unmeasured_fo4_chain_fails(logs):
-    assert DECK.read_text().count("TARG v(f3)") == 2
-    code, text = logs["no_fo4"]
+def test_unmeasured_fo4_chain_fails(bench):
+    assert bench.text().count("TARG v(f3)") == 2
+    code, text = bench.logs["no_fo4"]
     assert code != 0
     assert "FO4 chain not measured" in text
     assert not figures(text), f"figures were printed without an FO4: {figures(text)}"
 
 
-def test_missing_cells_fail(logs):
-    code, text = logs["no_cells"]
+def test_missing_cells_fail(bench):
+    code, text = bench.logs["no_cells"]
     assert code != 0
     assert not figures(text), f"figures were printed without cells: {figures(text)}"
 
 
 # WORST CASE ON STAND-IN CELLS
 @pytest.mark.parametrize("knobs_name", list(CASE_KNOBS))
-def test_t_hold_is_the_greatest_over_the_cases(logs, knobs_name):
-    code, text = logs[knobs_name]
+def test_t_hold_is_the_greatest_over_the_cases(bench, knobs_name):
+    code, text = bench.logs[knobs_name]
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
-    assert_greatest_named(figures(text), text, "t_hold", CASE_KNOBS[knobs_name][1])
+    assert_greatest_named(figures(text), text, "t_hold", CASE_KNOBS[knobs_name][1], deck=bench.deck)
 
 
 @pytest.mark.parametrize("knobs_name", list(CASE_KNOBS))
-def test_t_prech_is_the_greatest_over_the_cases(logs, knobs_name):
-    code, text = logs[knobs_name]
+def test_t_prech_is_the_greatest_over_the_cases(bench, knobs_name):
+    code, text = bench.logs[knobs_name]
     assert code == 0, f"the deck exited with {code}:\n{text[-2000:]}"
-    assert_greatest_named(figures(text), text, "t_prech", CASE_KNOBS[knobs_name][2])
+    assert_greatest_named(figures(text), text, "t_prech", CASE_KNOBS[knobs_name][2], deck=bench.deck)
 
 
 # REAL CELLS AT TT
@@ -254,9 +274,9 @@ def test_fo4_agrees_with_the_fo4_bench(dand2_tt):
     assert dand2_tt.figures["fo4_ps"] == pytest.approx(fo4["fo4_ps"], rel=0.01), (dand2_tt.figures["fo4_ps"], fo4["fo4_ps"])
 
 
-def sweep_body(overlaps_ps, settings):
+def sweep_body(deck, overlaps_ps, settings):
     """The deck's circuit in one of its cases, with the bisection's own probe lines run at fixed overlaps."""
-    circuit, control = DECK.read_text().split("\n", 1)[1].split(".control", 1)
+    circuit, control = deck.read_text().split("\n", 1)[1].split(".control", 1)
     bisection = control.split("* BISECTION", 1)[1]
     name, _ = decisive_measure(control)
     tran = next(line.strip() for line in bisection.splitlines() if line.strip().startswith("tran "))
@@ -269,22 +289,28 @@ def sweep_body(overlaps_ps, settings):
     return circuit + "\n".join(lines + ["quit 0", ".endc"]) + "\n"
 
 
-def test_hold_decision_changes_within_one_step_of_the_search(dand2_tt, tmp_path):
-    case = named_worst(dand2_tt.log, "t_hold")
-    settings = case_table(DECK.read_text()).get(case)
+def assert_decision_changes_within_one_step(simulated, deck, cell, folder):
+    """Probes of the bench at tt one and ten search steps either side of its t_hold, in the case it named."""
+    case = named_worst(simulated.log, "t_hold")
+    settings = case_table(deck.read_text()).get(case)
     assert settings is not None, f"the deck's log names '{case}' as the worst case of t_hold"
-    t_hold_ps = dand2_tt.figures[f"t_hold_{case}_ps"]
-    assert t_hold_ps == dand2_tt.figures["t_hold_ps"]
+    t_hold_ps = simulated.figures[f"t_hold_{case}_ps"]
+    assert t_hold_ps == simulated.figures["t_hold_ps"]
 
     offsets = [-10, -1, 1, 10]
     overlaps = [t_hold_ps + offset * STEP_PS for offset in offsets]
     corner, _ = runner.corners()["tt"]
     names = ["high_level"] + [f"peak_{index}" for index in range(len(overlaps))]
-    run = runner.Run("dand2_sweep", sweep_body(overlaps, settings), tuple(EXTRACTED), tuple(names), corner)
-    values = runner.execute(run, tmp_path / "sweep")
+    netlists = (EXTRACTED / f"{cell}.spice", EXTRACTED / "ibd_inv_4.spice")
+    run = runner.Run(f"{deck.stem}_sweep", sweep_body(deck, overlaps, settings), netlists, tuple(names), corner)
+    values = runner.execute(run, folder)
     passes = [values[f"peak_{index}"] >= values["high_level"] for index in range(len(overlaps))]
     table = ", ".join(f"{overlap:.2f} ps: {values[f'peak_{index}']:.3f} V" for index, overlap in enumerate(overlaps))
     assert passes == [False, False, True, True], f"t_hold {t_hold_ps} ps in case {case}, y2 peaks {table}"
+
+
+def test_hold_decision_changes_within_one_step_of_the_search(dand2_tt, tmp_path):
+    assert_decision_changes_within_one_step(dand2_tt, DECK, "ibd_dand2_1", tmp_path / "sweep")
 
 
 # T_PRECH BESIDE THE HAND ESTIMATE

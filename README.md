@@ -21,9 +21,10 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
-inverter, tap and fill), 739ffa4 (`ibd_dand2_1`) and 2b97f88 (`ibd_dff2_1`), the last commits that changed
-their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its sg13g2_and2_1 is 2.40 x 3.78 um
-(9.07 um2) and its sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
+inverter, tap and fill), 739ffa4 (`ibd_dand2_1`), d1234a1 (`ibd_dor2_1`) and 2b97f88 (`ibd_dff2_1`), the
+last commits that changed their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its
+sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_or2_1 is 2.40 x 3.78 um (9.07 um2) and its
+sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
 
 ### Domino gates
 
@@ -136,7 +137,7 @@ the kit's ngspice models at each corner of `signoff/ibdomino.limits.toml`. The g
 | pin capacitance | input charge over a full edge divided by VDD, at 0.06 ns and the third load |
 | internal energy | supply energy of each edge less leakage and, on a rising output, the load's C VDD^2 |
 | leakage | VDD and the inputs held high, every input state, and their mean as the cell's figure |
-| domino delay, slew | CLK to Y is one arc, whose rise is the evaluation with the data inputs high and whose fall is the precharge. Each data input to Y is a rise-only arc (`combinational_rise`), with CLK high for 0.5 ns before the pin rises. Every run starts from the operating point with CLK low. |
+| domino delay, slew | CLK to Y is one arc, whose rise is the evaluation and whose fall is the precharge, both taken in the slowest data state that evaluates (A and B high for the AND2; A, B or both high for the OR2). Each data input to Y is a rise-only arc (`combinational_rise`), with CLK high for 0.5 ns before the pin rises. Every run starts from the operating point with CLK low. |
 | domino pin capacitance | a data pin's rise charge is taken as it evaluates, and its fall charge while CLK is low after the precharge |
 | domino internal energy | CLK as above, and a data pin's `rise_power` only, because Y falls only through CLK |
 | domino leakage | mean currents over the last microsecond of a 20 us transient in which CLK rises from the precharged state, so the dynamic node is where the keeper or the stack holds it |
@@ -155,7 +156,7 @@ second slew and the third load. A rise-only arc is written as an edge-sensitive 
 whose data source is the `next_state` of the bit's `ff` group.
 
 Each constraint is a bisection inside one ngspice run, with the output at the third load and the other data
-inputs high. The run first tries both ends of its range and stops with "not bracketed" unless the low end
+inputs where the data pin alone decides Y (high for the AND2, low for the OR2). The run first tries both ends of its range and stops with "not bracketed" unless the low end
 fails and the high end passes, then halves the range ten times and keeps the passing end. The middle grid
 point searches from -0.5 to +0.5 ns (pulse widths from 0 to 1 ns), and each other point searches around the
 middle point's result, widened by half the change of both ramps and 0.1 ns.
@@ -201,8 +202,8 @@ requires the greatest of the least working widths to lie between 0.8 and 1.1 tim
 ## Routed block
 
 `block/ibd_block.v` is a small structural netlist that uses every row cell. An `ibd_dff2_1` launches two
-bits into `ibd_dand2_1`, which evaluates on a clock inverted by `ibd_inv_4`, and a second `ibd_dff2_1`
-captures the result. A four-stage chain and a node at fanout four of `ibd_inv_4` sit beside them.
+bits into `ibd_dand2_1` and `ibd_dor2_1`, which evaluate on a clock inverted by `ibd_inv_4`, and an
+`ibd_dff2_1` for each captures its result. A four-stage chain and a node at fanout four of `ibd_inv_4` sit beside them.
 `block/flow.tcl` places and routes it in OpenROAD on `ibd_site`, with `ibd_tap_1` at the row ends and
 `ibd_fill_1` in every gap. `block/stream.py` merges the DEF with the cell GDS, and signoff's `routed`
 check runs the kit's DRC and LVS on the result. `ibdomino.pin_tracks` checks that every pin landing of
@@ -232,18 +233,22 @@ DRC, Magic and Netgen for LVS and extraction, and ngspice), `openroad`, `klayout
 `signoff/pending`, which also holds every cell, structure, study item and fault of the plan that is not
 built yet. `signoff/ibdomino.limits.toml` is the specification's locked part and is never edited here.
 
-Beside the locked rows of `ibd_dand2_1`, the configuration holds a second measurement of t_hold,
+Beside the locked rows of `ibd_dand2_1` and `ibd_dor2_1`, the configuration holds a second measurement of t_hold,
 `benches/dand2_chain.sp`, a token passed down five AND2s on four phases. The goal
 `dand2_chain_less_pair_fo4` holds the chain's least overlap within 0.1 FO4 of the bench's t_hold at tt
 (see `doc/study.md`).
 
-`signoff run signoff/ibdomino_keeper.toml` judges the keeper of `ibd_dand2_1` at the corners where it
-is weakest or leaks most: tt, ss, sf at 1.08 V at -40 C and 125 C, and fs and ff at 1.32 V and 125 C.
+`signoff run signoff/ibdomino_keeper.toml` judges the keepers of `ibd_dand2_1` and `ibd_dor2_1` at the
+corners where they are weakest or leak most: tt, ss, sf at 1.08 V at -40 C and 125 C, and fs and ff at
+1.32 V and 125 C.
 
 | row | limit | bench |
 |---|---|---|
 | `dand2_keeper_margin` | stack current over the keeper PMOS's current, at least 1.5 | `benches/keeper.sp` |
 | `dand2_keeper_droop` | droop of the held dynamic node for T/2 - d, at most 10 % of VDD | `benches/keeper.sp` |
 | `dand2_hold_data` | Y after A falls while CLK is high, at least 90 % of VDD | `benches/dand2_hold_data.sp` |
+| `dor2_keeper_margin` | stack current of one branch over the keeper PMOS's current, the lesser branch, at least 1.5 | `benches/dor2_keeper.sp` |
+| `dor2_keeper_droop` | droop of the held dynamic node with A = B = 0 for T/2 - d, at most 10 % of VDD | `benches/dor2_keeper.sp` |
+| `dor2_hold_data` | Y after A falls with B low while CLK is high, at least 90 % of VDD | `benches/dor2_hold_data.sp` |
 
 Its limits are its own, since the specification's locked part names no such configuration.

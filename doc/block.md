@@ -7,16 +7,17 @@ matters once domino gates join it, because a resizer can break their monotonic p
 ![Routed block](ibd_block.png)
 
 The picture is drawn by `make picture` (`klayout -b -r block/picture.py`) from `build/block/ibd_block.gds`
-with the kit's layer properties, at commit 0583a39. nSD, pSD and prBoundary are hidden, and NWell is drawn
+with the kit's layer properties, at commit d1234a1. nSD, pSD and prBoundary are hidden, and NWell is drawn
 in outline.
 
 ## Netlist
 
-`block/ibd_block.v` holds eleven `ibd_inv_4`, one `ibd_dand2_1` and two `ibd_dff2_1`, which completes the
-path of the plan. The launch DFF2 takes `d0` and `d1` on the rising `clk`, while the AND2 precharges. The
-AND2 evaluates while `clk` is low, since its CLK pin takes the clock through an inverter, and the capture
-DFF2 takes its output and the inverse of it at the next rising `clk`. The inverter and the AND2's
-precharge delay the fall of the AND2's output past that edge, which is the capture flop's hold margin.
+`block/ibd_block.v` holds twelve `ibd_inv_4`, one `ibd_dand2_1`, one `ibd_dor2_1` and three `ibd_dff2_1`,
+which completes the path of the plan. The launch DFF2 takes `d0` and `d1` on the rising `clk`, while the
+AND2 and the OR2 precharge. Both domino gates take the launch flop's Q0 and Q1 and evaluate while `clk` is
+low, since their CLK pins take the clock through one inverter, and a capture DFF2 for each takes its
+output and the inverse of it at the next rising `clk`. The inverter and the precharge delay the fall of
+each domino output past that edge, which is the capture flop's hold margin.
 
 | port | direction | drives or is driven by |
 |---|---|---|
@@ -25,9 +26,11 @@ precharge delay the fall of the AND2's output past that edge, which is the captu
 | `b` | input | one inverter whose output drives four more (a node at fanout four) |
 | `y_fo[3:0]` | output | the four loads of that node |
 | `clk` | input | both DFF2s, and an inverter whose output is the AND2's CLK |
-| `d0`, `d1` | input | D0 and D1 of the launch DFF2, whose Q0 and Q1 are A and B of the AND2 |
-| `y_and` | output | Q0 of the capture DFF2, which takes the AND2's output |
-| `y_nand` | output | Q1 of the capture DFF2, which takes the AND2's output through an inverter |
+| `d0`, `d1` | input | D0 and D1 of the launch DFF2, whose Q0 and Q1 are A and B of the AND2 and of the OR2 |
+| `y_and` | output | Q0 of the AND2's capture DFF2, which takes the AND2's output |
+| `y_nand` | output | Q1 of the AND2's capture DFF2, which takes the AND2's output through an inverter |
+| `y_or` | output | Q0 of the OR2's capture DFF2, which takes the OR2's output |
+| `y_nor` | output | Q1 of the OR2's capture DFF2, which takes the OR2's output through an inverter |
 | `VDD`, `VSS` | supply | Metal4 straps, made pins by the power grid |
 
 ## Flow
@@ -37,12 +40,12 @@ committed cell LEFs and the tt Liberty.
 
 | step | setting |
 |---|---|
-| floorplan | core of 40 sites by 6 rows (19.20 x 30.24 um) at (4.80, 5.04) um, die 28.80 x 40.32 um, so the core origin is on the site grid. A row holds a 27-site DFF2 between its two taps |
+| floorplan | core of 40 sites by 8 rows (19.20 x 40.32 um) at (4.80, 5.04) um, die 28.80 x 50.40 um, so the core origin is on the site grid. A row holds a 27-site DFF2 between its two taps |
 | tracks | the kit's pitches and offsets on every layer except Metal2, which runs at the core origin plus 0.24 um on a 0.48 um pitch, through the site centres where every pin offers its Via1 landing |
 | taps | `tapcell` puts `ibd_tap_1` at both ends of every row |
 | power | Metal1 followpins 0.48 um wide over the cell rails, Metal4 straps 0.80 um wide on a 7.20 um pitch, no Metal2 straps |
-| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; of the eleven signal ports, `a`, `b`, `d0`, `d1` and `y_nand` land on Metal2 and the others on Metal3 |
-| placement | global placement at a target density of 0.5, then detailed placement |
+| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; of the thirteen signal ports, `clk`, `y_and`, `y_nand`, `y_or` and `y_nor` land on Metal3 and the others on Metal2 |
+| placement | global placement at a target density of 0.6, then detailed placement; the cells take half of the core |
 | routing | Metal2 to Metal5 (`set_routing_layers`), detailed routing with seed 1; any violation left stops the flow |
 | fill | `ibd_fill_1` in every gap |
 
@@ -64,25 +67,25 @@ each of them to lie on a vertical Metal2 track of the ODB. A pin with no such la
 instance, an ODB with no Metal2 tracks and a missing or unreadable ODB all fail.
 
 The planted fault `tests/faults/block_metal2_tracks_on_site_edges.patch` moves the Metal2 tracks to the
-kit's offset of 0. The test routes the patched copy, and the check reports all 39 landings 0.24 um off
+kit's offset of 0. The test routes the patched copy, and the check reports all 53 landings 0.24 um off
 their nearest track.
 
 ## Results
 
-Figures of `make block` and `signoff run signoff/ibdomino.toml` on eight cores at commit 739ffa4, the first
-with the full keeper of `ibd_dand2_1`, and of `build/block/flow.log` from that run. The two-core run of
-commit 0583a39 took 11 s for the whole `make block` stage and 101 s for signoff `routed`, and it has not been
-repeated for this layout.
+Figures of `make block` and `signoff run signoff/ibdomino.toml` on eight cores at commit d1234a1, the first
+with `ibd_dor2_1` in the block, and of `build/block/flow.log` from that run. The two-core run of commit
+0583a39 took 11 s for the whole `make block` stage and 101 s for signoff `routed`, and it has not been
+repeated for this block.
 
 | item | value |
 |---|---|
-| instances | 136 (11 `ibd_inv_4`, 1 `ibd_dand2_1`, 2 `ibd_dff2_1`, 12 `ibd_tap_1`, 110 `ibd_fill_1`) |
-| effective utilisation (OpenROAD's figure) | 0.44 |
-| signal wire | 223 um (150 um Metal2, 72 um Metal3), 48 vias |
+| instances | 176 (12 `ibd_inv_4`, 1 `ibd_dand2_1`, 1 `ibd_dor2_1`, 3 `ibd_dff2_1`, 16 `ibd_tap_1`, 143 `ibd_fill_1`) |
+| effective utilisation (OpenROAD's figure) | 0.45 |
+| signal wire | 320 um (229 um Metal2, 90 um Metal3), 78 vias |
 | detailed-routing violations | 0 |
-| pin landings on Metal2 tracks | 36 of 36 pins, 39 landings (the AND2's output bar offers four) |
-| signoff `routed` | 7 of 7 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 140 devices matched |
-| run time on eight cores | the block flow 7 s, signoff `routed` 6 s |
+| pin landings on Metal2 tracks | 47 of 47 pins, 53 landings (the output bars of the AND2 and the OR2 offer four each) |
+| signoff `routed` | 8 of 8 items pass: each cell as now drawn, the kit's KLayout DRC with no violation, LVS with 196 devices matched |
+| run time on eight cores | the block flow 3 s, signoff `routed` 7 s |
 
 The picture was drawn by `make picture` from the block of the same commit.
 

@@ -5,7 +5,7 @@ N overlapping phases of period T. Each phase evaluates for t_e and precharges fo
 k + 1 rises T/N after phase k, so adjacent phases overlap by t_e - T/N. Because the phases overlap, no
 latch sits between them, and clock skew and time borrowing come out of the same overlap. The study
 measures the two gate figures that set this budget, t_prech and t_hold, on the extracted `ibd_dand2_1`
-at every corner, and turns them into the skew and borrowing that a four-phase pipeline of our cells
+and `ibd_dor2_1` at every corner, and turns them into the skew and borrowing that a four-phase pipeline of our cells
 tolerates.
 
 Every figure is given in FO4 delays of our own inverter, `ibd_inv_4`, so that it can be set beside the
@@ -197,6 +197,64 @@ first, and each moved the chain too little for the t_prech that it cost.
   `signoff sim signoff/ibdomino.toml dand2` and `dand2_chain` at tt and ss on the layout of 5b68a90 with
   the benches and configuration of 739ffa4. The pair with low-clock loads is a copy of the bench with the
   CLK pins of X3a to X3d on VSS, run at tt at 739ffa4.
+
+## Precharge and hold time of the domino OR2
+
+`benches/dor2.sp` measures `ibd_dor2_1` as `dand2` measures the AND2: its own FO4 chain, a first gate X1
+driving a second gate X2, four domino loads on each output, the same levels, search and clock edges. A
+and B of X1 share one input history, and the same four cases are run.
+
+- The slower precharge comes with A and B held high. Both input devices then connect the foot's drain
+  `n1` to `dyn`, so the precharge device charges `n1` with `dyn` through two parallel channels, and Y
+  falls last. With one input held and the other low, `n1` charges through one channel, and t_prech lies
+  between the two histories.
+- The worse t_hold comes with the inputs fallen before X1's clock falls. `dyn` and `n1` are then held low
+  through the keeper NMOS and the foot, only `dyn` and the keeper's side of `n1` charge, Y falls soonest,
+  and X2 has the least time to evaluate. One input falling early leaves X1 in the same state as both, and
+  gave the same figures.
+- As for the AND2, the slow edge lengthens t_prech by about 34 ps and shortens t_hold, so t_prech is taken
+  at the slow edge and t_hold at the sharp one.
+
+| corner | FO4 (ps) | t_prech (FO4) | t_prech (ps) | its case | t_hold (FO4) | t_hold (ps) | its case |
+|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 58.24 | 3.837 | 223.5 | held, slow edge | -0.419 | -24.4 | early, sharp edge |
+| ss, 1.08 V, 125 C | 90.80 | 3.621 | 328.8 | held, slow edge | -0.376 | -34.2 | early, sharp edge |
+
+| figure (ps) | held, sharp | held, slow | early, sharp | early, slow |
+|---|---|---|---|---|
+| t_prech, tt | 189.5 | 223.5 | 177.8 | 211.7 |
+| t_prech, ss | 294.1 | 328.8 | 276.9 | 311.8 |
+| t_hold, tt | -36.1 | -47.9 | -24.4 | -36.1 |
+| t_hold, ss | -50.8 | -58.6 | -34.2 | -42.0 |
+
+With one input held, the held cases gave t_prech 185.2 and 219.2 ps and t_hold -32.2 and -43.9 ps at tt,
+and 288.2 and 322.9 ps, -45.9 and -53.7 ps at ss, between the two histories.
+
+The OR2 first had the AND2's 0.4 um precharge device. Its held case at the slow edge then took 245.0 ps at
+tt, 4.206 FO4 against the locked bound of 4.2, 10.6 ps more than the AND2, because of the second channel
+onto `n1`. A 0.5 um device brought it to 3.837 FO4 and costs about 0.25 fF (10 %) on the CLK pin. The locked
+rows `dor2_t_prech` and `dor2_t_hold` pass at both corners. Both OR2 figures lie inside the AND2's, so
+the calculator below keeps the AND2's t_prech and t_hold.
+
+The hand estimate of `ibdomino/hand.py` counts each branch's drain and channel on the dynamic node. The
+OR2 moves one end of 0.95 um from the stack onto `dyn`, and its wider precharge device gives 76.2 ps for
+the dynamic node and 75.6 ps for the output, 151.8 ps in all. The held case at the sharp edge, 189.5 ps at
+tt, is 1.25 times that.
+
+| keeper row (`signoff/ibdomino_keeper.toml`) | state | limit | least or worst | corner |
+|---|---|---|---|---|
+| `dor2_keeper_margin` | one branch on, `dyn` at VDD/2, Y low, the lesser of A and B | at least 1.5 | 3.37 | sf, 1.08 V, -40 C |
+| `dor2_keeper_droop` | CLK high, A = B = 0, held for T/2 - d, worst of three earlier cycles | at most 10 % | 0.013 % | fs, 1.32 V, 125 C |
+| `dor2_hold_data` | A falls with B low while CLK is high, four domino loads | at least 90 % | 99.62 % | ss |
+
+Both off branches leak in parallel in the droop state, as finding C4 expects, but the two 0.95 um devices
+leak far less than the PMOS keeper supplies, and the OR2 shares no charge while it holds, so the droop
+stays far below the AND2's.
+
+The figures are `signoff run signoff/ibdomino.toml` and `signoff run signoff/ibdomino_keeper.toml` at
+d1234a1. Those of the 0.4 um precharge device are `signoff sim signoff/ibdomino.toml dor2` on the layout of
+d1234a1 with that device, and those with one input held come from a copy of the bench with B of X1 on VSS,
+run at d1234a1.
 
 ## The paper's figures
 
