@@ -1,9 +1,9 @@
 * Precharge and hold time of ibd_dor2_1 in FO4 of ibd_inv_4
 
 * TIMING
-* T is 2 ns, so the search from -T/4 to +T/4 spans 4.2 FO4 either way even at an FO4 of 110.9 ps, the
-* largest that ss allows (466 ps). Clock edges are placed by their 50 % points, and the overlap is the
-* fall of clk1 less the rise of clk2.
+* The period T is 2 ns, so the search range of -T/4 to +T/4 covers a hold time of 4.2 FO4 even at an
+* FO4 of 110.9 ps, the largest allowed at ss (466 ps). Clock edges are placed by their 50 % points, and
+* the overlap is the fall of clk1 less the rise of clk2.
 .param period = 2n
 .param overlap = {period/4}
 .param clk1_rise = 150p
@@ -96,9 +96,9 @@ X3d y2 vss clk2 y3d vdd vss ibd_dor2_1
 
 .control
 * SEARCH STATE
-* Every vector is made here, in the constant plot, so that destroy all leaves it. Ten halvings of T/2
-* step 0.98 ps. A decision is -1 until the measure of y2 gives it a value, so a probe that lacks the
-* measure stops the run rather than count as a fail.
+* Every vector is made here, in the constant plot, which destroy all keeps. Ten halvings of T/2 give a
+* resolution of 0.98 ps. A decision stays at -1 unless the measure of y2 exists, so a probe without it
+* stops the run instead of counting as a fail.
 let half = supply / 2
 let steps = 10
 let fo4_s = -1
@@ -118,7 +118,7 @@ set prech_case = none
 set hold_case = none
 
 * CASES
-* Clock slew and input history of each case, in the order of the names
+* Input history by clock edge, in the order of the names
 compose slews values 20e-12 100e-12 20e-12 100e-12
 compose earlies values 0 0 1 1
 
@@ -131,9 +131,8 @@ foreach case held_sharp held_slow early_sharp early_slow
   let high = period / 4
 
   * REFERENCE RUN AT THE HIGH END
-  * It runs at the 1 ps step of the fo4 bench, so that the two FO4 figures agree, and times the
-  * precharge. The probes run at 10 ps: at tt a 2 ps step gave the same t_hold, and no case moved by
-  * more than one step of the search.
+  * The 1 ps step matches the fo4 bench, so both FO4 figures agree, and times the precharge. The probes
+  * after it run at 10 ps, which gives the same t_hold at tt as a 2 ps step.
   alterparam overlap = $&high
   reset
   let decision = -1
@@ -227,7 +226,7 @@ foreach case held_sharp held_slow early_sharp early_slow
 end
 
 * RESULT
-* Each figure's worst case is its greatest, and a tie goes to the case named first.
+* The worst case of each figure is its greatest, and the first case named keeps a tie.
 let fo4_ps = fo4_s * 1e12
 let t_prech_ps = prech_worst * 1e12
 let t_prech_fo4 = prech_worst / fo4_s

@@ -5,6 +5,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tools import tool
+
 ROOT = Path(__file__).resolve().parent.parent
 DAND2 = ROOT / "benches" / "dand2.sp"
 CASES = ROOT / "tests" / "cases" / "dand2"
@@ -44,7 +46,7 @@ def run(folder, job):
     (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
     environment = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+    done = subprocess.run([tool("ngspice"), "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
                           text=True, timeout=TIMEOUT_S)
     return done.returncode, done.stdout + done.stderr
 

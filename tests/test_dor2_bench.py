@@ -30,6 +30,19 @@ def test_cases_cover_both_histories_at_both_edges():
     assert first and first[1] == first[2], "A and B of X1 should share one input history"
 
 
+def test_deck_is_the_and2_deck_with_or2_cells():
+    """Apart from comments, the OR2 deck is the AND2's with the cell renamed and the driven gates' B tied low,
+    so that a fix to the measurement of one deck cannot miss the other."""
+    def lines(deck):
+        return [line for line in deck.read_text().splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+    expected = []
+    for line in lines(standin.DAND2):
+        line = line.replace("ibd_dand2_1", "ibd_dor2_1")
+        expected.append(re.sub(r"^(X[23]\w* y[12]) vdd ", r"\1 vss ", line))
+    assert lines(DECK) == expected
+
+
 def test_driven_gates_with_b_high_fail(tmp_path):
     deck = DECK.read_text()
     assert with_driven_b_high(deck).count(" vdd clk2 ") == 8

@@ -40,7 +40,7 @@ def test_margin_takes_the_weaker_branch(tmp_path, rstacka, rstackb):
 
 
 def test_margin_just_below_the_limit(tmp_path):
-    least = ROWS["dand2_keeper_margin"]["min"]
+    least = ROWS["dor2_keeper_margin"]["min"]
     printed = keeper(tmp_path, rstackb=10e3 / (least - 0.01) * least, rkeep=10e3 * least)
     assert least - 0.02 < printed["margin"] < least
     assert printed["margin_a1b0"] == pytest.approx(least, rel=1e-3)
@@ -63,7 +63,7 @@ def test_droop_takes_the_worst_history(tmp_path, worst):
 
 
 def test_droop_just_above_the_limit(tmp_path):
-    most = ROWS["dand2_keeper_droop"]["max"]
+    most = ROWS["dor2_keeper_droop"]["max"]
     rleak = 2 * 25e3 * (100 / (most + 0.1) - 1)
     printed = keeper(tmp_path, rleaka=rleak, rleakb=rleak)
     assert most < printed["droop_pct"] < most + 0.2
@@ -95,13 +95,6 @@ def test_recomputed_output_is_caught(tmp_path):
 
 
 # MARGIN BY A SECOND METHOD
-class KitRun(Run):
-    """cornerDIO.lib has no sf or fs section, so the diodes take dio_tt there, as in signoff's decks."""
-
-    def deck(self):
-        return super().deck().replace(f" dio_{self.corner.process}\n", " dio_tt\n")
-
-
 def isolated(roles):
     """ibd_dor2_1 with only the devices of the given roles, each a (type, gate) of the schematic."""
     lines = []
@@ -119,7 +112,7 @@ def test_margin_matches_separate_devices(tmp_path):
     over that of the keeper PMOS alone, each drawn from dyn at VDD/2."""
     corner = Corner(**next(corner for corner in CONFIG["corner"] if corner["name"] == "sf_cold"))
     body = BENCH.read_text().split("\n", 1)[1].replace("\n.end\n", "\n") + f".param period={SHORT}\n"
-    bench = execute(KitRun("bench", body, (SCHEMATIC,), ("margin_a1b0",), corner), tmp_path / "bench")
+    bench = execute(Run("bench", body, (SCHEMATIC,), ("margin_a1b0",), corner), tmp_path / "bench")
 
     (tmp_path / "stack.spice").write_text(isolated({("nmos", "CLK"), ("nmos", "A")}))
     (tmp_path / "keeper.spice").write_text(isolated({("pmos", "Y")}).replace("ibd_dor2_1", "keeper_only"))
@@ -137,7 +130,7 @@ VKEEPER xkeeper.dyn half 0
 .meas tran ratio PARAM='-stack_a / keeper_a'
 """
     netlists = (tmp_path / "stack.spice", tmp_path / "keeper.spice")
-    devices = execute(KitRun("separate", separate, netlists, ("stack_a", "keeper_a", "ratio"), corner),
+    devices = execute(Run("separate", separate, netlists, ("stack_a", "keeper_a", "ratio"), corner),
                       tmp_path / "separate")
     assert devices["stack_a"] < 0 < devices["keeper_a"]
     assert bench["margin_a1b0"] == pytest.approx(devices["ratio"], rel=0.01)
