@@ -6,15 +6,15 @@ file mkdir $out
 set kit_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 
 # CELLS
-set cells {ibd_inv_4 ibd_dand2_1 ibd_dor2_1 ibd_dff2_1 ibd_tap_1 ibd_fill_1}
+set cells {ibd_inv_4 ibd_dand2_1 ibd_dor2_1 ibd_dxor2_1 ibd_dff2_1 ibd_tap_1 ibd_fill_1}
 set tap_cell ibd_tap_1
 set fill_cell ibd_fill_1
 
-# FLOORPLAN (um): a core of 40 sites by 8 rows, 10 sites and one row of margin to the die
+# FLOORPLAN (um): a core of 44 sites by 10 rows, 10 sites and one row of margin to the die
 set site_width 0.48
 set row_height 5.04
-set core_sites 40
-set core_rows 8
+set core_sites 44
+set core_rows 10
 set margin_sites 10
 set margin_rows 1
 

@@ -12,6 +12,10 @@ covers it.
   plan's arithmetic and nothing was simulated, so we checked the arithmetic of each
   again before entering it. The part that each one concerns is not built yet, and the
   fix column gives the rule that the part must follow when it is built.
+- D1 to D4 come from a reading of the release 2 part of the plan (the new cells, the
+  block's pipeline, the faults and the budgets), worked by hand with no build or
+  simulation. Each was checked again and the plan was changed. No requirement was
+  eased.
 
 Where a part is not built yet, a row of the signoff pending list with a ``plan:`` key
 stands for its test. CI prints that row on each run until the test exists and passes.
@@ -297,3 +301,50 @@ stands for its test. CI prints that row on each run until the test exists and pa
        constraint planned with the other input high. signoff's ``arcs`` simulates none of them under
        ``precharge = "!CLK"``, so ``plan:char:domino_constraints`` stays open as a
        ``tool:`` row.
+   * - D1
+     - The XOR2 written as Y = A ^ B cannot pass ``logic`` and cannot be characterised.
+     - high
+     - Held. With both rails of A low during precharge and CLK high, A = A_N = 0 and
+       B = 1, the model Y = A ^ B says 1 and the cell gives 0, since neither A & B_N
+       nor A_N & B conducts. With ``legal = "(A ^ A_N) & (B ^ B_N)"`` a pair moves
+       only together, so no data arc is exercised during evaluation, and the arc "A
+       rising, B high, Y falling" never completes in the circuit.
+     - The outputs are written on the rails, Y = (A & B_N) | (A_N & B) and
+       Y_N = (A & B) | (A_N & B_N), both positive unate, with
+       ``legal = "!(A & A_N) & !(B & B_N)"`` and ``precharge = "!CLK"``.
+     - ``signoff run signoff/ibdomino.toml``: ``logic``, ``liberty`` and ``arcs`` pass
+       on ``ibd_dxor2_1``, whose every data arc is a ``combinational_rise`` of its rail.
+       The characteriser drives legal states only (``tests/test_characterise_dxor2.py``).
+       ``tests/test_dxor2_model.py`` runs the Verilog model with both rails low, with
+       each legal rising order, and with illegal pairs, which drive both outputs to x
+       until CLK falls, and catches a model written as A ^ B.
+   * - D2
+     - A phase-short fault sized from t_hold + t_skew, or made in the PH4 chain,
+       never brings an overlap below t_hold.
+     - medium
+     - Held. With d = 3 FO4 and t_hold = -0.39 FO4 at tt, shortening PH4 by 2.5 FO4
+       leaves 0.5 FO4, above t_hold. PH4 falls only after PH3 falls, within 0.3 FO4 of
+       PH1 rising, so a patch to the PH4 chain leaves at least -0.3 FO4.
+     - The fault delays PH1's rising edge after the PH2 tap by more than d - t_hold at
+       both corners, so that the PH4 to PH1 overlap falls below the measured t_hold.
+     - Pending as ``plan:fault:clkgen_phase_short``.
+   * - D3
+     - Clock energy counted from an ideal source on the pin drops C VDD^2.
+     - medium
+     - Held. An ideal ramp source takes back on the falling edge what it gave on the
+       rising edge, so the pin's C VDD^2 is lost, 9.8 fJ a bit for the DFF2 against
+       4.0 fJ for sg13g2_dfrbpq_1.
+     - CLK is driven by a fixed inverter on a supply of its own, and that supply's
+       energy counts, less the driver's own with the pin disconnected. One point is
+       checked by hand against C VDD^2 over the pin and the internal clock nodes.
+     - Pending as ``plan:cell:ibd_dff4_1`` and ``plan:study:kit_comparison``.
+   * - D4
+     - A transparent latch on PH4 does not hold while the clock is stopped low.
+     - low
+     - Held. A clock stopped low leaves PH3 and PH4 high, so ``ibd_lat_1`` stays
+       transparent and follows a PH4 gate whose discharged node floats with its half
+       keeper off, which is proven only for T/2 - d.
+     - The library is clocked between the fastest clock and 100 ns, and a stopped
+       clock is not supported. The latch holds while its phase is low, benched at the
+       slowest clock.
+     - Pending as ``plan:cell:ibd_lat_1``.

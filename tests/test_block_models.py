@@ -10,9 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
 TESTBENCH = CASES / "ibd_block_tb.v"
 NETLIST = ROOT / "block" / "ibd_block.v"
-MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dff2_1")]
-LINE = re.compile(r"^edge d0=(\S) d1=(\S) y_and=(\S) y_nand=(\S) y_or=(\S) y_nor=(\S) y_chain=(\S) a=(\S) "
-                  r"y_fo=(\S{4})$")
+MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dff2_1",
+                                                    "ibd_dxor2_1")]
+LINE = re.compile(r"^edge d0=(\S) d1=(\S) y_and=(\S) y_nand=(\S) y_or=(\S) y_nor=(\S) y_xor=(\S) y_xnor=(\S) "
+                  r"y_chain=(\S) a=(\S) y_fo=(\S{4})$")
 EDGES = 11
 TIMEOUT = 60  # s for one tool run
 
@@ -22,7 +23,8 @@ class BlockError(Exception):
 
 
 def samples(models, folder):
-    """(d0, d1, y_and, y_nand, y_or, y_nor, y_chain, a, y_fo) at each rising clk, as the cell models give them."""
+    """(d0, d1, y_and, y_nand, y_or, y_nor, y_xor, y_xnor, y_chain, a, y_fo) at each rising clk, as the cell
+    models give them."""
     compiled = folder / "block.vvp"
     build = subprocess.run([tool("iverilog"), "-o", str(compiled), str(TESTBENCH), str(NETLIST), *map(str, models)],
                            capture_output=True, text=True, timeout=TIMEOUT)
@@ -44,9 +46,9 @@ def samples(models, folder):
 
 def misses(found):
     """Edges at which an output differs from what the path should give. A pair taken at one rising edge
-    reaches y_and, y_nand, y_or and y_nor at the next."""
+    reaches y_and, y_nand, y_or, y_nor, y_xor and y_xnor at the next."""
     wrong = []
-    for index, (d0, d1, y_and, y_nand, y_or, y_nor, y_chain, a, y_fo) in enumerate(found):
+    for index, (d0, d1, y_and, y_nand, y_or, y_nor, y_xor, y_xnor, y_chain, a, y_fo) in enumerate(found):
         if y_chain != a or y_fo != "1111":
             wrong.append(f"edge {index}: y_chain={y_chain} with a={a}, y_fo={y_fo}")
         if index == 0:
@@ -58,17 +60,20 @@ def misses(found):
             wrong.append(f"edge {index}: y_and={y_and} y_nand={y_nand} after d0={before[0]} d1={before[1]}")
         if (y_or, y_nor) != (str(either), str(1 - either)):
             wrong.append(f"edge {index}: y_or={y_or} y_nor={y_nor} after d0={before[0]} d1={before[1]}")
+        differ = int(before[0] != before[1])
+        if (y_xor, y_xnor) != (str(differ), str(1 - differ)):
+            wrong.append(f"edge {index}: y_xor={y_xor} y_xnor={y_xnor} after d0={before[0]} d1={before[1]}")
     return wrong
 
 
-def test_launch_and_capture_flops_carry_the_and_and_or_of_each_pair(tmp_path):
+def test_launch_and_capture_flops_carry_the_and_or_and_xor_of_each_pair(tmp_path):
     found = samples(MODELS, tmp_path)
     assert {(d0, d1) for d0, d1, *_ in found} == {("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")}
     assert misses(found) == []
 
 
 def test_a_flop_model_on_the_falling_edge_is_caught(tmp_path):
-    models = MODELS[:3] + [CASES / "ibd_dff2_1_falling.v"]
+    models = MODELS[:3] + [CASES / "ibd_dff2_1_falling.v", MODELS[4]]
     assert misses(samples(models, tmp_path))
 
 
@@ -79,9 +84,14 @@ def test_a_missing_model_fails(tmp_path):
 
 def test_too_few_edges_fail(tmp_path):
     with pytest.raises(BlockError, match="rising edges printed"):
-        samples(MODELS[:3] + [CASES / "ibd_dff2_1_stops.v"], tmp_path)
+        samples(MODELS[:3] + [CASES / "ibd_dff2_1_stops.v", MODELS[4]], tmp_path)
 
 
 def test_an_or2_model_that_computes_and_is_caught(tmp_path):
-    models = [MODELS[0], MODELS[1], ROOT / "tests" / "cases" / "hold_data" / "ibd_dor2_1_and.v", MODELS[3]]
+    models = [MODELS[0], MODELS[1], ROOT / "tests" / "cases" / "hold_data" / "ibd_dor2_1_and.v", *MODELS[3:]]
     assert any("y_or" in miss for miss in misses(samples(models, tmp_path)))
+
+
+def test_an_xor2_model_with_its_rails_swapped_is_caught(tmp_path):
+    models = MODELS[:4] + [CASES / "ibd_dxor2_1_swapped.v"]
+    assert any("y_xor" in miss for miss in misses(samples(models, tmp_path)))

@@ -9,7 +9,7 @@ from ibdomino import verilog
 from ibdomino.characterise import cells, constraints, liberty, runner
 from ibdomino.characterise.cells import CellData, LibrarySpec
 from ibdomino.characterise.runner import CharacteriseError, Corner, Run
-from ibdomino.liberty_reader import read
+from ibdomino.liberty_reader import LibertyError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = Corner("tt", "tt", 1.2, 25)
@@ -328,3 +328,220 @@ def test_setup_of_falling_data_agrees_with_a_transient_of_its_own(tmp_path, name
         run = Run(f"tt/{name}/own_setup_{label}", body, (netlist,), ("y_peak",), TT)
         peaks[label] = runner.execute(run, tmp_path / label)["y_peak"]
     assert peaks["early"] <= constraints.LOW_LEVEL * VDD < peaks["late"]
+
+
+# SECOND SIMULATION OF THE XOR2
+# The committed Liberty entry is the greater of the two rails, so each rail is bisected in its own side state
+# and the greater own figure must lie within 5 ps of it, as in the single-rail cases above.
+LIBERTY = ROOT / "lib" / "ibdomino_tt_1p20V_25C.lib"
+EXTRACTED = ROOT / "build" / "extracted"
+XOR_FUNCTIONS = {"Y": "(A & B_N) | (A_N & B)", "Y_N": "(A & B) | (A_N & B_N)"}
+XOR_LEGAL = "!(A & A_N) & !(B & B_N)"
+XOR_SIDES = {"Y": (("A_N", 0), ("B", 0), ("B_N", 1)), "Y_N": (("A_N", 0), ("B", 1), ("B_N", 0))}
+AGREEMENT_NS = 0.005
+OWN_BRACKET_NS = (-0.5, 0.5)
+OWN_STEPS = 11                       # 0.5 ps from a 1 ns bracket
+CLOCK_MID_NS = 2.0
+OWN_STOP_NS = 4.5
+OWN_LOAD_FF = 12
+
+
+def extracted(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; the unit tests run after make library")
+    return path
+
+
+def liberty_entry(path, cell, pin, timing_type, table, slew):
+    """A constraint table's entry where the data and the clock slew are both the given one."""
+    library = read(path)
+    if cell not in library.cells or pin not in library.cells[cell].pins:
+        raise CharacteriseError(f"{path}: no pin {pin} of {cell}")
+    arcs = [arc for arc in library.cells[cell].pins[pin].timing
+            if arc.timing_type == timing_type and arc.related_pins == ["CLK"]]
+    if len(arcs) != 1 or table not in arcs[0].tables:
+        raise CharacteriseError(f"{path}: {cell} pin {pin} has {len(arcs)} {timing_type} arcs to CLK, "
+                                f"and one with a {table} is needed")
+    found = arcs[0].tables[table]
+
+    def index(values):
+        hits = [number for number, value in enumerate(values) if abs(value - slew) < 1e-9]
+        if not hits:
+            raise CharacteriseError(f"{path}: {cell} pin {pin} {timing_type} has no slew {slew} in {values}")
+        return hits[0]
+
+    return found.values[index(found.index_1)][index(found.index_2)]
+
+
+def legal_levels(levels):
+    """Both rails of a pair high is never data, so such a deck is refused."""
+    for name, level in levels.items():
+        if level and levels.get(f"{name}_N"):
+            raise CharacteriseError(f"{name} and {name}_N are both high")
+
+
+def own_setup_deck(cell, order, pin, output, side, setup, outputs=tuple(XOR_FUNCTIONS)):
+    """pin falls setup ns before CLK rises, both on the ramp of the middle slew, with every output loaded."""
+    if output not in outputs or not set(outputs) <= set(order):
+        raise CharacteriseError(f"{cell}: the ports {order} do not hold the outputs {list(outputs)}")
+    inputs = [name for name in order if name not in outputs and name not in ("CLK", "VDD", "VSS", pin)]
+    held = dict(side)
+    if sorted(held) != sorted(inputs):
+        raise CharacteriseError(f"{cell}: the side state holds {sorted(held)}, and the cell's other inputs are "
+                                f"{sorted(inputs)}")
+    legal_levels({**held, pin: 1})
+    ramp = cells.ramp_ns(SLEWS[1])
+    data_mid = CLOCK_MID_NS - setup
+    lines = [f"VDD vdd 0 {VDD}", "VSS vss 0 0"]
+    lines += [f"V{name} {name.lower()} 0 {VDD if level else 0}" for name, level in side]
+    lines += [f"VCLK clk 0 PULSE(0 {VDD} {CLOCK_MID_NS - ramp / 2:.6f}n {ramp:.6f}n {ramp:.6f}n 10n 30n)",
+              f"VIN {pin.lower()} 0 PULSE({VDD} 0 {data_mid - ramp / 2:.6f}n {ramp:.6f}n {ramp:.6f}n 10n 30n)",
+              f"XDUT {' '.join(order).lower()} {cell}"]
+    lines += [f"C{name} {name.lower()} 0 {OWN_LOAD_FF}f" for name in outputs]
+    return lines + [f".tran 1p {OWN_STOP_NS}n", f".meas tran peak MAX v({output.lower()}) FROM=0 TO={OWN_STOP_NS}n"]
+
+
+def own_setups(cell, netlist, pin, sides, folder, bracket=OWN_BRACKET_NS, steps=OWN_STEPS):
+    """By rail, the least setup in ns at which the rail stays below 10 % of VDD, and the bisection's step.
+    Every probe is an ngspice run of its own, and the rails run side by side."""
+    order = cells.ports(netlist, cell)
+
+    def stays_low(offsets, label):
+        runs = {rail: Run(f"tt/{cell}/own_setup_fall/{pin}_CLK/{rail}/{label}",
+                          "\n".join(own_setup_deck(cell, order, pin, rail, sides[rail], offset)), (netlist,),
+                          ("peak",), TT)
+                for rail, offset in offsets.items()}
+        done = runner.run_all(list(runs.values()), folder, jobs=len(runs))
+        return {rail: done[run.name]["peak"] <= constraints.LOW_LEVEL * VDD for rail, run in runs.items()}
+
+    low = dict.fromkeys(sides, bracket[0])
+    high = dict.fromkeys(sides, bracket[1])
+    for rail, passed in stays_low(high, "high").items():
+        if not passed:
+            raise CharacteriseError(f"{cell} {rail}: not bracketed, the high end fails")
+    for rail, passed in stays_low(low, "low").items():
+        if passed:
+            raise CharacteriseError(f"{cell} {rail}: not bracketed, the low end passes")
+    for step in range(steps):
+        trial = {rail: (low[rail] + high[rail]) / 2 for rail in sides}
+        for rail, passed in stays_low(trial, f"step{step}").items():
+            (high if passed else low)[rail] = trial[rail]
+    return {rail: (high[rail], high[rail] - low[rail]) for rail in sides}
+
+
+def strictest(setups):
+    """The rail with the greatest setup; the rail named first keeps a tie."""
+    return max(setups, key=lambda rail: setups[rail])
+
+
+def agrees(own, liberty):
+    return abs(own - liberty) <= AGREEMENT_NS
+
+
+def test_the_xor2_setup_of_falling_a_agrees_with_bisections_of_its_own(tmp_path):
+    """Setup of A falling to CLK rising at the middle point, tt, 12 fF on each rail, on the extracted cell."""
+    netlist = extracted("ibd_dxor2_1")
+    spec = cells.CellSpec("ibd_dxor2_1", "domino", XOR_FUNCTIONS, LOADS, "CLK", 30.0, (), XOR_LEGAL)
+    planned = {output: side for pin, output, side in constraints.data_pins(spec, ["A", "A_N", "B", "B_N", "CLK"])
+               if pin == "A"}
+    assert planned == XOR_SIDES
+    liberty = liberty_entry(LIBERTY, "ibd_dxor2_1", "A", "setup_rising", "fall_constraint", SLEWS[1])
+
+    found = own_setups("ibd_dxor2_1", netlist, "A", XOR_SIDES, tmp_path)
+    rail = strictest({name: value for name, (value, _) in found.items()})
+    own, step = found[rail]
+    print(f"ibd_dxor2_1 setup_rising A at {SLEWS[1]} ns / {SLEWS[1]} ns, tt: Liberty {liberty:.5f} ns, own "
+          f"{own:.5f} ns (step {step * 1e3:.2f} ps) through {rail} in {dict(XOR_SIDES[rail])}, "
+          f"difference {(own - liberty) * 1e3:+.2f} ps; "
+          + ", ".join(f"{name} {value:.5f}" for name, (value, _) in found.items()))
+    assert agrees(own, liberty), f"own setup {own:.4f} ns through {rail}, Liberty {liberty:.4f} ns"
+
+
+@pytest.mark.parametrize("setups, expected", [({"Y": -0.19, "Y_N": -0.2}, "Y"), ({"Y": -0.2, "Y_N": -0.19}, "Y_N"),
+                                              ({"Y": -0.2, "Y_N": -0.2}, "Y")])
+def test_the_strictest_rail_has_the_greatest_setup(setups, expected):
+    assert strictest(setups) == expected
+
+
+@pytest.mark.parametrize("offset, expected", [(0.0049, True), (-0.0049, True), (0.0051, False), (-0.0051, False)])
+def test_an_own_setup_agrees_within_5_ps_of_the_liberty_and_no_further(offset, expected):
+    assert agrees(-0.2 + offset, -0.2) is expected
+
+
+def test_the_own_bisection_finds_the_product_limit_on_each_rail(tmp_path):
+    """On the stand-in whose rails are rail products times CLK, each rail in its own side state lands on the
+    closed form of the single-rail product above."""
+    limit = 2 * RAMP * (0.5 - math.sqrt(constraints.LOW_LEVEL))
+    found = own_setups("ibd_dxproduct_1", CASES / "constraints" / "ibd_dxproduct_1.spice", "A", XOR_SIDES,
+                       tmp_path, steps=9)
+    for rail, (value, step) in found.items():
+        assert limit - 0.0005 <= value <= limit + step + 0.0005, rail
+
+
+@pytest.mark.parametrize("bracket, message", [
+    ((0.2, 0.5), "Y: not bracketed, the low end passes"),
+    ((-0.5, 0.05), "Y: not bracketed, the high end fails"),
+])
+def test_an_unbracketed_own_bisection_fails(tmp_path, bracket, message):
+    with pytest.raises(CharacteriseError, match=message):
+        own_setups("ibd_dxproduct_1", CASES / "constraints" / "ibd_dxproduct_1.spice", "A", XOR_SIDES, tmp_path,
+                   bracket, steps=0)
+
+
+def test_an_own_deck_in_the_other_rail_side_state_is_not_bracketed(tmp_path):
+    """With B high in place of B_N, A evaluates Y_N and Y stays low at both ends."""
+    swapped = {"Y": XOR_SIDES["Y_N"]}
+    with pytest.raises(CharacteriseError, match="Y: not bracketed, the low end passes"):
+        own_setups("ibd_dxproduct_1", CASES / "constraints" / "ibd_dxproduct_1.spice", "A", swapped, tmp_path,
+                   steps=0)
+
+
+@pytest.mark.parametrize("side, message", [
+    ((("A_N", 1), ("B", 0), ("B_N", 1)), "A and A_N are both high"),
+    ((("A_N", 0), ("B", 1), ("B_N", 1)), "B and B_N are both high"),
+    ((("A_N", 0), ("B", 0)), r"holds \['A_N', 'B'\]"),
+    ((("A_N", 0), ("B", 0), ("B_N", 1), ("C", 0)), r"holds \['A_N', 'B', 'B_N', 'C'\]"),
+])
+def test_an_own_deck_in_an_illegal_or_incomplete_state_is_refused(side, message):
+    order = ["A", "A_N", "B", "B_N", "CLK", "Y", "Y_N", "VDD", "VSS"]
+    with pytest.raises(CharacteriseError, match=message):
+        own_setup_deck("ibd_dxor2_1", order, "A", "Y", side, 0.1)
+
+
+def test_an_own_deck_on_a_cell_without_both_rails_is_refused():
+    with pytest.raises(CharacteriseError, match="do not hold the outputs"):
+        own_setup_deck("ibd_dor2_1", ["A", "B", "CLK", "Y", "VDD", "VSS"], "A", "Y", (("B", 0),), 0.1)
+
+
+def test_an_own_probe_without_its_peak_fails(tmp_path):
+    netlist = CASES / "constraints" / "ibd_dxproduct_1.spice"
+    order = cells.ports(netlist, "ibd_dxproduct_1")
+    body = "\n".join(own_setup_deck("ibd_dxproduct_1", order, "A", "Y", XOR_SIDES["Y"], 0.1))
+    garbled = Run("garbled", body.replace(".meas tran peak", ".meas tran top"), (netlist,), ("peak",), TT)
+    with pytest.raises(CharacteriseError, match="no value for peak"):
+        runner.execute(garbled, tmp_path)
+
+
+@pytest.mark.parametrize("cell, pin, timing_type, table, slew, message", [
+    ("ibd_dxor2_9", "A", "setup_rising", "fall_constraint", 0.16, "no pin A of ibd_dxor2_9"),
+    ("ibd_dxor2_1", "C", "setup_rising", "fall_constraint", 0.16, "no pin C of ibd_dxor2_1"),
+    ("ibd_dxor2_1", "A", "setup_rising", "rise_constraint", 0.16, "one with a rise_constraint is needed"),
+    ("ibd_dxor2_1", "A", "recovery_rising", "fall_constraint", 0.16, "has 0 recovery_rising arcs"),
+    ("ibd_dxor2_1", "A", "setup_rising", "fall_constraint", 0.17, "has no slew 0.17"),
+])
+def test_a_missing_liberty_entry_fails(cell, pin, timing_type, table, slew, message):
+    with pytest.raises(CharacteriseError, match=message):
+        liberty_entry(LIBERTY, cell, pin, timing_type, table, slew)
+
+
+def test_a_missing_liberty_fails(tmp_path):
+    with pytest.raises((LibertyError, OSError)):
+        liberty_entry(tmp_path / "ibdomino_tt_1p20V_25C.lib", "ibd_dxor2_1", "A", "setup_rising", "fall_constraint",
+                      0.16)
+
+
+def test_a_garbled_liberty_fails():
+    with pytest.raises(LibertyError):
+        liberty_entry(CASES / "liberty_garbled" / "bad_number.lib", "ibd_dxor2_1", "A", "setup_rising",
+                      "fall_constraint", 0.16)

@@ -24,7 +24,8 @@ def build(name, table):
     The domino keepers and output NMOS are drawn at the kit's least contacted width, which the distinct
     table's Cnt.c widens, and the distinct table's larger Metal1 spaces need 0.3 um more of the channel,
     which the output inverter's PMOS gives up there, and one more site. The flip-flop's seven channel
-    levels grow with the distinct table's spaces, and its output PMOS gives up 0.3 um.
+    levels grow with the distinct table's spaces, and its output PMOS gives up 0.3 um. The XOR2's tree
+    grows to hold its three rows of contacts, and the cell takes two more sites.
     """
     generator, parameters = layout.CELLS[name]
     sizes = parameters.get("sizes")
@@ -35,7 +36,12 @@ def build(name, table):
         least = round(table.rule("Cnt.a") + 2 * table.rule("Cnt.c"), 6)
         sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), keeper_n=max(sizes.keeper_n, least),
                                     inverter_n=max(sizes.inverter_n, least), inverter_p=round(sizes.inverter_p - 0.3, 6))
-        parameters = {**parameters, "sizes": sizes, "sites": parameters["sites"] + 1}
+        extra = 1
+        if generator is layout.dxor2:
+            rows = round(3 * table.rule("Cnt.a") + 2 * table.rule("M1.b") + 2 * table.rule("Cnt.c"), 6)
+            sizes = dataclasses.replace(sizes, stack=max(sizes.stack, rows))
+            extra = 2
+        parameters = {**parameters, "sizes": sizes, "sites": parameters["sites"] + extra}
     return generator(name, table, ROW, **parameters)
 
 
@@ -115,6 +121,7 @@ def test_cells_without_devices_draw_no_gate(drawings, name):
 def test_diffusion_contacts_sit_cnt_f_from_the_gates_beside_them(drawings, kind, name):
     drawing, table = drawings[kind, name], TABLES[kind]
     spacing = nm(table.rule("Cnt.f"))
+    wider = []
     checked = 0
     for activ in transistor_activ(drawing):
         gates = gates_over(drawing, activ)
@@ -123,9 +130,26 @@ def test_diffusion_contacts_sit_cnt_f_from_the_gates_beside_them(drawings, kind,
             right = [gate[0] - contact[2] for gate in gates if gate[0] >= contact[2]]
             gaps = ([min(left)] if left else []) + ([min(right)] if right else [])
             assert gaps, f"contact {contact} has no gate beside it"
-            assert gaps == [spacing] * len(gaps), f"contact {contact} sits {gaps} nm from its gates"
+            if gaps != [spacing] * len(gaps):
+                wider.append(gaps)
             checked += 1
     assert checked
+    assert wider == STEPPED.get(name, lambda _: [])(table), f"contacts sit {wider} nm from their gates"
+
+
+def step_room(table):
+    """The XOR2's dy_n contact moves right of its A finger by what the nb_n step between them needs.
+
+    The step is a Metal1 strip a space clear of the nb lane's end and of dy_n's contact, both of which
+    end a contact and an endcap beyond their contact centres.
+    """
+    contact, endcap = table.rule("Cnt.a"), table.rule("M1.c1")
+    step = 2 * (contact / 2 + endcap) + 2 * table.rule("M1.b") + table.rule("M1.a")
+    pitch = table.rule("Gat.a") + 2 * table.rule("Cnt.f") + contact
+    return [[nm(table.rule("Cnt.f") + step - pitch), nm(table.rule("Cnt.f"))]]
+
+
+STEPPED = {"ibd_dxor2_1": step_room}
 
 
 @pytest.mark.parametrize("kind", sorted(TABLES))

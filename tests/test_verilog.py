@@ -78,6 +78,40 @@ def test_domino_clock_path_has_both_edges_and_data_paths_only_the_rise(written, 
     assert written[name].count("=>") == 3
 
 
+DOMINO_CHECK = re.compile(r"^    \$setuphold\((posedge|negedge) CLK, (posedge|negedge) (\w+), (-?\d+\.\d{3}), "
+                          r"(-?\d+\.\d{3})\);$", re.M)
+
+
+def test_dual_rail_specify_holds_both_rails_and_every_check(written):
+    """Each rail has its clock path and a rise-only path from each input, and each input a setup and hold to
+    each clock edge, all traced to their own tables."""
+    cell = read(CELLS).cells["ibd_dxor2_1"]
+    text = written["ibd_dxor2_1"]
+    paths = PATH_DELAY.findall(text)
+    assert [path[:2] for path in paths] == [("CLK", "Y"), ("CLK", "Y_N")]
+    for _, output, rise, fall in paths:
+        timing = {arc.related_pins[0]: arc for arc in cell.pins[output].timing}
+        assert positions(timing["CLK"], rise) == [("cell_rise", 1, 2)]
+        assert positions(timing["CLK"], fall) == [("cell_fall", 1, 2)]
+    edges = EDGE_DELAY.findall(text)
+    assert [edge[:5] for edge in edges] == [("posedge", pin, output, "+", pin) for output in ("Y", "Y_N")
+                                            for pin in ("A", "A_N", "B", "B_N")]
+    for _, related, output, _, _, delay in edges:
+        timing = {arc.related_pins[0]: arc for arc in cell.pins[output].timing}
+        assert positions(timing[related], delay) == [("cell_rise", 1, 2)]
+    assert text.count("=>") == 10
+
+    checks = DOMINO_CHECK.findall(text)
+    assert [check[:3] for check in checks] == [(clock, data, pin) for pin in ("A", "A_N", "B", "B_N")
+                                               for clock, data in (("posedge", "negedge"), ("negedge", "posedge"))]
+    for clock, data, pin, setup, hold in checks:
+        edge = "rising" if clock == "posedge" else "falling"
+        table = "fall_constraint" if data == "negedge" else "rise_constraint"
+        timing = {arc.timing_type: arc.tables[table].values for arc in cell.pins[pin].timing if table in arc.tables}
+        assert (f"{timing[f'setup_{edge}'][1][1]:.3f}", f"{timing[f'hold_{edge}'][1][1]:.3f}") == (setup, hold)
+    assert "    $width(posedge CLK, 0.312);\n    $width(negedge CLK, 0.457);\n" in text
+
+
 CLOCKED_DELAY = re.compile(r"^    \(posedge (\w+) => \((\w+) : (\w+)\)\) = \((\d+\.\d{3}), (\d+\.\d{3})\);$", re.M)
 SETUPHOLD = re.compile(r"^    \$setuphold\(posedge CLK, (posedge|negedge) (\w+), (-?\d+\.\d{3}), (-?\d+\.\d{3})\);$", re.M)
 
@@ -114,7 +148,8 @@ def test_cell_without_arcs_has_no_specify(written, name):
 def test_first_line_keeps_the_model_sentence(written, name):
     sentence = (MODELS / f"{name}.v").read_text().splitlines()[0]
     assert sentence.startswith("// ") and sentence.endswith(".")
-    added = "specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dff2_1") else "written by"
+    added = ("specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1")
+             else "written by")
     assert written[name].splitlines()[0] == f"{sentence[:-1]}; {added} ibdomino.verilog from verilog_cells.lib."
 
 

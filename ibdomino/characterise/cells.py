@@ -29,6 +29,7 @@ class CellSpec:
     clock: str = ""
     settle_ns_per_pf: float = SETTLE_NS_PER_PF
     bits: tuple = ()                 # a flop's (data pin, output pin) of each bit, in order
+    legal: str = ""                  # a domino cell's legal input states, empty when every state is legal
 
 
 @dataclass(frozen=True)
@@ -69,7 +70,7 @@ def load_table(path=DEFAULT_TABLE):
     cells = {}
     for entry in data.get("cell", []):
         label = f"{path}: cell {entry.get('name')}"
-        unknown = set(entry) - {"name", "kind", "outputs", "clock", "bits", "load_pf", "max_capacitance_pf",
+        unknown = set(entry) - {"name", "kind", "outputs", "clock", "bits", "legal", "load_pf", "max_capacitance_pf",
                                 "settle_ns_per_pf"}
         if unknown:
             raise CharacteriseError(f"{label}: unknown key(s) {', '.join(sorted(unknown))}")
@@ -91,6 +92,8 @@ def load_table(path=DEFAULT_TABLE):
             raise CharacteriseError(f"{label}: only a domino cell or a flop has a clock")
         if "bits" in entry and kind != "flop":
             raise CharacteriseError(f"{label}: only a flop has bits")
+        if "legal" in entry and kind != "domino":
+            raise CharacteriseError(f"{label}: only a domino cell has a legal expression")
         bits = ()
         if kind == "flop":
             if "outputs" in entry:
@@ -105,16 +108,41 @@ def load_table(path=DEFAULT_TABLE):
             named = [function.text for function in functions if clock and clock in function.inputs]
             if named:
                 raise CharacteriseError(f"{label}: the evaluation function '{named[0]}' names the clock {clock}")
+        legal = _legal(entry, clock, outputs, label) if kind == "domino" else ""
         if "max_capacitance_pf" not in entry:
             raise CharacteriseError(f"{label}: missing max_capacitance_pf")
         loads = _grid(entry.get("load_pf"), entry["max_capacitance_pf"], f"{label}: load_pf")
         settle = entry.get("settle_ns_per_pf", SETTLE_NS_PER_PF)
         if isinstance(settle, bool) or not isinstance(settle, (int, float)) or settle <= 0:
             raise CharacteriseError(f"{label}: settle_ns_per_pf must be a positive number, got {settle!r}")
-        cells[entry["name"]] = CellSpec(entry["name"], kind, outputs, loads, clock, float(settle), bits)
+        cells[entry["name"]] = CellSpec(entry["name"], kind, outputs, loads, clock, float(settle), bits, legal)
     if not cells:
         raise CharacteriseError(f"{path}: no [[cell]]")
     return LibrarySpec(slews, float(data["max_transition_ns"]), cells)
+
+
+def _legal(entry, clock, outputs, label):
+    """A domino cell's legal-state expression, checked against its clock and outputs. A cell whose functions
+    name both rails of a pair (A and A_N) must give one, because a state with both rails high is never data."""
+    inputs = {name for text in outputs.values() for name in Function(text).inputs}
+    pairs = sorted(name for name in inputs if f"{name}_N" in inputs)
+    if "legal" not in entry:
+        if pairs:
+            raise CharacteriseError(f"{label}: the outputs name both rails of {', '.join(pairs)}, so the cell "
+                                    "needs a legal expression")
+        return ""
+    text = entry["legal"]
+    if not isinstance(text, str) or not text.strip():
+        raise CharacteriseError(f"{label}: legal must be a logic expression, got {text!r}")
+    function = Function(text)
+    named = sorted(set(function.inputs) & ({clock} | set(outputs)))
+    if named:
+        raise CharacteriseError(f"{label}: the legal expression '{text}' names {', '.join(named)}, and it may "
+                                "name data inputs only")
+    if not any(function(dict(zip(function.inputs, bits)))
+               for bits in itertools.product((0, 1), repeat=len(function.inputs))):
+        raise CharacteriseError(f"{label}: the legal expression '{text}' admits no input state")
+    return text
 
 
 def _bits(entries, clock, label):

@@ -1,7 +1,7 @@
 """Setup, hold and clock pulse width of footed domino cells, each a bisection inside one ngspice run."""
 
 import itertools
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from ibdomino.characterise.cells import START_NS, SUPPLIES, TYPICAL_POINT, _instance, ports, ramp_ns, window_ns
 from ibdomino.characterise.domino import CLOCK_RAMP_NS, CLOCK_SETTLE_NS, domino_arcs
@@ -67,7 +67,8 @@ def constraint_slews(slews):
 
 
 def data_pins(spec, inputs):
-    """Each data pin with the one side state of its arc, in which that pin alone decides the output."""
+    """Each data pin and output with the one legal side state of their arc, in which that pin alone decides the
+    output."""
     found = []
     for arc in domino_arcs(spec, inputs):
         if arc.pin == spec.clock:
@@ -144,7 +145,7 @@ def data_run(spec, order, kind, pin, output, side, slews, data_index, clock_inde
     lines += [f"VCLK {spec.clock.lower()} 0 {clock_wave}", f"VIN {pin.lower()} 0 {data_wave}",
               f".csparam stop = {_stop_time(stop)}e-9"]
     lines = _search(lines, f"MAX v({out}) FROM=0 TO=$&stop", kind.outcome, low, high)
-    name = f"{corner.name}/{spec.name}/{kind.name}/{pin}_{spec.clock}/d{data_index}_c{clock_index}"
+    name = f"{corner.name}/{spec.name}/{kind.name}/{pin}_{spec.clock}{_rail(spec, output)}/d{data_index}_c{clock_index}"
     return Run(name, "\n".join(lines), (netlist,), ("constraint", "step"), corner)
 
 
@@ -182,8 +183,13 @@ def pulse_run(spec, order, pulse, state, output, slews, clock_index, bracket, co
     lines += [f"VCLK {spec.clock.lower()} 0 {wave}", f".csparam stop = {_stop_time(stop)}e-9"]
     lines = _search(lines, measure, "high" if pulse == "high" else "low", low, high, guard)
     tag = "/" + "_".join(f"{name}{value}" for name, value in state) if tagged else ""
-    name = f"{corner.name}/{spec.name}/pulse_{pulse}/{spec.clock}{tag}/c{clock_index}"
+    name = f"{corner.name}/{spec.name}/pulse_{pulse}/{spec.clock}{_rail(spec, output)}{tag}/c{clock_index}"
     return Run(name, "\n".join(lines), (netlist,), ("constraint", "step"), corner)
+
+
+def _rail(spec, output):
+    """The output's part of a run name, in a cell with more than one output."""
+    return f"/{output}" if len(spec.outputs) > 1 else ""
 
 
 # PLAN
@@ -254,11 +260,14 @@ class ConstraintData:
     table: str
     slews: tuple                     # constrained (data) and related (clock) pin transitions alike
     values: list                     # ns, rows by data slew, columns by clock slew
+    outputs: list = field(default_factory=list)   # output whose search gave each entry, in the rows of values
 
 
 def collect(spec, corner, netlist, slews, results):
-    """The constraint tables of a domino cell and its least high and low CLK pulse widths in ns. The pulse
-    widths are the greatest over the clock slews of the grid and over the evaluating data states."""
+    """The constraint tables of a domino cell and its least high and low CLK pulse widths in ns. A pin that
+    evaluates several outputs is searched on each, and each entry of its table is the greatest over them.
+    The pulse widths are the greatest over the clock slews of the grid, the outputs and the evaluating
+    data states."""
     order, inputs, clock_arcs = _setup(spec, netlist)
     grid = constraint_slews(slews)
 
@@ -267,7 +276,7 @@ def collect(spec, corner, netlist, slews, results):
             raise CharacteriseError(f"run {run.name}: no result")
         return results[run.name]["constraint"] * 1e9
 
-    tables = []
+    searched = {}
     for pin, output, side in data_pins(spec, inputs):
         for kind in KINDS:
             middle = data_run(spec, order, kind, pin, output, side, grid, MIDDLE, MIDDLE,
@@ -278,7 +287,9 @@ def collect(spec, corner, netlist, slews, results):
                            else _bracket(results, middle, grid, data_index, clock_index))
                 rows[data_index][clock_index] = value(data_run(spec, order, kind, pin, output, side, grid, data_index,
                                                                clock_index, bracket, corner, netlist))
-            tables.append(ConstraintData(pin, kind.timing_type, kind.table, grid, rows))
+            searched.setdefault((pin, kind), []).append((output, rows))
+    tables = [ConstraintData(pin, kind.timing_type, kind.table, grid, *worst(found))
+              for (pin, kind), found in searched.items()]
 
     widths = {}
     for pulse in PULSES:
@@ -298,6 +309,21 @@ def collect(spec, corner, netlist, slews, results):
             raise CharacteriseError(f"cell {spec.name}: no evaluating state for the {pulse} pulse width")
         widths[pulse] = greatest(found)
     return tables, widths
+
+
+def worst(tables):
+    """From (output, rows) of each output, the greatest entry at each grid point and the output that gave it.
+    A larger setup or hold is the stricter one, and the output listed first keeps a tie."""
+    rows, outputs = [], []
+    for row in range(len(tables[0][1])):
+        rows.append([])
+        outputs.append([])
+        for column in range(len(tables[0][1][row])):
+            output, found = max(((output, values[row][column]) for output, values in tables),
+                                key=lambda pair: pair[1])
+            rows[-1].append(found)
+            outputs[-1].append(output)
+    return rows, outputs
 
 
 def greatest(values):

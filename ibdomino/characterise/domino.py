@@ -18,9 +18,36 @@ HELD_STEP_NS = 2.0
 HELD_AVERAGE_NS = 1000.0
 
 
-def domino_arcs(spec, inputs):
-    """The clock arc of each output, with every data state that evaluates, and its data arcs."""
+# LEGAL STATES
+def legal_function(spec, inputs):
+    """The cell's legal-state expression as a Function over its data inputs, or None if every state is legal."""
+    if not spec.legal:
+        return None
+    function = Function(spec.legal)
     data = [name for name in inputs if name != spec.clock]
+    unknown = sorted(set(function.inputs) - set(data))
+    if unknown:
+        raise CharacteriseError(f"cell {spec.name}: the legal expression '{spec.legal}' names "
+                                f"{', '.join(unknown)}, not a data input")
+    return function
+
+
+def legal_states(spec, inputs):
+    """Every legal state of the inputs, each a tuple of (pin, level) in the order of the inputs."""
+    legal = legal_function(spec, inputs)
+    found = [tuple(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    found = [state for state in found if legal is None or legal(dict(state))]
+    if not found:
+        raise CharacteriseError(f"cell {spec.name}: the legal expression '{spec.legal}' admits no state of "
+                                f"{', '.join(inputs)}")
+    return found
+
+
+# ARCS
+def domino_arcs(spec, inputs):
+    """The clock arc of each output, with every legal data state that evaluates, and its data arcs."""
+    data = [name for name in inputs if name != spec.clock]
+    legal = legal_function(spec, inputs)
     found = []
     for output, text in spec.outputs.items():
         function = Function(text)
@@ -28,15 +55,11 @@ def domino_arcs(spec, inputs):
         if unknown:
             raise CharacteriseError(f"cell {spec.name}: output {output} evaluates '{text}', which names "
                                     f"{', '.join(sorted(unknown))}, not a data input")
-        evaluating = []
-        for bits in itertools.product((0, 1), repeat=len(data)):
-            state = tuple(zip(data, bits))
-            if function(dict(state)):
-                evaluating.append(state)
+        evaluating = [state for state in legal_states(spec, data) if function(dict(state))]
         if not evaluating:
             raise CharacteriseError(f"cell {spec.name}: output {output} never evaluates")
         found.append(Arc(spec.clock, output, "positive_unate", tuple(evaluating)))
-        for arc in arcs(data, {output: text}):
+        for arc in arcs(data, {output: text}, legal):
             if arc.sense != "positive_unate":
                 raise CharacteriseError(f"cell {spec.name}: {arc.pin} to {output} is {arc.sense}, and a domino "
                                         "stage evaluates only a positive function")
@@ -51,8 +74,7 @@ def plan(spec, corner, netlist, slews):
     if missing:
         raise CharacteriseError(f"cell {spec.name}: {netlist} has no port {', '.join(missing)}")
     inputs = signal_inputs(spec, order)
-    runs = [leakage_run(spec, order, inputs, dict(zip(inputs, bits)), corner, netlist)
-            for bits in itertools.product((0, 1), repeat=len(inputs))]
+    runs = [leakage_run(spec, order, inputs, dict(state), corner, netlist) for state in legal_states(spec, inputs)]
     for arc in domino_arcs(spec, inputs):
         make = clock_run if arc.pin == spec.clock else data_run
         for state in arc.side_states:
@@ -133,8 +155,7 @@ def collect(spec, corner, netlist, slews, results, cell_area):
         raise CharacteriseError(f"cell {spec.name}: the grid has no entry {TYPICAL_POINT} for the pin capacitance")
 
     leakage = {}
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
-        state = dict(zip(inputs, bits))
+    for state in map(dict, legal_states(spec, inputs)):
         run = leakage_run(spec, order, inputs, state, corner, netlist)
         leakage[_key(state)] = _held_leakage(spec, run, _result(results, run), state, vdd)
     functions = {output: f"({text}) & {spec.clock}" for output, text in spec.outputs.items()}
@@ -160,12 +181,13 @@ def collect(spec, corner, netlist, slews, results, cell_area):
         tables, picked, typical = fill(arc, slews, spec.loads, measure)
         kind = "combinational" if arc.pin == spec.clock else "combinational_rise"
         data.arcs.append(ArcData(arc.pin, arc.output, arc.sense, tables, picked, kind))
-        if arc.pin in data.capacitance:
-            continue
         if arc.pin == spec.clock:
-            data.capacitance[arc.pin] = (typical["rise"]["pin_charge"] / vdd, -typical["fall"]["pin_charge"] / vdd)
+            found = (typical["rise"]["pin_charge"] / vdd, -typical["fall"]["pin_charge"] / vdd)
         else:
-            data.capacitance[arc.pin] = (typical["rise"]["pin_charge"] / vdd, -typical["rise"]["fall_charge"] / vdd)
+            found = (typical["rise"]["pin_charge"] / vdd, -typical["rise"]["fall_charge"] / vdd)
+        # a pin that evaluates several outputs takes the greatest charge of each edge over them
+        known = data.capacitance.get(arc.pin, found)
+        data.capacitance[arc.pin] = tuple(max(old, new) for old, new in zip(known, found))
     return data
 
 

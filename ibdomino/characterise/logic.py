@@ -104,8 +104,9 @@ class Arc:
     side_states: tuple               # each a tuple of (pin, value) for the other inputs
 
 
-def arcs(inputs, outputs):
-    """Every input-to-output arc of a combinational cell, with the side states that sensitize it."""
+def arcs(inputs, outputs, legal=None):
+    """Every input-to-output arc of a combinational cell, with the side states that sensitize it. With a
+    legal-state Function, a side state counts only if it is legal with the pin both low and high."""
     found = []
     for output, text in outputs.items():
         function = Function(text)
@@ -117,6 +118,8 @@ def arcs(inputs, outputs):
             states, senses = [], set()
             for bits in itertools.product((0, 1), repeat=len(others)):
                 state = tuple(zip(others, bits))
+                if legal is not None and not (legal({**dict(state), pin: 0}) and legal({**dict(state), pin: 1})):
+                    continue
                 low = function({**dict(state), pin: 0})
                 high = function({**dict(state), pin: 1})
                 if low != high:

@@ -17,3 +17,6 @@ class = "CORE"
 
 [ibd_dff2_1]
 class = "CORE"
+
+[ibd_dxor2_1]
+class = "CORE"

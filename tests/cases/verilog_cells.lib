@@ -233,6 +233,426 @@ library (verilog_cells) {
       }
     }
   }
+  cell (ibd_dxor2_1) {
+    area : 24.192;
+    pin (A) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.2100, -0.2080, -0.2060", \
+            "-0.2000, -0.1980, -0.1960", \
+            "-0.1900, -0.1880, -0.1860" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.2200, 0.2220, 0.2240", \
+            "0.2300, 0.2320, 0.2340", \
+            "0.2400, 0.2420, 0.2440" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.2500, 0.2520, 0.2540", \
+            "0.2600, 0.2620, 0.2640", \
+            "0.2700, 0.2720, 0.2740" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.1300, 0.1320, 0.1340", \
+            "0.1400, 0.1420, 0.1440", \
+            "0.1500, 0.1520, 0.1540" \
+          );
+        }
+      }
+    }
+    pin (A_N) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.1100, -0.1080, -0.1060", \
+            "-0.1000, -0.0980, -0.0960", \
+            "-0.0900, -0.0880, -0.0860" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.3200, 0.3220, 0.3240", \
+            "0.3300, 0.3320, 0.3340", \
+            "0.3400, 0.3420, 0.3440" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.3500, 0.3520, 0.3540", \
+            "0.3600, 0.3620, 0.3640", \
+            "0.3700, 0.3720, 0.3740" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.2300, 0.2320, 0.2340", \
+            "0.2400, 0.2420, 0.2440", \
+            "0.2500, 0.2520, 0.2540" \
+          );
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.0100, -0.0080, -0.0060", \
+            "0.0000, 0.0020, 0.0040", \
+            "0.0100, 0.0120, 0.0140" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.4200, 0.4220, 0.4240", \
+            "0.4300, 0.4320, 0.4340", \
+            "0.4400, 0.4420, 0.4440" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.4500, 0.4520, 0.4540", \
+            "0.4600, 0.4620, 0.4640", \
+            "0.4700, 0.4720, 0.4740" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.3300, 0.3320, 0.3340", \
+            "0.3400, 0.3420, 0.3440", \
+            "0.3500, 0.3520, 0.3540" \
+          );
+        }
+      }
+    }
+    pin (B_N) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.0900, 0.0920, 0.0940", \
+            "0.1000, 0.1020, 0.1040", \
+            "0.1100, 0.1120, 0.1140" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.5200, 0.5220, 0.5240", \
+            "0.5300, 0.5320, 0.5340", \
+            "0.5400, 0.5420, 0.5440" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.5500, 0.5520, 0.5540", \
+            "0.5600, 0.5620, 0.5640", \
+            "0.5700, 0.5720, 0.5740" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.4300, 0.4320, 0.4340", \
+            "0.4400, 0.4420, 0.4440", \
+            "0.4500, 0.4520, 0.4540" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      min_pulse_width_high : 0.3123;
+      min_pulse_width_low : 0.4567;
+    }
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4) {
+          values ( \
+            "3.0004, 3.0024, 3.0044, 3.0064", \
+            "3.0104, 3.0124, 3.0144, 3.0164", \
+            "3.0204, 3.0224, 3.0244, 3.0264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "3.1004, 3.1024, 3.1044, 3.1064", \
+            "3.1104, 3.1124, 3.1144, 3.1164", \
+            "3.1204, 3.1224, 3.1244, 3.1264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "3.2004, 3.2024, 3.2044, 3.2064", \
+            "3.2104, 3.2124, 3.2144, 3.2164", \
+            "3.2204, 3.2224, 3.2244, 3.2264" \
+          );
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "3.3004, 3.3024, 3.3044, 3.3064", \
+            "3.3104, 3.3124, 3.3144, 3.3164", \
+            "3.3204, 3.3224, 3.3244, 3.3264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "3.4004, 3.4024, 3.4044, 3.4064", \
+            "3.4104, 3.4124, 3.4144, 3.4164", \
+            "3.4204, 3.4224, 3.4244, 3.4264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "3.5004, 3.5024, 3.5044, 3.5064", \
+            "3.5104, 3.5124, 3.5144, 3.5164", \
+            "3.5204, 3.5224, 3.5244, 3.5264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "3.6004, 3.6024, 3.6044, 3.6064", \
+            "3.6104, 3.6124, 3.6144, 3.6164", \
+            "3.6204, 3.6224, 3.6244, 3.6264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "3.7004, 3.7024, 3.7044, 3.7064", \
+            "3.7104, 3.7124, 3.7144, 3.7164", \
+            "3.7204, 3.7224, 3.7244, 3.7264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "3.8004, 3.8024, 3.8044, 3.8064", \
+            "3.8104, 3.8124, 3.8144, 3.8164", \
+            "3.8204, 3.8224, 3.8244, 3.8264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "3.9004, 3.9024, 3.9044, 3.9064", \
+            "3.9104, 3.9124, 3.9144, 3.9164", \
+            "3.9204, 3.9224, 3.9244, 3.9264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B_N";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "4.0004, 4.0024, 4.0044, 4.0064", \
+            "4.0104, 4.0124, 4.0144, 4.0164", \
+            "4.0204, 4.0224, 4.0244, 4.0264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "4.1004, 4.1024, 4.1044, 4.1064", \
+            "4.1104, 4.1124, 4.1144, 4.1164", \
+            "4.1204, 4.1224, 4.1244, 4.1264" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4) {
+          values ( \
+            "4.2004, 4.2024, 4.2044, 4.2064", \
+            "4.2104, 4.2124, 4.2144, 4.2164", \
+            "4.2204, 4.2224, 4.2244, 4.2264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "4.3004, 4.3024, 4.3044, 4.3064", \
+            "4.3104, 4.3124, 4.3144, 4.3164", \
+            "4.3204, 4.3224, 4.3244, 4.3264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "4.4004, 4.4024, 4.4044, 4.4064", \
+            "4.4104, 4.4124, 4.4144, 4.4164", \
+            "4.4204, 4.4224, 4.4244, 4.4264" \
+          );
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "4.5004, 4.5024, 4.5044, 4.5064", \
+            "4.5104, 4.5124, 4.5144, 4.5164", \
+            "4.5204, 4.5224, 4.5244, 4.5264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "4.6004, 4.6024, 4.6044, 4.6064", \
+            "4.6104, 4.6124, 4.6144, 4.6164", \
+            "4.6204, 4.6224, 4.6244, 4.6264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "4.7004, 4.7024, 4.7044, 4.7064", \
+            "4.7104, 4.7124, 4.7144, 4.7164", \
+            "4.7204, 4.7224, 4.7244, 4.7264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "4.8004, 4.8024, 4.8044, 4.8064", \
+            "4.8104, 4.8124, 4.8144, 4.8164", \
+            "4.8204, 4.8224, 4.8244, 4.8264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "4.9004, 4.9024, 4.9044, 4.9064", \
+            "4.9104, 4.9124, 4.9144, 4.9164", \
+            "4.9204, 4.9224, 4.9244, 4.9264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "5.0004, 5.0024, 5.0044, 5.0064", \
+            "5.0104, 5.0124, 5.0144, 5.0164", \
+            "5.0204, 5.0224, 5.0244, 5.0264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "5.1004, 5.1024, 5.1044, 5.1064", \
+            "5.1104, 5.1124, 5.1144, 5.1164", \
+            "5.1204, 5.1224, 5.1244, 5.1264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B_N";
+        timing_sense : positive_unate;
+        timing_type : combinational_rise;
+        cell_rise (delay_3x4) {
+          values ( \
+            "5.2004, 5.2024, 5.2044, 5.2064", \
+            "5.2104, 5.2124, 5.2144, 5.2164", \
+            "5.2204, 5.2224, 5.2244, 5.2264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "5.3004, 5.3024, 5.3044, 5.3064", \
+            "5.3104, 5.3124, 5.3144, 5.3164", \
+            "5.3204, 5.3224, 5.3244, 5.3264" \
+          );
+        }
+      }
+    }
+  }
   cell (ibd_dff2_1) {
     area : 65.3184;
     ff (IQ0, IQN0) {

@@ -1,14 +1,14 @@
-// Testbench of ibd_block on the cell models: the data pairs run through the launch flops, the domino AND2 and OR2 and the capture flops.
+// Testbench of ibd_block on the cell models: the data pairs run through the launch flops, the domino AND2, OR2 and XOR2 and the capture flops.
 `timescale 1ns/1ps
 module ibd_block_tb;
   reg clk = 1'b0;
   reg a = 1'b0, b = 1'b1, d0 = 1'b0, d1 = 1'b0;
-  wire y_chain, y_and, y_nand, y_or, y_nor;
+  wire y_chain, y_and, y_nand, y_or, y_nor, y_xor, y_xnor;
   wire [3:0] y_fo;
   integer cycle;
 
   ibd_block dut (.a(a), .b(b), .clk(clk), .d0(d0), .d1(d1), .y_chain(y_chain), .y_fo(y_fo),
-                 .y_and(y_and), .y_nand(y_nand), .y_or(y_or), .y_nor(y_nor));
+                 .y_and(y_and), .y_nand(y_nand), .y_or(y_or), .y_nor(y_nor), .y_xor(y_xor), .y_xnor(y_xnor));
 
   always #5 clk = ~clk;
 
@@ -26,7 +26,7 @@ module ibd_block_tb;
   // SAMPLES: the pair taken at each rising edge, and the outputs 2 ns later
   always @(posedge clk) begin
     $write("edge d0=%b d1=%b", d0, d1);
-    #2 $display(" y_and=%b y_nand=%b y_or=%b y_nor=%b y_chain=%b a=%b y_fo=%b", y_and, y_nand, y_or, y_nor,
-                y_chain, a, y_fo);
+    #2 $display(" y_and=%b y_nand=%b y_or=%b y_nor=%b y_xor=%b y_xnor=%b y_chain=%b a=%b y_fo=%b", y_and, y_nand,
+                y_or, y_nor, y_xor, y_xnor, y_chain, a, y_fo);
   end
 endmodule

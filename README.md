@@ -16,6 +16,7 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | `ibd_inv_4` | Y = !A, two fingers, Wn 2 x 1.30 um, Wp 2 x 1.94 um | 4 | 1.92 x 5.04 | 9.68 |
 | `ibd_dand2_1` | footed domino Y = A & B, evaluated while CLK is high (see below) | 8 | 3.84 x 5.04 | 19.35 |
 | `ibd_dor2_1` | footed domino Y = A \| B, evaluated while CLK is high (see below) | 8 | 3.84 x 5.04 | 19.35 |
+| `ibd_dxor2_1` | dual-rail domino Y = (A & B_N) \| (A_N & B), Y_N = (A & B) \| (A_N & B_N) (see below) | 19 | 9.12 x 5.04 | 45.96 |
 | `ibd_dff2_1` | Q0 and Q1 take D0 and D1 on the rising CLK, one local clock inverter (see below) | 27 | 12.96 x 5.04 | 65.32 |
 | `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
@@ -73,6 +74,43 @@ The keeper PMOS has its own Activ, because it is narrower than the precharge dev
 Wider gates (AND4, OR3, OR4, or an AND-OR of the branches (B, A) and (C)) come from the same generator, and
 its tests draw them. An input whose contacted pitch would leave its pad short of a track moves on to the
 next track.
+
+### Dual-rail XOR2
+
+`ibd_dxor2_1` is a DCVS domino gate: two dynamic nodes over one foot, each with its own precharge, full
+keeper and high-skew output inverter. Its inputs are dual-rail and monotonic, and its outputs are written
+on the rails, Y = (A & B_N) | (A_N & B) and Y_N = (A & B) | (A_N & B_N). Both rails of a pair are low
+while they precharge, and at most one of them rises. With both rails of a pair low neither output rises,
+and a pair with both rails high is no data (the Verilog model drives both outputs to x until CLK falls).
+
+| device | gate | W / L (um) |
+|---|---|---|
+| foot, VSS to `n2` | CLK | 0.98 / 0.13 |
+| `n2` to `nb`, `n2` to `nb_n` | B, B_N | 0.98 / 0.13 each |
+| `nb` to `dy`, `nb_n` to `dy_n` | A_N | 0.98 / 0.13 each |
+| `nb` to `dy_n`, `nb_n` to `dy` | A | 0.98 / 0.13 each |
+| precharge PMOS of `dy` and of `dy_n` | CLK | 0.7 / 0.13 each |
+| keeper PMOS and NMOS of `dy` (`dy_n`) | Y (Y_N) | P 0.3 / 0.18, N 0.3 / 0.13 to `n2` |
+| output inverters, `dy` to Y and `dy_n` to Y_N | `dy`, `dy_n` | N 0.6 / 0.13, P 1.3 / 0.13 |
+
+Every path from a dynamic node to VSS is three high, as in the AND2. The XOR2's rails drive A pins of
+other dual-rail gates, each the gate of two tree devices, so its precharge devices and output inverters
+are larger than the AND2's. With the AND2's sizes (0.5 um precharge, inverter N 0.35 um and P 0.95 um)
+the `dxor2` bench gave a t_prech of 5.01 FO4 at tt against the limit of 4.2. The layout comes from
+`ibdomino/layout/dcvs.py` and is 19 sites wide. The tree runs in two strips of Activ,
+
+    VSS |CLK| n2 |B| nb |A_N| dy |A| nb_n |B_N| n2      nb |A| dy_n |A_N| nb_n
+
+so the A and A_N fingers nest (A_N, A, A, A_N) and are joined by two poly bars over the tree, A inside
+A_N, with the clock bar above both. `nb` and `nb_n` each appear twice and `n2` runs out to the right
+keeper, so the tree is 0.98 um wide and holds three rows of contacts, each carrying one of them under
+the others: `n2` in the lowest row, `nb` in the middle row, and `nb_n` in the top row, which steps down
+to the middle row between the second `nb` contact and `dy_n`. That step moves `dy_n`'s contact 0.27 um
+away from its A finger. The dynamic nodes are contacted in the top row only and rise to their lanes, so
+each contact of the tree is a single contact. Each rail has its output inverter at the cell's edge, its
+keeper NMOS and PMOS on one vertical line of poly, and its precharge inside them. The left precharge
+shares the foot's finger. The clock, B and B_N pads sit in the lower row of the channel on Metal2 tracks,
+A and A_N each on a free track over its bar, and Y and Y_N on the track over their drain columns.
 
 ### Two-bit flip-flop
 
