@@ -260,8 +260,10 @@ stands for its test. CI prints that row on each run until the test exists and pa
        the margin of its weaker branch at sf 1.08 V and the droop of its node held
        with A = B = 0, both off branches leaking, after the worst of three earlier
        cycles (``dor2_keeper_margin``, ``dor2_keeper_droop``, ``dor2_hold_data``).
-       The XOR2 is pending as ``plan:cell:ibd_dxor2_1`` and
-       ``plan:config:ibdomino_keeper``.
+       The XOR2 is in it with the margin of its weakest three-high path at sf 1.08 V
+       and the droop of each held node beside the other rail's discharged inner node
+       (``dxor2_keeper_margin``, ``dxor2_keeper_droop``, ``dxor2_hold_data``). The
+       droop misses 10 % at every corner and stands in the pending list.
    * - C5
      - The overlap check leaves out clock skew.
      - high

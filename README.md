@@ -22,9 +22,9 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
-inverter, tap and fill), 739ffa4 (`ibd_dand2_1`), d1234a1 (`ibd_dor2_1`) and 2b97f88 (`ibd_dff2_1`), the
+inverter, tap and fill), 739ffa4 (`ibd_dand2_1`), d1234a1 (`ibd_dor2_1`), 17d9c42 (`ibd_dxor2_1`) and 2b97f88 (`ibd_dff2_1`), the
 last commits that changed their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its
-sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_or2_1 is 2.40 x 3.78 um (9.07 um2) and its
+sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_or2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_xor2_1 is 14.52 um2 and its
 sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
 
 ### Domino gates
@@ -111,6 +111,21 @@ each contact of the tree is a single contact. Each rail has its output inverter 
 keeper NMOS and PMOS on one vertical line of poly, and its precharge inside them. The left precharge
 shares the foot's finger. The clock, B and B_N pads sit in the lower row of the channel on Metal2 tracks,
 A and A_N each on a free track over its bar, and Y and Y_N on the track over their drain columns.
+
+The figures below are `signoff run signoff/ibdomino.toml` and `signoff run signoff/ibdomino_keeper.toml` on
+the extracted cell at 17d9c42. The area is 3.17 times that of the kit's sg13g2_xor2_1 (14.52 um2), a static
+single-rail gate.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| t_prech, slower rail (Y_N, A and B held high, slow edge) | 3.652 FO4 | 3.414 FO4 | at most 4.2 |
+| t_hold, larger rail (Y, A and B_N fallen early, sharp edge) | +0.084 FO4 | +0.161 FO4 | -4.2 to 0, not met |
+| lowest held node under charge sharing (Y_N held, A onto `nb`) | 86.13 % of VDD | 85.66 % of VDD | at least 90 %, not met |
+| stack over keeper current, least path | | | at least 1.5, met (least at sf, -40 C) |
+| droop of the held node beside a discharged inner node | | | at most 10 %, 12.6 to 15.0 %, not met |
+
+The three rows that are not met stand in `signoff/pending`. The inner nodes `nb` and `nb_n` have no
+precharge of their own, so a node left low by the last evaluation shares charge with a held dynamic node.
 
 ### Two-bit flip-flop
 
