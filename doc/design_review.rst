@@ -338,7 +338,7 @@ stands for its test. CI prints that row on each run until the test exists and pa
        4.0 fJ for sg13g2_dfrbpq_1.
      - CLK is driven by a fixed inverter on a supply of its own, and that supply's
        energy counts, less the driver's own with the pin disconnected. One point is
-       checked by hand against C VDD^2 over the pin and the internal clock nodes.
+       compared with the sum of C VDD^2 over the pin and the internal clock nodes.
      - Pending as ``plan:cell:ibd_dff4_1`` and ``plan:study:kit_comparison``.
    * - D4
      - A transparent latch on PH4 does not hold while the clock is stopped low.

@@ -93,5 +93,10 @@ def test_an_or2_model_that_computes_and_is_caught(tmp_path):
 
 
 def test_an_xor2_model_with_its_rails_swapped_is_caught(tmp_path):
-    models = MODELS[:4] + [CASES / "ibd_dxor2_1_swapped.v"]
+    # a deliberate test bug: a copy of the model whose output buffers trade their rails
+    text = MODELS[4].read_text()
+    swapped = text.replace("buf (Y, evaluated);\n  buf (Y_N, evaluated_n);", "buf (Y, evaluated_n);\n  buf (Y_N, evaluated);")
+    assert swapped != text, "the model's output buffers are no longer where the swap expects them"
+    (tmp_path / "swapped.v").write_text(swapped)
+    models = MODELS[:4] + [tmp_path / "swapped.v"]
     assert any("y_xor" in miss for miss in misses(samples(models, tmp_path)))

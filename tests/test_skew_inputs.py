@@ -108,7 +108,7 @@ def add_views(root, names):
 
 
 def project_views():
-    cells = ["ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dff2_1", "ibd_tap_1", "ibd_fill_1"]
+    cells = ["ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1", "ibd_tap_1", "ibd_fill_1"]
     return [f"build/gds/{cell}.gds" for cell in cells] + [f"schematic/{cell}.spice" for cell in cells]
 
 

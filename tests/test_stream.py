@@ -10,7 +10,7 @@ from routing import run, tool
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stream"
 TOP = "ibd_block"
-CELLS = ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dff2_1", "ibd_tap_1", "ibd_fill_1")
+CELLS = ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1", "ibd_tap_1", "ibd_fill_1")
 PICTURE_WIDTH = 1200  # pixels
 
 
