@@ -53,7 +53,7 @@ MACRO ibd_dxor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.3094 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2834 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 2.535 1.61 2.745 2.04 ;
@@ -64,10 +64,10 @@ MACRO ibd_dxor2_1
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.093 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.646 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.697 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.65 0.335 4.38 ;
+        RECT 0.175 0.625 0.335 4.45 ;
         RECT 0.135 1.61 0.345 2.04 ;
         RECT 0.175 2.64 1.685 2.8 ;
     END
@@ -77,10 +77,10 @@ MACRO ibd_dxor2_1
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
       ANTENNAGATEAREA 0.093 LAYER Metal1 ;
-    ANTENNADIFFAREA 0.646 LAYER Metal1 ;
+    ANTENNADIFFAREA 0.697 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.785 0.65 8.945 4.38 ;
+        RECT 8.785 0.625 8.945 4.45 ;
         RECT 8.775 1.61 8.985 2.04 ;
         RECT 7.435 2.64 8.945 2.8 ;
     END
@@ -91,10 +91,10 @@ MACRO ibd_dxor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 3.44 0.845 5.04 ;
-        RECT 8.275 3.44 8.435 5.04 ;
-        RECT 2.775 3.91 2.935 5.04 ;
-        RECT 6.185 3.91 6.345 5.04 ;
+        RECT 0.685 3.17 0.845 5.04 ;
+        RECT 8.275 3.17 8.435 5.04 ;
+        RECT 2.775 4.13 2.935 5.04 ;
+        RECT 6.185 4.13 6.345 5.04 ;
         RECT 1.195 4.28 1.355 5.04 ;
         RECT 7.765 4.28 7.925 5.04 ;
         RECT 0 4.8 9.12 5.28 ;
@@ -107,9 +107,9 @@ MACRO ibd_dxor2_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.24 9.12 0.24 ;
-        RECT 0.685 0 0.845 0.91 ;
+        RECT 0.685 0 0.845 0.885 ;
         RECT 2.265 0 2.425 0.55 ;
-        RECT 8.275 0 8.435 0.91 ;
+        RECT 8.275 0 8.435 0.885 ;
         RECT 2.215 0.55 2.475 0.71 ;
     END
   END VSS

@@ -29,26 +29,26 @@ module ibd_dxor2_1 (Y, Y_N, A, A_N, B, B_N, CLK);
   buf (Y_N, evaluated_n);
 
   specify
-    (CLK => Y) = (0.162, 0.167);
-    (posedge A => (Y +: A)) = 0.137;
-    (posedge A_N => (Y +: A_N)) = 0.136;
-    (posedge B => (Y +: B)) = 0.150;
-    (posedge B_N => (Y +: B_N)) = 0.151;
-    (CLK => Y_N) = (0.161, 0.166);
-    (posedge A => (Y_N +: A)) = 0.138;
-    (posedge A_N => (Y_N +: A_N)) = 0.137;
-    (posedge B => (Y_N +: B)) = 0.152;
-    (posedge B_N => (Y_N +: B_N)) = 0.150;
-    $setuphold(posedge CLK, negedge A, -0.202, 0.216);
-    $setuphold(negedge CLK, posedge A, 0.196, -0.144);
-    $setuphold(posedge CLK, negedge A_N, -0.201, 0.215);
-    $setuphold(negedge CLK, posedge A_N, 0.196, -0.144);
-    $setuphold(posedge CLK, negedge B, -0.185, 0.198);
-    $setuphold(negedge CLK, posedge B, 0.206, -0.160);
-    $setuphold(posedge CLK, negedge B_N, -0.187, 0.199);
-    $setuphold(negedge CLK, posedge B_N, 0.205, -0.159);
-    $width(posedge CLK, 0.515);
-    $width(negedge CLK, 0.565);
+    (CLK => Y) = (0.156, 0.187);
+    (posedge A => (Y +: A)) = 0.131;
+    (posedge A_N => (Y +: A_N)) = 0.130;
+    (posedge B => (Y +: B)) = 0.144;
+    (posedge B_N => (Y +: B_N)) = 0.145;
+    (CLK => Y_N) = (0.155, 0.187);
+    (posedge A => (Y_N +: A)) = 0.131;
+    (posedge A_N => (Y_N +: A_N)) = 0.131;
+    (posedge B => (Y_N +: B)) = 0.145;
+    (posedge B_N => (Y_N +: B_N)) = 0.144;
+    $setuphold(posedge CLK, negedge A, -0.200, 0.213);
+    $setuphold(negedge CLK, posedge A, 0.189, -0.141);
+    $setuphold(posedge CLK, negedge A_N, -0.199, 0.212);
+    $setuphold(negedge CLK, posedge A_N, 0.189, -0.141);
+    $setuphold(posedge CLK, negedge B, -0.183, 0.195);
+    $setuphold(negedge CLK, posedge B, 0.200, -0.158);
+    $setuphold(posedge CLK, negedge B_N, -0.185, 0.197);
+    $setuphold(negedge CLK, posedge B_N, 0.199, -0.157);
+    $width(posedge CLK, 0.503);
+    $width(negedge CLK, 0.627);
   endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ CELLS = {
     "ibd_inv_4": (inverter, {"sites": 4, "fingers": 2, "wn": 1.30, "wp": 1.94}),
     "ibd_dand2_1": (domino, {"sites": 8, "branches": (("B", "A"),), "sizes": DOMINO}),
     "ibd_dor2_1": (domino, {"sites": 8, "branches": (("A",), ("B",)), "sizes": replace(DOMINO, precharge=0.5)}),
-    "ibd_dxor2_1": (dxor2, {"sites": 19, "sizes": replace(DOMINO, stack=0.98, precharge=0.7, inverter_n=0.6, inverter_p=1.3)}),
+    "ibd_dxor2_1": (dxor2, {"sites": 19, "sizes": replace(DOMINO, stack=0.98, precharge=0.6, inverter_n=0.55, inverter_p=1.5)}),
     "ibd_dff2_1": (flop, {"sites": 27, "bits": (("D0", "Q0"), ("D1", "Q1")),
                           "sizes": FlopSizes(n=0.4, p=0.6, output_n=0.5, output_p=0.78)}),
     "ibd_tap_1": (tap, {"sites": 2}),
