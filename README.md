@@ -22,7 +22,7 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
-inverter, tap and fill), 739ffa4 (`ibd_dand2_1`), d1234a1 (`ibd_dor2_1`), 17d9c42 (`ibd_dxor2_1`) and 2b97f88 (`ibd_dff2_1`), the
+inverter, tap and fill), 739ffa4 (`ibd_dand2_1`), d1234a1 (`ibd_dor2_1`), d7ced90 (`ibd_dxor2_1`) and 2b97f88 (`ibd_dff2_1`), the
 last commits that changed their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its
 sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_or2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_xor2_1 is 14.52 um2 and its
 sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
@@ -89,14 +89,17 @@ and a pair with both rails high is no data (the Verilog model drives both output
 | `n2` to `nb`, `n2` to `nb_n` | B, B_N | 0.98 / 0.13 each |
 | `nb` to `dy`, `nb_n` to `dy_n` | A_N | 0.98 / 0.13 each |
 | `nb` to `dy_n`, `nb_n` to `dy` | A | 0.98 / 0.13 each |
-| precharge PMOS of `dy` and of `dy_n` | CLK | 0.7 / 0.13 each |
+| precharge PMOS of `dy` and of `dy_n` | CLK | 0.6 / 0.13 each |
 | keeper PMOS and NMOS of `dy` (`dy_n`) | Y (Y_N) | P 0.3 / 0.18, N 0.3 / 0.13 to `n2` |
-| output inverters, `dy` to Y and `dy_n` to Y_N | `dy`, `dy_n` | N 0.6 / 0.13, P 1.3 / 0.13 |
+| output inverters, `dy` to Y and `dy_n` to Y_N | `dy`, `dy_n` | N 0.55 / 0.13, P 1.5 / 0.13 |
 
 Every path from a dynamic node to VSS is three high, as in the AND2. The XOR2's rails drive A pins of
 other dual-rail gates, each the gate of two tree devices, so its precharge devices and output inverters
 are larger than the AND2's. With the AND2's sizes (0.5 um precharge, inverter N 0.35 um and P 0.95 um)
-the `dxor2` bench gave a t_prech of 5.01 FO4 at tt against the limit of 4.2. The layout comes from
+the `dxor2` bench gave a t_prech of 5.01 FO4 at tt against the limit of 4.2. A 0.7 um precharge with a
+N 0.6 / P 1.3 um inverter met t_prech (3.65 FO4) but left t_hold at +0.08 FO4 at tt and +0.16 at ss.
+Of three sizings run on the full bench at both corners (precharge 0.6 or 0.65 um, inverter N 0.55 or
+0.6 um, P 1.5 um), the one below leaves the most margin on the nearer of the two limits. The layout comes from
 `ibdomino/layout/dcvs.py` and is 19 sites wide. The tree runs in two strips of Activ,
 
     VSS |CLK| n2 |B| nb |A_N| dy |A| nb_n |B_N| n2      nb |A| dy_n |A_N| nb_n
@@ -113,18 +116,18 @@ shares the foot's finger. The clock, B and B_N pads sit in the lower row of the 
 A and A_N each on a free track over its bar, and Y and Y_N on the track over their drain columns.
 
 The figures below are `signoff run signoff/ibdomino.toml` and `signoff run signoff/ibdomino_keeper.toml` on
-the extracted cell at 17d9c42. The area is 3.17 times that of the kit's sg13g2_xor2_1 (14.52 um2), a static
+the extracted cell at d7ced90. The area is 3.17 times that of the kit's sg13g2_xor2_1 (14.52 um2), a static
 single-rail gate.
 
 | figure | tt | ss | limit |
 |---|---|---|---|
-| t_prech, slower rail (Y_N, A and B held high, slow edge) | 3.652 FO4 | 3.414 FO4 | at most 4.2 |
-| t_hold, larger rail (Y, A and B_N fallen early, sharp edge) | +0.084 FO4 | +0.161 FO4 | -4.2 to 0, not met |
-| lowest held node under charge sharing (Y_N held, A onto `nb`) | 86.13 % of VDD | 85.66 % of VDD | at least 90 %, not met |
-| stack over keeper current, least path | | | at least 1.5, met (least at sf, -40 C) |
-| droop of the held node beside a discharged inner node | | | at most 10 %, 12.6 to 15.0 %, not met |
+| t_prech, slower rail (Y_N, A and B held high, slow edge) | 4.065 FO4 | 3.834 FO4 | at most 4.2 |
+| t_hold, larger rail (Y, A and B_N fallen early, sharp edge) | -0.117 FO4 | -0.065 FO4 | -4.2 to 0 |
+| lowest held node under charge sharing (Y_N held, A onto `nb`) | 86.07 % of VDD | 85.57 % of VDD | at least 90 %, not met |
+| stack over keeper current, least path | | | at least 1.5, met with 2.39 (least at sf, -40 C) |
+| droop of the held node beside a discharged inner node | | | at most 10 %, 12.7 to 15.3 %, not met (worst at fs, 125 C) |
 
-The three rows that are not met stand in `signoff/pending`. The inner nodes `nb` and `nb_n` have no
+The two rows that are not met stand in `signoff/pending`. The inner nodes `nb` and `nb_n` have no
 precharge of their own, so a node left low by the last evaluation shares charge with a held dynamic node.
 
 ### Two-bit flip-flop

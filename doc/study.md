@@ -327,20 +327,22 @@ after `signoff run signoff/ibdomino.toml` at 739ffa4.
 `benches/dxor2.sp` measures `ibd_dxor2_1` as `dor2` measures the OR2, with each rail of the first gate on
 the A or A_N pins of four XOR2s. It runs each of the four tree paths in both input histories and at both
 clock edges, sixteen cases a corner, and `benches/dxor2_share.sp` runs 24 orders of charge sharing. The
-figures are `signoff run signoff/ibdomino.toml` at 17d9c42.
+figures are `signoff run signoff/ibdomino.toml` at d7ced90.
 
 | corner | FO4 (ps) | t_prech (FO4) | its case | t_hold (FO4) | its case | lowest held node | its case |
 |---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | 58.24 | 3.652 | Y_N by A and B, held, slow edge | +0.084 | Y by A and B_N, early, sharp edge | 86.13 % | Y_N held, A onto `nb` |
-| ss, 1.08 V, 125 C | 90.80 | 3.414 | Y_N by A and B, held, slow edge | +0.161 | Y by A and B_N, early, sharp edge | 85.66 % | Y_N held, A onto `nb` |
+| tt, 1.20 V, 25 C | 58.24 | 4.065 | Y_N by A and B, held, slow edge | -0.117 | Y by A and B_N, early, sharp edge | 86.07 % | Y_N held, A onto `nb` |
+| ss, 1.08 V, 125 C | 90.80 | 3.834 | Y_N by A and B, held, slow edge | -0.065 | Y by A and B_N, early, sharp edge | 85.57 % | Y_N held, A onto `nb` |
 
 Each XOR2 rail drives A pins of two tree devices, twice the gate of an AND2's A pin. With the AND2's
-precharge and inverter sizes t_prech was 5.01 FO4 at tt, so the XOR2 has a 0.7 um precharge device and a
-0.6 / 1.3 um inverter. The faster precharge then brings t_hold above 0, and `dxor2_t_hold` stays pending.
-On scratch copies of the bench at ss alone, 0.6 um with a 0.55 / 1.5 um inverter gave 3.83 and -0.065 FO4,
-which is not yet run at tt. The charge-sharing level and the keeper droop miss their rows for one
-reason, the floating inner nodes, and a keeper PMOS of 0.5 um fixed neither while taking the stack margin
-below 1.5 at sf, -40 C.
+precharge and inverter sizes t_prech was 5.01 FO4 at tt. A 0.7 um precharge device with a 0.6 / 1.3 um
+inverter gave 3.65 FO4 but a t_hold of +0.084 FO4 at tt and +0.161 at ss (at 17d9c42). The XOR2 now has a
+0.6 um precharge device and a 0.55 / 1.5 um inverter. Two other sizings were run with
+`signoff sim signoff/ibdomino.toml dxor2` at tt and ss on scratch copies that are not committed. A 0.65 um
+precharge with the same inverter missed t_hold at ss (+0.011 FO4). A 0.6 um precharge with a 0.6 / 1.5 um
+inverter gave t_prech 3.95 and 3.71 FO4 and t_hold -0.101 and -0.043 FO4, less margin on t_hold than the
+sizes chosen. The charge-sharing level and the keeper droop miss their rows for one reason, the floating
+inner nodes, and a keeper PMOS of 0.5 um fixed neither while taking the stack margin below 1.5 at sf, -40 C.
 
 ## Not measured yet
 
