@@ -20,8 +20,9 @@ SUPPLY_V = 1.2
 # A knob of standin.spice that a job does not set keeps this value.
 PLAIN_KNOBS = {"standin_eval_level": 0.5, "standin_prech_level": 0.5, "standin_stack": "0"}
 
-# A stand-in run takes 20 to 40 s; this catches a hung ngspice, not a slow one.
-TIMEOUT_S = 600
+# Most stand-in runs take 20 to 40 s, and a whole XOR2 deck with slow knobs (late_precharge_yn_bn_early of
+# test_dxor2_bench.py) took 567 s beside other runs on eight cores. This catches a hung ngspice, not a slow one.
+TIMEOUT_S = 1800
 
 
 @dataclass(frozen=True)
