@@ -3,7 +3,7 @@
 PYTHON_BASE ?= python3
 VENV := .venv
 PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
-CELLS := ibd_inv_4 ibd_dand2_1 ibd_dor2_1 ibd_dxor2_1 ibd_dff2_1 ibd_tap_1 ibd_fill_1
+CELLS := ibd_inv_4 ibd_dand2_1 ibd_dor2_1 ibd_dxor2_1 ibd_dff2_1 ibd_plat_1 ibd_tap_1 ibd_fill_1
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/ibd_site.lef
 
 # Prints how long each stage of make test took

@@ -6,7 +6,7 @@ file mkdir $out
 set kit_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 
 # CELLS
-set cells {ibd_inv_4 ibd_dand2_1 ibd_dor2_1 ibd_dxor2_1 ibd_dff2_1 ibd_tap_1 ibd_fill_1}
+set cells {ibd_inv_4 ibd_dand2_1 ibd_dor2_1 ibd_dxor2_1 ibd_dff2_1 ibd_plat_1 ibd_tap_1 ibd_fill_1}
 set tap_cell ibd_tap_1
 set fill_cell ibd_fill_1
 

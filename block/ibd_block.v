@@ -1,10 +1,11 @@
-// Test block of the ibdomino row cells: an inverter chain, a node at fanout four, and a domino AND2, OR2 and dual-rail XOR2 between flip-flop pairs.
+// Test block of the ibdomino row cells: an inverter chain, a node at fanout four, and a domino AND2, OR2 and dual-rail XOR2 between flip-flop pairs, the AND2's A through a pulsed latch.
 module ibd_block (
     input  wire       a,
     input  wire       b,
     input  wire       clk,
     input  wire       d0,
     input  wire       d1,
+    input  wire       p,
     output wire       y_chain,
     output wire [3:0] y_fo,
     output wire       y_and,
@@ -14,7 +15,7 @@ module ibd_block (
     output wire       y_xor,
     output wire       y_xnor
 );
-    wire c1, c2, c3, n_fo, clk_n, q0, q1, and_y, and_n, or_y, or_n;
+    wire c1, c2, c3, n_fo, clk_n, q0, q1, q0_held, and_y, and_n, or_y, or_n;
     wire q0_n, q1_n, xa, xa_n, xb, xb_n, xor_y, xor_n;
 
     // CHAIN
@@ -33,9 +34,12 @@ module ibd_block (
     // LAUNCH, while the AND2 and OR2 precharge
     ibd_dff2_1  u_launch  (.D0(d0), .D1(d1), .CLK(clk), .Q0(q0), .Q1(q1));
 
+    // PULSED LATCH on q0, its pulse p ending before clk falls, so that the AND2 sees a stable A
+    ibd_plat_1  u_plat    (.D(q0), .P(p), .Q(q0_held));
+
     // DOMINO AND2, evaluating while clk is low
     ibd_inv_4   u_clk_inv (.A(clk), .Y(clk_n));
-    ibd_dand2_1 u_and     (.A(q0), .B(q1), .CLK(clk_n), .Y(and_y));
+    ibd_dand2_1 u_and     (.A(q0_held), .B(q1), .CLK(clk_n), .Y(and_y));
     ibd_inv_4   u_and_inv (.A(and_y), .Y(and_n));
 
     // DOMINO OR2 on the same inputs and clock

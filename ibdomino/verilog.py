@@ -136,24 +136,36 @@ def _paths(cell, library, ports):
 
 def _clocked_path(cell, arc, pin, related, library, ports):
     """An edge-sensitive path from the clock to a register's output, whose data source is the register's
-    next state."""
+    next state, or from a latch's enable to its output, whose data source is the latch's data_in."""
     edge = CLOCKED[arc.timing_type]
     for name in (related, pin):
         if name not in ports:
             raise VerilogError(f"{cell.name}: the model has no port {name}, which the arc {related} to {pin} needs")
     function = cell.pins[pin].attributes.get("function", "")
     registers = [group for group in cell.group.children("ff") if function in group.args]
-    if len(registers) != 1:
+    latches = [group for group in cell.group.children("latch") if function in group.args]
+    if latches:
+        if len(latches) != 1 or registers:
+            raise VerilogError(f"{cell.name}: the function '{function}' of pin {pin} names {len(registers)} ff groups "
+                               f"and {len(latches)} latch groups, and a {arc.timing_type} arc needs one "
+                               f"({library.path}:{arc.line})")
+        register, group, control, source = latches[0], "latch", "enable", "data_in"
+    elif len(registers) != 1:
         raise VerilogError(f"{cell.name}: the function '{function}' of pin {pin} names {len(registers)} ff groups, "
                            f"and a {arc.timing_type} arc needs one ({library.path}:{arc.line})")
-    register = registers[0]
-    clocked_on = register.attributes.get("clocked_on", "").replace(" ", "")
-    if clocked_on != (related if edge == "posedge" else f"!{related}"):
-        raise VerilogError(f"{cell.name}: ff ({', '.join(register.args)}) is clocked on '{clocked_on}', which is not "
+    else:
+        register, group, control, source = registers[0], "ff", "clocked_on", "next_state"
+    condition = register.attributes.get(control, "").replace(" ", "")
+    if condition != (related if edge == "posedge" else f"!{related}"):
+        if group == "latch":
+            raise VerilogError(f"{cell.name}: latch ({', '.join(register.args)}) is enabled by '{condition}', whose "
+                               f"opening edge is not the {edge} of {related} that the {arc.timing_type} arc of {pin} "
+                               f"gives ({library.path}:{register.line})")
+        raise VerilogError(f"{cell.name}: ff ({', '.join(register.args)}) is clocked on '{condition}', which is not "
                            f"the {edge} of {related} that the {arc.timing_type} arc of {pin} gives ({library.path}:{register.line})")
-    data = register.attributes.get("next_state", "").strip()
+    data = register.attributes.get(source, "").strip()
     if not re.fullmatch(r"[A-Za-z_]\w*", data):
-        raise VerilogError(f"{cell.name}: the next_state '{data}' of ff ({', '.join(register.args)}) is not one pin, "
+        raise VerilogError(f"{cell.name}: the {source} '{data}' of {group} ({', '.join(register.args)}) is not one pin, "
                            f"which the data source of a Verilog edge path must be ({library.path}:{register.line})")
     if data not in ports:
         raise VerilogError(f"{cell.name}: the model has no port {data}, which the path of {related} to {pin} needs")

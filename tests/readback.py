@@ -24,6 +24,27 @@ class Drawing:
         return self.boxes.get((layer, datatype), [])
 
 
+# GEOMETRY
+def gap(a, b):
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
+    return nm((dx * dx + dy * dy) ** 0.5)
+
+
+def touching(a, b):
+    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
+
+
+def pieces(shapes):
+    """Groups of shapes joined by touching."""
+    groups = []
+    for shape in shapes:
+        joined = [group for group in groups if any(touching(shape, member) for member in group)]
+        merged = [shape] + [member for group in joined for member in group]
+        groups = [group for group in groups if group not in joined] + [merged]
+    return groups
+
+
 def read_gds(path, cell=None):
     path = Path(path)
     if not path.is_file():

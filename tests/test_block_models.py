@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases" / "block"
 TESTBENCH = CASES / "ibd_block_tb.v"
 NETLIST = ROOT / "block" / "ibd_block.v"
 MODELS = [ROOT / "verilog" / f"{name}.v" for name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dff2_1",
-                                                    "ibd_dxor2_1")]
+                                                    "ibd_dxor2_1", "ibd_plat_1")]
 LINE = re.compile(r"^edge d0=(\S) d1=(\S) y_and=(\S) y_nand=(\S) y_or=(\S) y_nor=(\S) y_xor=(\S) y_xnor=(\S) "
                   r"y_chain=(\S) a=(\S) y_fo=(\S{4})$")
 EDGES = 11
@@ -73,7 +73,7 @@ def test_launch_and_capture_flops_carry_the_and_or_and_xor_of_each_pair(tmp_path
 
 
 def test_a_flop_model_on_the_falling_edge_is_caught(tmp_path):
-    models = MODELS[:3] + [CASES / "ibd_dff2_1_falling.v", MODELS[4]]
+    models = MODELS[:3] + [CASES / "ibd_dff2_1_falling.v", *MODELS[4:]]
     assert misses(samples(models, tmp_path))
 
 
@@ -84,7 +84,7 @@ def test_a_missing_model_fails(tmp_path):
 
 def test_too_few_edges_fail(tmp_path):
     with pytest.raises(BlockError, match="rising edges printed"):
-        samples(MODELS[:3] + [CASES / "ibd_dff2_1_stops.v", MODELS[4]], tmp_path)
+        samples(MODELS[:3] + [CASES / "ibd_dff2_1_stops.v", *MODELS[4:]], tmp_path)
 
 
 def test_an_or2_model_that_computes_and_is_caught(tmp_path):
@@ -98,5 +98,15 @@ def test_an_xor2_model_with_its_rails_swapped_is_caught(tmp_path):
     swapped = text.replace("buf (Y, evaluated);\n  buf (Y_N, evaluated_n);", "buf (Y, evaluated_n);\n  buf (Y_N, evaluated);")
     assert swapped != text, "the model's output buffers are no longer where the swap expects them"
     (tmp_path / "swapped.v").write_text(swapped)
-    models = MODELS[:4] + [tmp_path / "swapped.v"]
+    models = MODELS[:4] + [tmp_path / "swapped.v", *MODELS[5:]]
     assert any("y_xor" in miss for miss in misses(samples(models, tmp_path)))
+
+
+def test_a_latch_model_with_its_data_and_pulse_swapped_is_caught(tmp_path):
+    # a deliberate test bug: a copy of the latch model that stores P while D is high
+    text = MODELS[5].read_text()
+    swapped = text.replace("if (P)\n      stored <= D;", "if (D)\n      stored <= P;")
+    assert swapped != text, "the latch model's store is no longer where the swap expects it"
+    (tmp_path / "swapped.v").write_text(swapped)
+    models = MODELS[:5] + [tmp_path / "swapped.v"]
+    assert any("y_and" in miss for miss in misses(samples(models, tmp_path)))

@@ -25,13 +25,17 @@ def build(name, table):
     table's Cnt.c widens, and the distinct table's larger Metal1 spaces need 0.3 um more of the channel,
     which the output inverter's PMOS gives up there, and one more site. The flip-flop's seven channel
     levels grow with the distinct table's spaces, and its output PMOS gives up 0.3 um. The XOR2's tree
-    grows to hold its three rows of contacts, and the cell takes two more sites.
+    grows to hold its three rows of contacts, and the cell takes two more sites. The latch's pn link keeps
+    half of the distinct table's wider Metal1 space from the side edge and a whole one from the pulse
+    inverter's drain, which moves the latch's strip 0.075 um right, and the latch takes one more site.
     """
     generator, parameters = layout.CELLS[name]
     sizes = parameters.get("sizes")
     if isinstance(sizes, layout.FlopSizes) and table is not TABLES["kit"]:
         sizes = dataclasses.replace(sizes, output_p=round(sizes.output_p - 0.3, 6))
         parameters = {**parameters, "sizes": sizes}
+    elif isinstance(sizes, layout.LatchSizes) and table is not TABLES["kit"]:
+        parameters = {**parameters, "sites": parameters["sites"] + 1}
     elif sizes is not None and table is not TABLES["kit"]:
         least = round(table.rule("Cnt.a") + 2 * table.rule("Cnt.c"), 6)
         sizes = dataclasses.replace(sizes, keeper=max(sizes.keeper, least), keeper_n=max(sizes.keeper_n, least),

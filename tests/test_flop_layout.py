@@ -8,6 +8,7 @@ from ibdomino.layout import devices
 from ibdomino.layout.flop import CLOCK, CLOCK_N, columns, flop
 from ibdomino.layout.shapes import LayoutError
 from ibdomino.rules import to_nm as nm
+from readback import gap, pieces, touching
 
 TABLE = rules.load()
 ROW = template.load(rules=TABLE)
@@ -18,26 +19,6 @@ BITS = PARAMETERS["bits"]
 
 def build(sites=PARAMETERS["sites"], bits=BITS, **sizes):
     return flop("test_flop", TABLE, ROW, sites, bits, dataclasses.replace(SIZES, **sizes))
-
-
-def gap(a, b):
-    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
-    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
-    return nm((dx * dx + dy * dy) ** 0.5)
-
-
-def touching(a, b):
-    return a.x0 <= b.x1 and b.x0 <= a.x1 and a.y0 <= b.y1 and b.y0 <= a.y1
-
-
-def pieces(shapes):
-    """Groups of shapes joined by touching."""
-    groups = []
-    for shape in shapes:
-        joined = [group for group in groups if any(touching(shape, member) for member in group)]
-        merged = [shape] + [member for group in joined for member in group]
-        groups = [group for group in groups if group not in joined] + [merged]
-    return groups
 
 
 def pads(cell, net=None):

@@ -165,12 +165,12 @@ def test_routed_block_passes_with_a_landing_for_each_pin(routed, capsys):
     # the OR2 with one landing each, and the output bar of each, 1.95 um long, over the tracks at 2.16, 2.64,
     # 3.12 and 3.60 um; the seven pins of the XOR2 with one landing each; four DFF2s of five pins with one
     # landing each
-    assert "PASS 97 landings of 79 pins" in capsys.readouterr().out
+    assert "PASS 100 landings of 82 pins" in capsys.readouterr().out
 
 
 def test_planted_tracks_on_site_edges_fail(tmp_path, capsys):
     tree = routed_tree(tmp_path, FAULT)
     assert pin_tracks.main([str(tree / "build" / "block" / "ibd_block.odb")]) == 1
     out = capsys.readouterr().out
-    assert out.count("+0.240 um from the Metal2 track") + out.count("-0.240 um from the Metal2 track") == 97
-    assert "FAIL 97 landings of 79 pins" in out
+    assert out.count("+0.240 um from the Metal2 track") + out.count("-0.240 um from the Metal2 track") == 100
+    assert "FAIL 100 landings of 82 pins" in out

@@ -64,6 +64,25 @@ def flop_deck(width, high, ramp, deadline=None):
     return lines, capture
 
 
+def latch_deck(width, ramp, deadline=None):
+    """One latch stores 0 and then sees D rise, the other stores 1 and sees D fall, both before the pulse. The
+    pulse must pass the new level to Q, and Q must keep it after P falls."""
+    pulse_source = f"PWL(0 0 0.2n 0 0.3n {{vdd}} 1.3n {{vdd}} 1.4n 0 {pulse(width, True, ramp)})"
+    lines = ["VDD vdd 0 {vdd}", "VSS vss 0 0", f"VP p 0 {pulse_source}", "VD0 d0 0 PWL(0 0 2.0n 0 2.1n {vdd})",
+             "VD1 d1 0 PWL(0 {vdd} 2.0n {vdd} 2.1n 0)", "CQ0 q0 0 5f", "CQ1 q1 0 5f",
+             "XDUT0 d0 p q0 vdd vss ibd_plat_1", "XDUT1 d1 p q1 vdd vss ibd_plat_1", f".tran 5p {STOP_NS}n"]
+    if deadline is None:
+        lines += [f".meas tran cross0 WHEN v(q0)={{0.9*vdd}} RISE=1 TD={EDGE_NS - ramp:.6g}n",
+                  f".meas tran cross1 WHEN v(q1)={{0.1*vdd}} FALL=1 TD={EDGE_NS - ramp:.6g}n"]
+        return lines, EDGE_NS
+    due = EDGE_NS + PUSH_OUT * deadline
+    lines += [f".meas tran at0 FIND v(q0) AT={due:.6g}n",
+              f".meas tran after0 MIN v(q0) FROM={due:.6g}n TO={STOP_NS - 0.01:.6g}n",
+              f".meas tran at1 FIND v(q1) AT={due:.6g}n",
+              f".meas tran after1 MAX v(q1) FROM={due:.6g}n TO={STOP_NS - 0.01:.6g}n"]
+    return lines, EDGE_NS
+
+
 def domino_deck(cell, order, case, width, high, ramp):
     """A high pulse with the data evaluating must bring the output to 90 %; a low pulse after a full evaluation
     must bring it below 10 %. Every output is loaded."""
@@ -109,22 +128,23 @@ def least_working(cell, high, liberty_width, folder):
     order = cells.ports(path, cell)
 
     references = {}
-    if cell == "ibd_dff2_1":
-        runs = [runner.Run(f"reference_{tag}_{slew}", "\n".join(flop_deck(REFERENCE_NS, high, ramp_ns(slew))[0]),
+    if cell in SEQUENTIAL:
+        deck = SEQUENTIAL[cell]
+        runs = [runner.Run(f"reference_{tag}_{slew}", "\n".join(deck(REFERENCE_NS, high, ramp_ns(slew))[0]),
                            (path,), ("cross0", "cross1"), corner) for slew in CLOCK_SLEWS_NS]
         done = runner.run_all(runs, folder)
         for slew, run in zip(CLOCK_SLEWS_NS, runs):
-            capture = flop_deck(REFERENCE_NS, high, ramp_ns(slew))[1]
+            capture = deck(REFERENCE_NS, high, ramp_ns(slew))[1]
             references[slew] = max(done[run.name][name] * 1e9 - capture for name in ("cross0", "cross1"))
 
-    runs, measures = {}, ("at0", "after0", "at1", "after1") if cell == "ibd_dff2_1" else ("out",)
+    runs, measures = {}, ("at0", "after0", "at1", "after1") if cell in SEQUENTIAL else ("out",)
     cases = list(range(len(EVALUATING[cell]))) if cell in EVALUATING else [None]
     for slew in CLOCK_SLEWS_NS:
         for fraction in FRACTIONS:
             width = fraction * liberty_width
             for case in cases:
-                if cell == "ibd_dff2_1":
-                    body = flop_deck(width, high, ramp_ns(slew), references[slew])[0]
+                if cell in SEQUENTIAL:
+                    body = SEQUENTIAL[cell](width, high, ramp_ns(slew), references[slew])[0]
                     label = ""
                 else:
                     body = domino_deck(cell, order, EVALUATING[cell][case], width, high, ramp_ns(slew))
@@ -134,6 +154,9 @@ def least_working(cell, high, liberty_width, folder):
     done = runner.run_all(list(runs.values()), folder)
 
     def works(values):
+        if cell == "ibd_plat_1":
+            at0, after0, at1, after1 = values
+            return min(at0, after0) >= 0.9 * vdd and max(at1, after1) <= 0.1 * vdd
         if cell == "ibd_dff2_1":
             return min(values) >= 0.9 * vdd
         return values[0] >= 0.9 * vdd if high else values[0] <= 0.1 * vdd
@@ -143,7 +166,16 @@ def least_working(cell, high, liberty_width, folder):
     if found is None:
         return None
     fraction, slew, failing = found
-    return fraction, slew, [EVALUATING[cell][case] if cell in EVALUATING else "both bits" for case in failing]
+    stored = "both levels" if cell == "ibd_plat_1" else "both bits"
+    return fraction, slew, [EVALUATING[cell][case] if cell in EVALUATING else stored for case in failing]
+
+
+# Decks of the cells that store: each gives the pulse's body and the 50 % point that starts the capture
+SEQUENTIAL = {
+    "ibd_dff2_1": flop_deck,
+    "ibd_plat_1": lambda width, high, ramp, deadline=None: latch_deck(width, ramp, deadline),
+}
+CLOCK_PINS = {"ibd_plat_1": "P"}
 
 
 def least_fraction(passed, cases):
@@ -168,7 +200,7 @@ def sits_above(found):
 
 def liberty_width(path, cell, pulse_kind):
     found = read(path).cells.get(cell)
-    clock = found.pins.get("CLK") if found else None
+    clock = found.pins.get(CLOCK_PINS.get(cell, "CLK")) if found else None
     text = clock.attributes.get(f"min_pulse_width_{pulse_kind}") if clock else None
     try:
         return float(text)
@@ -176,8 +208,9 @@ def liberty_width(path, cell, pulse_kind):
         raise CharacteriseError(f"{path}: {cell} gives min_pulse_width_{pulse_kind} as {text!r}") from None
 
 
-@pytest.mark.parametrize("cell", ["ibd_dff2_1", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1"])
-@pytest.mark.parametrize("pulse_kind", ["high", "low"])
+@pytest.mark.parametrize("cell, pulse_kind", [(cell, kind) for cell in ("ibd_dff2_1", "ibd_dand2_1", "ibd_dor2_1",
+                                                                         "ibd_dxor2_1") for kind in ("high", "low")]
+                         + [("ibd_plat_1", "high")])
 def test_liberty_pulse_width_sits_just_above_the_least_working_width(cell, pulse_kind, tmp_path):
     width = liberty_width(LIBERTY, cell, pulse_kind)
     found = least_working(cell, pulse_kind == "high", width, tmp_path)
@@ -188,10 +221,11 @@ def test_liberty_pulse_width_sits_just_above_the_least_working_width(cell, pulse
     assert sits_above(found), f"{cell} works from {fraction} of its Liberty {pulse_kind} pulse width"
 
 
+@pytest.mark.parametrize("cell", ["ibd_dff2_1", "ibd_plat_1"])
 @pytest.mark.parametrize("scale", [2.0, 0.5])
-def test_a_liberty_width_off_by_two_is_caught(scale, tmp_path):
-    width = liberty_width(LIBERTY, "ibd_dff2_1", "high")
-    assert not sits_above(least_working("ibd_dff2_1", True, scale * width, tmp_path))
+def test_a_liberty_width_off_by_two_is_caught(cell, scale, tmp_path):
+    width = liberty_width(LIBERTY, cell, "high")
+    assert not sits_above(least_working(cell, True, scale * width, tmp_path))
 
 
 # SELECTION

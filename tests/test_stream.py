@@ -5,12 +5,14 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from ibdomino import layout
 from routing import run, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "stream"
 TOP = "ibd_block"
-CELLS = ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1", "ibd_tap_1", "ibd_fill_1")
+CELLS = ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1", "ibd_plat_1", "ibd_tap_1",
+         "ibd_fill_1")
 PICTURE_WIDTH = 1200  # pixels
 
 
@@ -52,6 +54,10 @@ def tree(routed, tmp_path):
 
 
 # MERGE
+def test_the_cell_list_is_the_library():
+    assert sorted(CELLS) == sorted(layout.CELLS)
+
+
 @pytest.fixture(scope="module")
 def streamed(routed, tmp_path_factory):
     copy = tmp_path_factory.mktemp("streamed") / "tree"
@@ -74,7 +80,7 @@ def test_routed_block_streams_out(streamed):
     assert len(placed) == components
 
     masters = {cell.name: cell for cell in library.cells}
-    for name in CELLS:
+    for name in sorted(set(placed)):
         assert masters[name].polygons, f"{name} holds no shapes"
 
 

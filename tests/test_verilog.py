@@ -138,6 +138,63 @@ def test_flop_checks_take_the_middle_entry_of_each_bit_and_edge(written):
     assert "    $width(posedge CLK, 0.153);\n    $width(negedge CLK, 0.170);\n" in written["ibd_dff2_1"]
 
 
+LATCH_CHECK = re.compile(r"^    \$setuphold\(negedge P, (posedge|negedge) D, (-?\d+\.\d{3}), (-?\d+\.\d{3})\);$", re.M)
+
+
+def test_latch_paths_and_checks_take_their_own_entries(written):
+    """The open latch's path from D, the edge path from P's rising edge with D as its data source, and
+    the setup and hold of each D edge to the falling P."""
+    cell = read(CELLS).cells["ibd_plat_1"]
+    text = written["ibd_plat_1"]
+    timing = {arc.related_pins[0]: arc for arc in cell.pins["Q"].timing}
+    ((related, pin, rise, fall),) = PATH_DELAY.findall(text)
+    assert (related, pin) == ("D", "Q")
+    assert positions(timing["D"], rise) == [("cell_rise", 1, 2)]
+    assert positions(timing["D"], fall) == [("cell_fall", 1, 2)]
+    ((related, pin, source, rise, fall),) = CLOCKED_DELAY.findall(text)
+    assert (related, pin, source) == ("P", "Q", "D")
+    assert positions(timing["P"], rise) == [("cell_rise", 1, 2)]
+    assert positions(timing["P"], fall) == [("cell_fall", 1, 2)]
+    assert text.count("=>") == 2
+
+    checks = LATCH_CHECK.findall(text)
+    assert [edge for edge, _, _ in checks] == ["posedge", "negedge"]
+    for edge, setup, hold in checks:
+        table = "rise_constraint" if edge == "posedge" else "fall_constraint"
+        found = {arc.timing_type: arc.tables[table].values for arc in cell.pins["D"].timing}
+        assert (f"{found['setup_falling'][1][1]:.3f}", f"{found['hold_falling'][1][1]:.3f}") == (setup, hold)
+    assert "    $width(posedge P, 0.253);\n  endspecify\n" in text
+    assert "$width(negedge P" not in text
+
+
+LATCH_GROUP = '''    latch (IQ, IQN) {
+      data_in : "D";
+      enable : "P";
+    }
+'''
+
+
+@pytest.mark.parametrize("group, message", [
+    (LATCH_GROUP.replace('"P"', '"!P"'), "ibd_plat_1: latch (IQ, IQN) is enabled by '!P', whose opening edge is not "
+                                         "the posedge of P that the rising_edge arc of Q gives"),
+    (LATCH_GROUP.replace('"D"', '"D & P"'), "ibd_plat_1: the data_in 'D & P' of latch (IQ, IQN) is not one pin"),
+    (LATCH_GROUP.replace('"D"', '"E"'), "ibd_plat_1: the model has no port E, which the path of P to Q needs"),
+    (LATCH_GROUP + LATCH_GROUP, "ibd_plat_1: the function 'IQ' of pin Q names 0 ff groups and 2 latch groups"),
+    (LATCH_GROUP + LATCH_GROUP.replace("latch", "ff").replace("data_in", "next_state").replace("enable", "clocked_on"),
+     "ibd_plat_1: the function 'IQ' of pin Q names 1 ff groups and 1 latch groups"),
+    ("", "ibd_plat_1: the function 'IQ' of pin Q names 0 ff groups, and a rising_edge arc needs one"),
+], ids=["inverted_enable", "data_expression", "unknown_data", "two_latches", "latch_and_ff", "no_group"])
+def test_a_latch_that_gives_no_edge_path_is_refused(tmp_path, group, message):
+    liberty = tmp_path / "verilog_cells.lib"
+    text = CELLS.read_text()
+    assert text.count(LATCH_GROUP) == 1
+    liberty.write_text(text.replace(LATCH_GROUP, group))
+    with pytest.raises(verilog.VerilogError) as caught:
+        verilog.write(liberty, tmp_path / "out", ["ibd_plat_1"])
+    assert str(caught.value).startswith(message)
+    assert not (tmp_path / "out").exists()
+
+
 @pytest.mark.parametrize("name", ["ibd_tap_1", "ibd_fill_1"])
 def test_cell_without_arcs_has_no_specify(written, name):
     assert "specify" not in written[name]
@@ -148,7 +205,8 @@ def test_cell_without_arcs_has_no_specify(written, name):
 def test_first_line_keeps_the_model_sentence(written, name):
     sentence = (MODELS / f"{name}.v").read_text().splitlines()[0]
     assert sentence.startswith("// ") and sentence.endswith(".")
-    added = ("specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1")
+    added = ("specify delays written by" if name in ("ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1",
+                                                     "ibd_plat_1")
              else "written by")
     assert written[name].splitlines()[0] == f"{sentence[:-1]}; {added} ibdomino.verilog from verilog_cells.lib."
 

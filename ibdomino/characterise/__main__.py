@@ -6,11 +6,11 @@ import sys
 import time
 from pathlib import Path
 
-from ibdomino.characterise import cells, constraints, domino, flop, liberty, runner
+from ibdomino.characterise import cells, constraints, domino, flop, latch, liberty, runner
 
 
 def _module(entry):
-    return {"domino": domino, "flop": flop}.get(entry.kind, cells)
+    return {"domino": domino, "flop": flop, "latch": latch}.get(entry.kind, cells)
 
 
 def characterise(corner, lib_name, spec, netlists, runs_folder, jobs, lefs=runner.ROOT / "lef"):
@@ -27,8 +27,9 @@ def characterise(corner, lib_name, spec, netlists, runs_folder, jobs, lefs=runne
     # the other grid points of each constraint are bracketed from its middle point
     neighbours = [run for name, entry in domino_cells.items()
                   for run in constraints.plan(entry, corner, Path(netlists) / f"{name}.spice", spec.slews, results)]
-    neighbours += [run for name, entry in spec.cells.items() if entry.kind == "flop"
-                   for run in flop.neighbours(entry, corner, Path(netlists) / f"{name}.spice", spec.slews, results)]
+    neighbours += [run for name, entry in spec.cells.items() if entry.kind in ("flop", "latch")
+                   for run in _module(entry).neighbours(entry, corner, Path(netlists) / f"{name}.spice", spec.slews,
+                                                        results)]
     results.update(runner.run_all(neighbours, runs_folder, jobs))
 
     collected = []

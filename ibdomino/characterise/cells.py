@@ -11,7 +11,7 @@ from ibdomino.characterise.runner import ROOT, CharacteriseError, Run
 
 DEFAULT_TABLE = ROOT / "lib" / "cells.toml"
 SUPPLIES = ("VDD", "VSS")
-KINDS = ("combinational", "domino", "flop", "tap", "fill")
+KINDS = ("combinational", "domino", "flop", "latch", "tap", "fill")
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 START_NS = 0.1                       # first input edge
 SETTLE_NS = 0.5                      # window after a ramp, plus a cell's settle time per pF of load
@@ -26,9 +26,9 @@ class CellSpec:
     kind: str
     outputs: dict                    # a domino cell's give the function that it evaluates while its clock is high
     loads: tuple = ()
-    clock: str = ""
+    clock: str = ""                  # a latch's enable pin
     settle_ns_per_pf: float = SETTLE_NS_PER_PF
-    bits: tuple = ()                 # a flop's (data pin, output pin) of each bit, in order
+    bits: tuple = ()                 # a flop's (data pin, output pin) of each bit in order, a latch's one pair
     legal: str = ""                  # a domino cell's legal input states, empty when every state is legal
 
 
@@ -70,8 +70,8 @@ def load_table(path=DEFAULT_TABLE):
     cells = {}
     for entry in data.get("cell", []):
         label = f"{path}: cell {entry.get('name')}"
-        unknown = set(entry) - {"name", "kind", "outputs", "clock", "bits", "legal", "load_pf", "max_capacitance_pf",
-                                "settle_ns_per_pf"}
+        unknown = set(entry) - {"name", "kind", "outputs", "clock", "bits", "legal", "enable", "data", "output",
+                                "load_pf", "max_capacitance_pf", "settle_ns_per_pf"}
         if unknown:
             raise CharacteriseError(f"{label}: unknown key(s) {', '.join(sorted(unknown))}")
         kind = entry.get("kind", "combinational")
@@ -85,7 +85,14 @@ def load_table(path=DEFAULT_TABLE):
             cells[entry["name"]] = CellSpec(entry["name"], kind, {})
             continue
 
-        clock = entry.get("clock", "")
+        latch_keys = sorted({"enable", "data", "output"} & set(entry))
+        if latch_keys and kind != "latch":
+            raise CharacteriseError(f"{label}: only a latch has {', '.join(latch_keys)}")
+        if kind == "latch" and "clock" in entry:
+            raise CharacteriseError(f"{label}: a latch names its enable pin, not a clock")
+        clock = entry.get("enable", "") if kind == "latch" else entry.get("clock", "")
+        if kind == "latch" and (not isinstance(clock, str) or not clock):
+            raise CharacteriseError(f"{label}: a latch needs the name of its enable pin")
         if kind in ("domino", "flop") and (not isinstance(clock, str) or not clock):
             raise CharacteriseError(f"{label}: a {kind} cell needs the name of its clock pin")
         if kind == "combinational" and "clock" in entry:
@@ -95,7 +102,12 @@ def load_table(path=DEFAULT_TABLE):
         if "legal" in entry and kind != "domino":
             raise CharacteriseError(f"{label}: only a domino cell has a legal expression")
         bits = ()
-        if kind == "flop":
+        if kind == "latch":
+            if "outputs" in entry:
+                raise CharacteriseError(f"{label}: a latch's output follows from its data and output pins")
+            bits = _bits([{"d": entry.get("data"), "q": entry.get("output")}], clock, label, "latch")
+            outputs = {bits[0][1]: "IQ"}
+        elif kind == "flop":
             if "outputs" in entry:
                 raise CharacteriseError(f"{label}: a flop's outputs follow from its bits")
             bits = _bits(entry.get("bits"), clock, label)
@@ -145,7 +157,7 @@ def _legal(entry, clock, outputs, label):
     return text
 
 
-def _bits(entries, clock, label):
+def _bits(entries, clock, label, kind="flop"):
     """The (data, output) pin pair of each bit of a flop, from a list of {d, q} tables."""
     if not isinstance(entries, list) or not entries:
         raise CharacteriseError(f"{label}: a flop needs bits, a list of {{d, q}} tables")
@@ -153,10 +165,15 @@ def _bits(entries, clock, label):
     for entry in entries:
         if not isinstance(entry, dict) or set(entry) != {"d", "q"} or not all(
                 isinstance(value, str) and value for value in entry.values()):
+            if kind == "latch":
+                raise CharacteriseError(f"{label}: a latch needs the names of its data and output pins, got "
+                                        f"data {entry.get('d')!r} and output {entry.get('q')!r}")
             raise CharacteriseError(f"{label}: each bit is a table of exactly d and q pin names, got {entry!r}")
         bits.append((entry["d"], entry["q"]))
     names = [name for bit in bits for name in bit] + [clock]
     twice = sorted({name for name in names if names.count(name) > 1})
+    if twice and kind == "latch":
+        raise CharacteriseError(f"{label}: pin {', '.join(twice)} is named twice among the enable, data and output")
     if twice:
         raise CharacteriseError(f"{label}: pin {', '.join(twice)} is named twice among the bits and the clock")
     return tuple(bits)
@@ -309,10 +326,12 @@ class CellData:
     arcs: list = field(default_factory=list)
     max_capacitance: float = 0.0
     constraints: list = field(default_factory=list)
-    pulse_widths: dict = field(default_factory=dict)   # high, low -> ns
+    pulse_widths: dict = field(default_factory=dict)   # high, low -> ns, either one where only it is searched
     clock: str = ""
     registers: list = field(default_factory=list)      # (state, inverted state, clocked_on, next_state) of each bit
     pin_energy: dict = field(default_factory=dict)     # input pin -> {rise_power, fall_power: Curve}, in pJ
+    energy_when: dict = field(default_factory=dict)    # input pin -> condition of its own energy
+    latches: list = field(default_factory=list)        # (state, inverted state, enable, data_in) of each latch
 
 
 # Slew and load index of the typical grid point, where the pin capacitance is taken and ibdomino.verilog

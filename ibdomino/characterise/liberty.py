@@ -110,6 +110,9 @@ def cell(data, max_transition):
     for state, inverted, clocked_on, next_state in data.registers:
         text += (f'    ff ({state}, {inverted}) {{\n      clocked_on : "{clocked_on}";\n'
                  f'      next_state : "{next_state}";\n    }}\n')
+    for state, inverted, enable, data_in in data.latches:
+        text += (f'    latch ({state}, {inverted}) {{\n      data_in : "{data_in}";\n'
+                 f'      enable : "{enable}";\n    }}\n')
 
     for output, function in data.outputs.items():
         text += (f'    pin ({output}) {{\n      direction : "output";\n      function : "{function}";\n'
@@ -134,13 +137,16 @@ def cell(data, max_transition):
         text += (f'    pin ({pin}) {{\n      direction : "input";\n      max_transition : {number(max_transition)};\n'
                  f"      capacitance : {number((rise + fall) / 2)};\n      rise_capacitance : {number(rise)};\n"
                  f"      fall_capacitance : {number(fall)};\n")
-        if pin == data.clock and data.kind == "flop":
+        if pin == data.clock and data.kind in ("flop", "latch"):
             text += "      clock : true;\n"
-        if pin == data.clock and data.pulse_widths:
-            text += (f"      min_pulse_width_high : {number(data.pulse_widths['high'])};\n"
-                     f"      min_pulse_width_low : {number(data.pulse_widths['low'])};\n")
+        if pin == data.clock:
+            for pulse in ("high", "low"):
+                if pulse in data.pulse_widths:
+                    text += f"      min_pulse_width_{pulse} : {number(data.pulse_widths[pulse])};\n"
         if pin in data.pin_energy:
             text += "      internal_power () {\n"
+            if pin in data.energy_when:
+                text += f'        when : "{data.energy_when[pin]}";\n'
             for kind in ("rise_power", "fall_power"):
                 text += _curve(kind, PIN_ENERGY_TEMPLATE, data.pin_energy[pin][kind], 8)
             text += "      }\n"

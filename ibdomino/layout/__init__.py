@@ -8,6 +8,8 @@ from ibdomino.layout.fill import fill
 from ibdomino.layout.flop import flop
 from ibdomino.layout.flop import Sizes as FlopSizes
 from ibdomino.layout.inverter import inverter
+from ibdomino.layout.latch import latch
+from ibdomino.layout.latch import Sizes as LatchSizes
 from ibdomino.layout.tap import tap
 
 DOMINO = Sizes(stack=0.95, precharge=0.4, keeper=0.3, keeper_length=0.18, keeper_n=0.3, inverter_n=0.35,
@@ -21,6 +23,7 @@ CELLS = {
     "ibd_dxor2_1": (dxor2, {"sites": 19, "sizes": replace(DOMINO, stack=0.98, precharge=0.6, inverter_n=0.55, inverter_p=1.5)}),
     "ibd_dff2_1": (flop, {"sites": 27, "bits": (("D0", "Q0"), ("D1", "Q1")),
                           "sizes": FlopSizes(n=0.4, p=0.6, output_n=0.5, output_p=0.78)}),
+    "ibd_plat_1": (latch, {"sites": 9, "sizes": LatchSizes(n=0.5, p=0.75, output_n=0.8, output_p=1.2)}),
     "ibd_tap_1": (tap, {"sites": 2}),
     "ibd_fill_1": (fill, {"sites": 1}),
 }

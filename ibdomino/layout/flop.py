@@ -56,6 +56,124 @@ def columns(rules, track):
     return gate, node, supply, strip_end, round(gate["out"] + end, 6)
 
 
+# SHARED WITH THE LATCH: device bands, channel pitches, fingers and pins
+
+def band(name, template, width, kind):
+    """Bottom and top of a device: NMOS at the bottom of its band, PMOS at the top."""
+    if kind == "n":
+        bottom, top = template.nmos_bottom, round(template.nmos_bottom + width, 6)
+        if top > template.nmos_top:
+            raise LayoutError(f"{name}: NMOS of {width} um does not fit its band")
+    else:
+        bottom, top = round(template.pmos_top - width, 6), template.pmos_top
+        if bottom < template.pmos_bottom:
+            raise LayoutError(f"{name}: PMOS of {width} um does not fit its band")
+    return bottom, top
+
+
+@dataclass(frozen=True)
+class Channel:
+    """Pitches of the levels in the channel between the bands."""
+    strip: float          # width of a Metal1 track
+    metal_pitch: float    # between two tracks
+    pad_pitch: float      # between two gate pads stacked on one column
+    near_activ: float     # least distance from a pad's centre to Activ
+    pad_end: float        # reach of a track beyond the centre of the pad contact it ends on
+
+
+def channel(rules):
+    contact = rules.rule("Cnt.a")
+    pad = devices.gate_pad(rules)
+    strip = max(contact + 2 * rules.rule("M1.c"), rules.rule("M1.a"))
+    return Channel(strip=strip, metal_pitch=round(strip + rules.rule("M1.b"), 6),
+                   pad_pitch=round(pad + rules.rule("Gat.b"), 6),
+                   near_activ=max(rules.rule("Cnt.e") + contact / 2, rules.rule("Gat.d") + pad / 2),
+                   pad_end=contact / 2 + rules.rule("M1.c1"))
+
+
+def finger(cell, rules, x, bottom, top, net):
+    gate_length = rules.rule("Gat.a")
+    cell.rect("GatPoly", x - gate_length / 2, bottom, x + gate_length / 2, top, net=net)
+
+
+def common_finger(cell, rules, x, net, n_band, p_band):
+    """One finger over both bands, its end caps beyond them."""
+    cap = rules.rule("Gat.c")
+    finger(cell, rules, x, n_band[0] - cap, p_band[1] + cap, net)
+
+
+def split_finger(cell, rules, x, n_band, p_band, n_net, n_y, p_net, p_y):
+    """A finger cut between its pads: the NMOS part up to its pad at n_y, the PMOS part down to p_y."""
+    cap = rules.rule("Gat.c")
+    finger(cell, rules, x, n_band[0] - cap, n_y, n_net)
+    devices.poly_contact(cell, rules, x, n_y, n_net)
+    finger(cell, rules, x, p_y, p_band[1] + cap, p_net)
+    devices.poly_contact(cell, rules, x, p_y, p_net)
+
+
+def pin_box(cell, net, box):
+    """Metal1 that is part of a pin: drawn and pin purpose alike."""
+    cell.rect("Metal1", *box, net=net)
+    cell.rect("Metal1", *box, purpose="pin", net=net)
+
+
+def landing(cell, rules, net, x, y, vertical=True):
+    """The Metal1 a Via1 needs, centred at (x, y), as a pin shape."""
+    across, along = devices.via_landing(rules)
+    wide, tall = (across, along) if vertical else (along, across)
+    box = (x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
+    pin_box(cell, net, box)
+    return box
+
+
+def data_height(rules, track_x, pad_x):
+    """Height of a data landing at track_x that, with the bar to its pad at pad_x, meets the Metal1 area rule."""
+    across, along = devices.via_landing(rules)
+    lane = channel(rules)
+    height = along
+    bar = abs(track_x - pad_x) + lane.pad_end - across / 2
+    while across * height + bar * lane.strip < rules.rule("M1.d"):
+        height = round(height + 2 * GRID_NM / 1000, 6)
+    return height
+
+
+def data_landing(cell, rules, net, track_x, pad_x, y, height):
+    """A data pin: the landing on the track at track_x and the bar to the far side of the pad at pad_x."""
+    across = devices.via_landing(rules)[0]
+    lane = channel(rules)
+    pin_box(cell, net, (track_x - across / 2, y - height / 2, track_x + across / 2, y + height / 2))
+    if track_x != pad_x:
+        side = 1 if track_x > pad_x else -1
+        pin_box(cell, net, (pad_x - side * lane.pad_end, y - lane.strip / 2, track_x, y + lane.strip / 2))
+
+
+def landing_tracks(cell, rules, template):
+    """Metal2 tracks whose landing keeps half a Metal1 space from both side edges."""
+    across = devices.via_landing(rules)[0]
+    edge = rules.half("M1.b")
+    return [t for t in template.metal2_tracks(cell.width)
+            if t - across / 2 >= edge and t + across / 2 <= cell.width - edge]
+
+
+def output_strip(cell, rules, net, lower, upper, track, y):
+    """The output's drains joined by one strip, with a landing on the track at height y; returns both boxes."""
+    across, along = devices.via_landing(rules)
+    strip_box = (lower[0], lower[1], lower[2], upper[3])
+    pin_box(cell, net, strip_box)
+    box = (min(track - across / 2, strip_box[0]), y - along / 2, max(track + across / 2, strip_box[2]),
+           y + along / 2)
+    pin_box(cell, net, box)
+    return strip_box, box
+
+
+def offset_pad(cell, rules, gate_x, pad_x, y, net):
+    """A gate pad beside its finger, joined to it by a GatPoly bar at height y."""
+    gate_length = rules.rule("Gat.a")
+    cell.rect("GatPoly", min(pad_x, gate_x) - gate_length / 2, y - gate_length / 2,
+              max(pad_x, gate_x) + gate_length / 2, y + gate_length / 2, net=net)
+    devices.poly_contact(cell, rules, pad_x, y, net)
+
+
 def flop(name, rules, template, sites, bits, sizes):
     """Two bits, given as (D, Q) pin names: the first is drawn mirrored left of the clock inverter."""
     if len(bits) != 2:
@@ -68,14 +186,9 @@ def flop(name, rules, template, sites, bits, sizes):
         raise LayoutError(f"{name}: the centre of {sites} sites is off the Metal2 tracks, so the CLK and D "
                           "landings cannot both sit on tracks")
 
-    gate_length = rules.rule("Gat.a")
-    contact = rules.rule("Cnt.a")
-    pad = devices.gate_pad(rules)
-    strip = max(contact + 2 * rules.rule("M1.c"), rules.rule("M1.a"))
-    endcap = rules.rule("M1.c1")
-    cap = rules.rule("Gat.c")
+    lane = channel(rules)
+    strip = lane.strip
     pin_space = rules.spacing("m1_pin_space")
-    across, along = devices.via_landing(rules)
     gate, node, supply, strip_end, outer = columns(rules, track)
     if outer + template.device_inset > centre:
         raise LayoutError(f"{name}: two bits need more than {sites} sites")
@@ -84,19 +197,8 @@ def flop(name, rules, template, sites, bits, sizes):
         return round(centre + side * x, 6)
 
     # DEVICE BANDS: NMOS at the bottom of its band, PMOS at the top
-    def band(width, kind):
-        if kind == "n":
-            bottom, top = template.nmos_bottom, round(template.nmos_bottom + width, 6)
-            if top > template.nmos_top:
-                raise LayoutError(f"{name}: NMOS of {width} um does not fit its band")
-        else:
-            bottom, top = round(template.pmos_top - width, 6), template.pmos_top
-            if bottom < template.pmos_bottom:
-                raise LayoutError(f"{name}: PMOS of {width} um does not fit its band")
-        return bottom, top
-
-    nmos, pmos = band(sizes.n, "n"), band(sizes.p, "p")
-    out_n, out_p = band(sizes.output_n, "n"), band(sizes.output_p, "p")
+    nmos, pmos = band(name, template, sizes.n, "n"), band(name, template, sizes.p, "p")
+    out_n, out_p = band(name, template, sizes.output_n, "n"), band(name, template, sizes.output_p, "p")
 
     # ACTIV
     for bottom, top in (nmos, pmos):
@@ -130,9 +232,9 @@ def flop(name, rules, template, sites, bits, sizes):
         upper[q_pin] = devices.contact_column(cell, rules, at(side, node["q"]), *out_p, net=q_pin)
 
     # CHANNEL LEVELS, upwards: two data levels, three clock tracks, two data levels
-    metal_pitch = round(strip + rules.rule("M1.b"), 6)
-    pad_pitch = round(pad + rules.rule("Gat.b"), 6)
-    near_activ = max(rules.rule("Cnt.e") + contact / 2, rules.rule("Gat.d") + pad / 2)
+    metal_pitch = lane.metal_pitch
+    pad_pitch = lane.pad_pitch
+    near_activ = lane.near_activ
     n_top = max(nmos[1], out_n[1])
     p_bottom = min(pmos[0], out_p[0])
     strips_top = max([box[3] for box in lower.values()] +
@@ -150,17 +252,11 @@ def flop(name, rules, template, sites, bits, sizes):
         raise LayoutError(f"{name}: the channel between the bands is too short for seven levels")
 
     # GATES
-    def finger(x, bottom, top, net):
-        cell.rect("GatPoly", x - gate_length / 2, bottom, x + gate_length / 2, top, net=net)
-
     def common(x, net, n_band=nmos, p_band=pmos):
-        finger(x, n_band[0] - cap, p_band[1] + cap, net)
+        common_finger(cell, rules, x, net, n_band, p_band)
 
     def split(x, n_net, n_level, p_net, p_level):
-        finger(x, nmos[0] - cap, level[n_level], n_net)
-        devices.poly_contact(cell, rules, x, level[n_level], n_net)
-        finger(x, level[p_level], pmos[1] + cap, p_net)
-        devices.poly_contact(cell, rules, x, level[p_level], p_net)
+        split_finger(cell, rules, x, nmos, pmos, n_net, level[n_level], p_net, level[p_level])
 
     for side, names in zip((-1, 1), nets):
         common(at(side, gate["clock"]), CLOCK)
@@ -183,7 +279,7 @@ def flop(name, rules, template, sites, bits, sizes):
 
     # The clock inverter's NMOS drain feeds the lower clkn track and its PMOS drain the upper one.
     # The two are joined beyond the end of the CLK track on each side, where no CLK metal lies between.
-    pad_end = contact / 2 + endcap
+    pad_end = lane.pad_end
     clock_end = round(gate["keep"] + pad_end, 6)
     link = round(clock_end + pin_space + strip / 2, 6)
     if link + strip / 2 + rules.rule("M1.b") > node["sn"] - strip / 2:
@@ -223,69 +319,41 @@ def flop(name, rules, template, sites, bits, sizes):
             run(side, net, node[key], gate[target], level[p_level])
 
     # PINS
-    def landing(net, x, y, vertical=True):
-        wide, tall = (across, along) if vertical else (along, across)
-        box = (x - wide / 2, y - tall / 2, x + wide / 2, y + tall / 2)
-        cell.rect("Metal1", *box, net=net)
-        cell.rect("Metal1", *box, purpose="pin", net=net)
-        return box
-
     # the D landing and the bar to its pad together meet the Metal1 area rule
-    d_height = along
-    bar = abs(node["d"] - gate["data"]) + pad_end - across / 2
-    while across * d_height + bar * strip < rules.rule("M1.d"):
-        d_height = round(d_height + 2 * GRID_NM / 1000, 6)
+    d_height = data_height(rules, node["d"], gate["data"])
     y = level["L0"]
     for side, names in zip((-1, 1), nets):
         x = at(side, node["d"])
-        box = (x - across / 2, y - d_height / 2, x + across / 2, y + d_height / 2)
-        cell.rect("Metal1", *box, net=names["d"])
-        cell.rect("Metal1", *box, purpose="pin", net=names["d"])
-        if node["d"] != gate["data"]:
-            pad_x = at(side, gate["data"])
-            joint = (pad_x - side * pad_end, y - strip / 2, x, y + strip / 2)
-            cell.rect("Metal1", *joint, net=names["d"])
-            cell.rect("Metal1", *joint, purpose="pin", net=names["d"])
+        data_landing(cell, rules, names["d"], x, at(side, gate["data"]), y, d_height)
         cell.pin(names["d"], "INPUT", (x, y))
-    landing(CLOCK, centre, level["K2"], vertical=False)
+    landing(cell, rules, CLOCK, centre, level["K2"], vertical=False)
     cell.pin(CLOCK, "INPUT", (centre, level["K2"]))
 
     # the output pin lands on the track nearest the drain, and the slave node reaches the output
     # inverter's gate through a pad left of it that keeps the pin space from that landing
-    edge = rules.half("M1.b")
-    tracks = [t for t in template.metal2_tracks(cell.width)
-              if t - across / 2 >= edge and t + across / 2 <= cell.width - edge]
+    tracks = landing_tracks(cell, rules, template)
     for side, names in zip((-1, 1), nets):
         q_net, sn_net = names["q"], names["sn"]
         drain_x = at(side, node["q"])
         q_track = min(tracks, key=lambda t: (abs(t - drain_x), t))
-        strip_box = (lower[q_net][0], lower[q_net][1], lower[q_net][2], upper[q_net][3])
-        cell.rect("Metal1", *strip_box, net=q_net)
-        cell.rect("Metal1", *strip_box, purpose="pin", net=q_net)
-        y = level["K2"]
-        box = (min(q_track - across / 2, strip_box[0]), y - along / 2, max(q_track + across / 2, strip_box[2]),
-               y + along / 2)
-        cell.rect("Metal1", *box, net=q_net)
-        cell.rect("Metal1", *box, purpose="pin", net=q_net)
+        strip_box, box = output_strip(cell, rules, q_net, lower[q_net], upper[q_net], q_track, level["K2"])
         inner = max(box[2], strip_box[2]) if side < 0 else min(box[0], strip_box[0])
         pad_x = at(side, gate["out"])
         limit = round(inner - side * (pin_space + pad_end), 6)
         pad_x = max(pad_x, limit) if side < 0 else min(pad_x, limit)
         y = level["L0"]
-        cell.rect("GatPoly", min(pad_x, at(side, gate["out"])) - gate_length / 2, y - gate_length / 2,
-                  max(pad_x, at(side, gate["out"])) + gate_length / 2, y + gate_length / 2, net=sn_net)
-        devices.poly_contact(cell, rules, pad_x, y, sn_net)
+        offset_pad(cell, rules, at(side, gate["out"]), pad_x, y, sn_net)
         low, high = sorted((at(side, node["sn"]), pad_x))
         cell.rect("Metal1", low - (strip / 2 if side > 0 else pad_end), y - strip / 2,
                   high + (pad_end if side > 0 else strip / 2), y + strip / 2, net=sn_net)
         cell.pin(q_net, "OUTPUT", (q_track, level["K2"]))
-        drain = round(devices.end_extension(rules) - gate_length / 2, 6)
+        drain = round(devices.end_extension(rules) - rules.rule("Gat.a") / 2, 6)
         cell.diffusion[q_net] = round(drain * (sizes.output_n + sizes.output_p), 6)
 
     check_pin_space(cell, rules, [CLOCK] + [names[key] for names in nets for key in ("d", "q")])
 
     # DEVICES, as the schematic lists them
-    length = gate_length
+    length = rules.rule("Gat.a")
     for _ in range(2):
         cell.device("sg13_lv_nmos", CLOCK_N, CLOCK, "VSS", "VSS", sizes.n, length)
     for _ in range(2):

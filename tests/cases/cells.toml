@@ -18,5 +18,8 @@ class = "CORE"
 [ibd_dff2_1]
 class = "CORE"
 
+[ibd_plat_1]
+class = "CORE"
+
 [ibd_dxor2_1]
 class = "CORE"

@@ -822,6 +822,127 @@ library (verilog_cells) {
       }
     }
   }
+  cell (ibd_plat_1) {
+    area : 21.7728;
+    latch (IQ, IQN) {
+      data_in : "D";
+      enable : "P";
+    }
+    pin (P) {
+      direction : input;
+      clock : true;
+      min_pulse_width_high : 0.2534;
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "P";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "0.3052, 0.3072, 0.3092", \
+            "0.3152, 0.3172, 0.3192", \
+            "0.3252, 0.3272, 0.3292" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "0.3552, 0.3572, 0.3592", \
+            "0.3652, 0.3672, 0.3692", \
+            "0.3752, 0.3772, 0.3792" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) {
+          values ( \
+            "-0.0756, -0.0736, -0.0716", \
+            "-0.0656, -0.0636, -0.0616", \
+            "-0.0556, -0.0536, -0.0516" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          values ( \
+            "-0.1256, -0.1236, -0.1216", \
+            "-0.1156, -0.1136, -0.1116", \
+            "-0.1056, -0.1036, -0.1016" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_3x4) {
+          values ( \
+            "2.2004, 2.2024, 2.2044, 2.2064", \
+            "2.2104, 2.2124, 2.2144, 2.2164", \
+            "2.2204, 2.2224, 2.2244, 2.2264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "2.3004, 2.3024, 2.3044, 2.3064", \
+            "2.3104, 2.3124, 2.3144, 2.3164", \
+            "2.3204, 2.3224, 2.3244, 2.3264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "2.4004, 2.4024, 2.4044, 2.4064", \
+            "2.4104, 2.4124, 2.4144, 2.4164", \
+            "2.4204, 2.4224, 2.4244, 2.4264" \
+          );
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "2.5004, 2.5024, 2.5044, 2.5064", \
+            "2.5104, 2.5124, 2.5144, 2.5164", \
+            "2.5204, 2.5224, 2.5244, 2.5264" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "P";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x4) {
+          values ( \
+            "2.6004, 2.6024, 2.6044, 2.6064", \
+            "2.6104, 2.6124, 2.6144, 2.6164", \
+            "2.6204, 2.6224, 2.6244, 2.6264" \
+          );
+        }
+        rise_transition (delay_3x4) {
+          values ( \
+            "2.7004, 2.7024, 2.7044, 2.7064", \
+            "2.7104, 2.7124, 2.7144, 2.7164", \
+            "2.7204, 2.7224, 2.7244, 2.7264" \
+          );
+        }
+        cell_fall (delay_3x4) {
+          values ( \
+            "2.8004, 2.8024, 2.8044, 2.8064", \
+            "2.8104, 2.8124, 2.8144, 2.8164", \
+            "2.8204, 2.8224, 2.8244, 2.8264" \
+          );
+        }
+        fall_transition (delay_3x4) {
+          values ( \
+            "2.9004, 2.9024, 2.9044, 2.9064", \
+            "2.9104, 2.9124, 2.9144, 2.9164", \
+            "2.9204, 2.9224, 2.9244, 2.9264" \
+          );
+        }
+      }
+    }
+  }
   cell (ibd_tap_1) {
     area : 4.8384;
   }
