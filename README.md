@@ -18,14 +18,15 @@ track at x = 0.24 + 0.48 k. The cells draw no Metal2.
 | `ibd_dor2_1` | footed domino Y = A \| B, evaluated while CLK is high (see below) | 8 | 3.84 x 5.04 | 19.35 |
 | `ibd_dxor2_1` | dual-rail domino Y = (A & B_N) \| (A_N & B), Y_N = (A & B) \| (A_N & B_N) (see below) | 19 | 9.12 x 5.04 | 45.96 |
 | `ibd_dff2_1` | Q0 and Q1 take D0 and D1 on the rising CLK, one local clock inverter (see below) | 27 | 12.96 x 5.04 | 65.32 |
+| `ibd_plat_1` | pulsed latch, Q follows D while P is high and holds while P is low (see below) | 9 | 4.32 x 5.04 | 21.77 |
 | `ibd_tap_1` | ntap1 and ptap1 only | 2 | 0.96 x 5.04 | 4.84 |
 | `ibd_fill_1` | rails and wells, no device | 1 | 0.48 x 5.04 | 2.42 |
 
 Areas are the `CELL.area_um2` figures of `signoff run signoff/ibdomino.toml` at commit c65e3b6 (the
-inverter, tap and fill), 739ffa4 (`ibd_dand2_1`), d1234a1 (`ibd_dor2_1`), d7ced90 (`ibd_dxor2_1`) and 2b97f88 (`ibd_dff2_1`), the
+inverter, tap and fill), 739ffa4 (`ibd_dand2_1`), d1234a1 (`ibd_dor2_1`), d7ced90 (`ibd_dxor2_1`), 2b97f88 (`ibd_dff2_1`) and d04504c (`ibd_plat_1`), the
 last commits that changed their shapes. The kit's sg13g2_inv_4 is 2.88 x 3.78 um (10.89 um2), its
 sg13g2_and2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_or2_1 is 2.40 x 3.78 um (9.07 um2), its sg13g2_xor2_1 is 14.52 um2 and its
-sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2.
+sg13g2_dfrbpq_1, a single flip-flop with reset, is 48.99 um2, and its latch sg13g2_dlhq_1 is 30.84 um2.
 
 ### Domino gates
 
@@ -174,6 +175,51 @@ tracks add about 4 fF of it, half of which is the coupling to the `clkn` tracks 
 `ibdomino.hand` estimates 12.9 fF on CLK and 18.1 fJ per bit from the gates, the inverter and those tracks
 (with the Metal1 coefficients of the kit's extraction rules), 0.94 and 0.93 times the simulated figures.
 
+### Pulsed latch
+
+`ibd_plat_1` takes D while the pulse P is high and holds it statically while P is low. It feeds the first
+domino gate of a pipeline from static logic, and P must end before that gate evaluates, so that its input
+is stable for the whole evaluation (section VIII of "Skew-Tolerant Domino Circuits"). The library is clocked
+between the generator's fastest clock and 100 ns, and a stopped clock is not supported.
+
+| stage | gates | open or closed |
+|---|---|---|
+| local inverter P to `pn` | P | |
+| input stage, clocked inverter D to `x` | D, then P (N) and `pn` (P) next to `x` | open while P is high |
+| feedback, clocked inverter Q to `x` | Q, then `pn` (N) and P (P) next to `x` | closed while P is low |
+| output inverter `x` to Q | `x` | |
+
+`ibdomino/layout/latch.py` draws the flip-flop's master stage with its local inverter and the clock senses
+swapped, in one strip of N 0.5 um and P 0.75 um devices, with the output inverter (N 0.8 um, P 1.2 um) on
+Activ of its own. Five channel levels carry the D pad, `pn` below and above the P track, and the node `x`,
+whose NMOS and PMOS drains meet through pads on the output inverter's poly. P drives the local inverter and
+one half of each clocked finger and D only the data finger, so the planted fault `plat_d_p_swap`, which
+swaps the two nets in the generator, changes the netlist that `lvs` compares.
+
+The figures below are read from the Liberty committed at d04504c, which the `rebuilt` check of a clean-clone
+`.ci/run` of that commit compared with a fresh characterisation. FO4 load is
+four D pins (7.76 fF at tt, 7.46 fF at ss), read between the table's loads at a D slew of 0.06 ns. Setup and
+hold are at the middle point (0.16 ns on both pins), and the least P width is given at each P slew of the
+constraint grid.
+
+| figure | tt | ss | goal |
+|---|---|---|---|
+| D to Q at FO4 load, rise / fall | 128.2 / 144.8 ps (2.49 FO4) | 195.8 / 219.4 ps (2.42 FO4) | at most 1.5 FO4, not met |
+| P to Q at FO4 load and 0.06 ns, rise / fall | 114.7 / 170.7 ps | 172.9 / 259.7 ps | |
+| setup to falling P, D rising / falling | 211 / 117 ps | 270 / 168 ps | |
+| hold to falling P, D rising / falling | -156 / -66 ps | -203 / -98 ps | |
+| least P high width at 0.02 / 0.16 / 1.0 ns | 128 / 188 / 436 ps | 207 / 246 / 621 ps | at most 2 FO4, 2.20 FO4 at 0.02 ns, not met |
+| D / P capacitance | 1.94 / 4.88 fF | 1.87 / 4.76 fF | |
+| leakage, Q low / Q high | 153 / 145 pW | 682 / 807 pW | |
+| area | 21.77 um2 | | 0.71 of sg13g2_dlhq_1 (30.84 um2) |
+
+The Liberty's `min_pulse_width_high` is the 1.0 ns figure, the greatest over the grid. Both stages of the
+data path are near one FO4 each, and on the schematic no strip size from 0.4 / 0.6 to 0.6 / 0.9 um with
+an output inverter from 0.6 / 0.9 to 1.0 / 1.5 um brought D to Q below 2.5 FO4 at tt, so sizing alone does
+not reach the D to Q goal. The two missed goals stand in `signoff/pending`. On the schematic, a P pulse of
+2 FO4 needs D held about 22 ps (tt) after P falls when D rises from a stored 0, because `pn` lags P, and
+a pulse of 4 FO4 needs no hold.
+
 | view | path |
 |---|---|
 | layout | `build/gds/CELL.gds` (built, never committed) |
@@ -203,6 +249,7 @@ the kit's ngspice models at each corner of `signoff/ibdomino.limits.toml`. The g
 | flop internal energy | CLK's own energy by slew from the edges that move no Q. Each Q arc takes its share of the supply energy beyond that of such an edge, less its load's C VDD^2 on a rising Q, and each D the energy of its own window. |
 | flop leakage | four states, CLK low and high, each bit holding its data or the other level, over the last microsecond of a 20 us hold |
 | flop constraints | setup and hold of each D, rising and falling, to the rising CLK on the 3 x 3 tables of the domino constraints, and the least CLK high and low pulse widths (see below) |
+| latch | D to Q with the enable high as a `combinational` arc, enable to Q on its opening edge as a `rising_edge` arc by the flop's run, setup and hold of D to the closing edge (`setup_falling`, `hold_falling`) and the least enable high width by the flop's searches, the enable's capacitance and energy from its edges that move no Q, D's from its edges with the enable low (`when : "!P"`), and leakage in both stored states |
 
 Each ngspice run has its own folder under `build/char/`, runs one thread, and a pool of workers as wide
 as the cores the process may use runs them side by side. A failed measure, an unreadable value or a
@@ -258,7 +305,7 @@ requires the greatest of the least working widths to lie between 0.8 and 1.1 tim
 ## Routed block
 
 `block/ibd_block.v` is a small structural netlist that uses every row cell. An `ibd_dff2_1` launches two
-bits into `ibd_dand2_1` and `ibd_dor2_1`, which evaluate on a clock inverted by `ibd_inv_4`, and an
+bits into `ibd_dand2_1` (its A through `ibd_plat_1`, whose P is the block port `p`) and `ibd_dor2_1`, which evaluate on a clock inverted by `ibd_inv_4`, and an
 `ibd_dff2_1` for each captures its result. A four-stage chain and a node at fanout four of `ibd_inv_4` sit beside them.
 `block/flow.tcl` places and routes it in OpenROAD on `ibd_site`, with `ibd_tap_1` at the row ends and
 `ibd_fill_1` in every gap. `block/stream.py` merges the DEF with the cell GDS, and signoff's `routed`

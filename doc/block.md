@@ -12,11 +12,14 @@ in outline.
 
 ## Netlist
 
-`block/ibd_block.v` holds twelve `ibd_inv_4`, one `ibd_dand2_1`, one `ibd_dor2_1` and three `ibd_dff2_1`,
-which completes the path of the plan. The launch DFF2 takes `d0` and `d1` on the rising `clk`, while the
-AND2 and the OR2 precharge. Both domino gates take the launch flop's Q0 and Q1 and evaluate while `clk` is
-low, since their CLK pins take the clock through one inverter, and a capture DFF2 for each takes its
-output and the inverse of it at the next rising `clk`. The inverter and the precharge delay the fall of
+`block/ibd_block.v` holds fourteen `ibd_inv_4`, five `ibd_dand2_1`, one `ibd_dor2_1`, one `ibd_dxor2_1`,
+one `ibd_plat_1` and four `ibd_dff2_1`. The launch DFF2 takes `d0` and `d1` on the rising `clk`, while the
+domino gates precharge. The AND2 takes Q0 through the pulsed latch, whose P is the port `p`, and Q1
+directly, and the OR2 takes both directly. Four more AND2s, each with both inputs on one net, make the
+dual rails of Q0 and Q1 and of their inverses for the XOR2. Every domino gate evaluates while `clk` is low,
+since its CLK pin takes the clock through one inverter, and a capture DFF2 for the AND2, the OR2 and the
+XOR2 takes the output and its inverse (Y_N for the XOR2) at the next rising `clk`. The pulse on `p` must
+lie within the high phase of `clk`, after Q0 has settled. The inverter and the precharge delay the fall of
 each domino output past that edge, which is the capture flop's hold margin.
 
 | port | direction | drives or is driven by |
@@ -25,12 +28,14 @@ each domino output past that edge, which is the capture flop's hold margin.
 | `y_chain` | output | the last inverter of the chain |
 | `b` | input | one inverter whose output drives four more (a node at fanout four) |
 | `y_fo[3:0]` | output | the four loads of that node |
-| `clk` | input | both DFF2s, and an inverter whose output is the AND2's CLK |
-| `d0`, `d1` | input | D0 and D1 of the launch DFF2, whose Q0 and Q1 are A and B of the AND2 and of the OR2 |
+| `clk` | input | every DFF2, and an inverter whose output is the CLK of every domino gate |
+| `d0`, `d1` | input | D0 and D1 of the launch DFF2, whose Q0 and Q1 are A and B of the AND2 (A through the latch) and of the OR2, and the XOR2's pairs through the rail AND2s |
+| `p` | input | P of `ibd_plat_1`, which holds Q0 for the AND2 |
 | `y_and` | output | Q0 of the AND2's capture DFF2, which takes the AND2's output |
 | `y_nand` | output | Q1 of the AND2's capture DFF2, which takes the AND2's output through an inverter |
 | `y_or` | output | Q0 of the OR2's capture DFF2, which takes the OR2's output |
 | `y_nor` | output | Q1 of the OR2's capture DFF2, which takes the OR2's output through an inverter |
+| `y_xor`, `y_xnor` | output | Q0 and Q1 of the XOR2's capture DFF2, which takes Y and Y_N |
 | `VDD`, `VSS` | supply | Metal4 straps, made pins by the power grid |
 
 ## Flow
@@ -40,11 +45,11 @@ committed cell LEFs and the tt Liberty.
 
 | step | setting |
 |---|---|
-| floorplan | core of 40 sites by 8 rows (19.20 x 40.32 um) at (4.80, 5.04) um, die 28.80 x 50.40 um, so the core origin is on the site grid. A row holds a 27-site DFF2 between its two taps |
+| floorplan | core of 44 sites by 10 rows (21.12 x 50.40 um) at (4.80, 5.04) um, die 30.72 x 60.48 um, so the core origin is on the site grid. A row holds a 27-site DFF2 between its two taps |
 | tracks | the kit's pitches and offsets on every layer except Metal2, which runs at the core origin plus 0.24 um on a 0.48 um pitch, through the site centres where every pin offers its Via1 landing |
 | taps | `tapcell` puts `ibd_tap_1` at both ends of every row |
 | power | Metal1 followpins 0.48 um wide over the cell rails, Metal4 straps 0.80 um wide on a 7.20 um pitch, no Metal2 straps |
-| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; of the thirteen signal ports, `clk`, `y_and`, `y_nand`, `y_or` and `y_nor` land on Metal3 and the others on Metal2 |
+| pins | Metal3 on the left and right edges or Metal2 on the top and bottom, at the placer's choice; of the seventeen signal ports, `clk`, `y_nor`, `y_xor` and `y_xnor` land on Metal3 and the others on Metal2 (at d04504c) |
 | placement | global placement at a target density of 0.6, then detailed placement; the cells take half of the core |
 | routing | Metal2 to Metal5 (`set_routing_layers`), detailed routing with seed 1; any violation left stops the flow |
 | fill | `ibd_fill_1` in every gap |
