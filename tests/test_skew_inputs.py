@@ -1,6 +1,7 @@
 import hashlib
 import json
 import shutil
+import tomllib
 from fractions import Fraction
 from pathlib import Path
 
@@ -108,7 +109,7 @@ def add_views(root, names):
 
 
 def project_views():
-    cells = ["ibd_inv_4", "ibd_dand2_1", "ibd_dor2_1", "ibd_dxor2_1", "ibd_dff2_1", "ibd_tap_1", "ibd_fill_1"]
+    cells = tomllib.loads((ROOT / "signoff" / "ibdomino.toml").read_text())["library"]["cells"]
     return [f"build/gds/{cell}.gds" for cell in cells] + [f"schematic/{cell}.spice" for cell in cells]
 
 
