@@ -139,10 +139,10 @@ def cell(data, max_transition):
                  f"      fall_capacitance : {number(fall)};\n")
         if pin == data.clock and data.kind in ("flop", "latch"):
             text += "      clock : true;\n"
-        if pin == data.clock:
-            for pulse in ("high", "low"):
-                if pulse in data.pulse_widths:
-                    text += f"      min_pulse_width_{pulse} : {number(data.pulse_widths[pulse])};\n"
+        if pin == data.clock and data.pulse_widths:
+            # a latch's enable has a least high width only; every other clock needs both
+            for pulse in ("high",) if data.kind == "latch" else ("high", "low"):
+                text += f"      min_pulse_width_{pulse} : {number(data.pulse_widths[pulse])};\n"
         if pin in data.pin_energy:
             text += "      internal_power () {\n"
             if pin in data.energy_when:
