@@ -5,7 +5,7 @@ N overlapping phases of period T. Each phase evaluates for t_e and precharges fo
 k + 1 rises T/N after phase k, so adjacent phases overlap by t_e - T/N. Because the phases overlap, no
 latch sits between them, and clock skew and time borrowing come out of the same overlap. The study
 measures the two gate figures that set this budget, t_prech and t_hold, on the extracted `ibd_dand2_1`
-and `ibd_dor2_1` at every corner, and turns them into the skew and borrowing that a four-phase pipeline of our cells
+and `ibd_dor2_1` at tt and ss, and turns them into the skew and borrowing that a four-phase pipeline of our cells
 tolerates.
 
 Every figure is given in FO4 delays of our own inverter, `ibd_inv_4`, so that it can be set beside the
@@ -140,6 +140,9 @@ stands for the clock cells until `ibd_clkbuf_8` and `ibd_clkgen4` exist.
 The slow edge lengthens t_prech by about 35 ps at both corners, as section VII of the paper expects, but
 it shortens t_hold, so the sharp edge sets t_hold. The locked rows
 `dand2_t_prech` (at most 4.2 FO4) and `dand2_t_hold` (-4.2 to 0 FO4) both pass.
+
+At sf, 1.08 V, -40 C, which is not a corner of these rows, t_hold of the AND2 is positive (early inputs,
+sharp edge), so a phase overlap there must exceed the skew.
 
 ### Second method: a chain on four phases
 
@@ -333,6 +336,9 @@ figures are `signoff run signoff/ibdomino.toml` at d7ced90.
 |---|---|---|---|---|---|---|---|
 | tt, 1.20 V, 25 C | 58.24 | 4.065 | Y_N by A and B, held, slow edge | -0.117 | Y by A and B_N, early, sharp edge | 86.07 % | Y_N held, A onto `nb` |
 | ss, 1.08 V, 125 C | 90.80 | 3.834 | Y_N by A and B, held, slow edge | -0.065 | Y by A and B_N, early, sharp edge | 85.57 % | Y_N held, A onto `nb` |
+
+At sf, 1.08 V, which is not a corner of these rows, t_hold of the XOR2 is positive at -40 C and at 125 C
+(Y by A and B_N, early, sharp edge), so a phase overlap there must exceed the skew.
 
 Each XOR2 rail drives A pins of two tree devices, twice the gate of an AND2's A pin. With the AND2's
 precharge and inverter sizes t_prech was 5.01 FO4 at tt. A 0.7 um precharge device with a 0.6 / 1.3 um
